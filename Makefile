@@ -1,0 +1,74 @@
+# feedforward-domino build
+
+CELLS := npg_dly_1
+CORNERS := tt ss ff
+CONFIG := signoff/feedforward-domino.toml
+PYTHON := .venv/bin/python
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
+export OMP_NUM_THREADS := 1
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/feedforward_domino_$(corner).lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheet/%.md)
+BLOCK := build/block/6_final.odb build/block/6_final.gds
+
+.PHONY: all cells views test unit signoff block probe clean
+.SECONDEXPANSION:
+
+all: cells block
+
+cells: $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) $(DATASHEETS)
+
+# Python environment
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# Layout
+build/gds/%.gds: cells/$$*/$$*.py layout/template.py layout/devices.py | $(PYTHON)
+	$(PYTHON) cells/$*/$*.py $@
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py | $(PYTHON)
+	$(PYTHON) -m layout.lef $< cells/$*/$*.py $@
+
+# Extraction by the sign-off tool, the netlist that everything is characterised on
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+# Characterisation, all cells and corners in one pool of jobs
+$(LIBS) &: $(EXTRACTED) $(LEF) $(wildcard char/*.py) | $(PYTHON)
+	$(PYTHON) -m char.characterise --cells $(CELLS) --corners $(CORNERS) \
+	  --netlists build/extracted --lef build/lef --work build/char --out build/lib
+
+build/verilog/%.v: build/lib/tt/feedforward_domino_tt.lib $(wildcard char/*.py) | $(PYTHON)
+	$(PYTHON) -m char.verilog --cells $* --lib $< --out build/verilog
+
+build/datasheet/%.md: $(LIBS) $(LEF) $(wildcard char/*.py) | $(PYTHON)
+	$(PYTHON) -m char.datasheet --cell $* --libs $(LIBS) --lef build/lef/$*.lef --out $@
+
+# Copy built views over the committed ones
+views: cells
+	cp $(LEF) lef/
+	$(foreach corner,$(CORNERS),cp build/lib/$(corner)/feedforward_domino_$(corner).lib lib/;)
+	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v build/datasheet/$(cell).md cells/$(cell)/;)
+
+# Tests: own unit tests, then the whole sign-off
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+signoff:
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
