@@ -2,7 +2,7 @@
 * CLK drives A as it does inside npg_or8_1. The 4 fF on P stands for the gates of Mpc
 * (1.2 um) and Mn (0.42 um) with their wire.
 
-.param slew=100p
+.param slew=60p
 .param ramp={slew/0.6}
 
 Xdut CLK P VDD VSS npg_dly_1

@@ -63,8 +63,8 @@ def draw_inverter_chain(row, stages, left):
         if nmos_low < NMOS_LOWEST or pmos_high > PMOS_HIGHEST:
             raise TemplateError(f"{row.name}: stage {index} W {stage.wn}/{stage.wp} nm does not fit the row")
         right = left + stage.span
-        if right > row.width:
-            raise TemplateError(f"{row.name}: stage {index} ends at {right} nm, past the cell edge {row.width}")
+        if left < ACTIV_SPACE // 2 or right > row.width - ACTIV_SPACE // 2:
+            raise TemplateError(f"{row.name}: stage {index} from {left} to {right} nm is past the cell edge margin")
         source_x = left + CONT_IN_ACTIV
         gate_x = source_x + CONTACT + CONT_TO_GATE
         drain_x = gate_x + stage.length + CONT_TO_GATE

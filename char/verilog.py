@@ -1,0 +1,83 @@
+"""Verilog models with specify delays"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import liberty
+from .cells import CELLS, CellError
+from .liberty import LibertyError
+
+
+def nearest(index, wanted):
+    """Position of the index entry closest to wanted; a tie goes to the lower entry."""
+    if not index[0] <= wanted <= index[-1]:
+        raise LibertyError(f"{wanted} lies outside the index {index[0]} to {index[-1]}")
+    return min(range(len(index)), key=lambda at: (abs(index[at] - wanted), at))
+
+
+def path_delays(library, cell):
+    """{(related, pin): (rise ns, fall ns)}, each the cell_rise or cell_fall entry at the grid point nearest to the
+    cell's specify slew and load."""
+    group = library.one("cell", cell.name)
+    delays = {}
+    for arc in cell.arcs:
+        timing = [found for found in group.one("pin", arc.pin).all("timing")
+                  if found.attributes.get("related_pin") == arc.related and found.attributes.get("when", "") == arc.when]
+        if len(timing) != 1:
+            raise LibertyError(f"{cell.name}: {len(timing)} timing groups from {arc.related} to {arc.pin}")
+        pair = []
+        for edge in ("rise", "fall"):
+            slews, loads, rows = liberty.table(library, timing[0].one(f"cell_{edge}"))
+            pair.append(rows[nearest(slews, cell.specify_slew)][nearest(loads, cell.specify_load)])
+        delays[arc.related, arc.pin] = tuple(pair)
+    return delays
+
+
+def expression(function):
+    """A Liberty function in Verilog."""
+    return function.replace("!", "~").replace("*", "&").replace("+", "|")
+
+
+def model(cell, delays, corner_name):
+    ports = [port for port in cell.ports if port not in ("VDD", "VSS")]
+    lines = [f"// {cell.name} behavioural model", "`timescale 1ns/1ps", "`celldefine",
+             f"module {cell.name} ({', '.join(ports)});"]
+    lines += [f"  {pin.direction} {pin.name};" for pin in cell.pins]
+    lines += [""] + [f"  assign {pin.name} = {expression(pin.function)};" for pin in cell.outputs] + [""]
+    lines += [f"  // cell_rise and cell_fall of the {corner_name} Liberty at the grid point nearest to "
+              f"{cell.specify_slew:g} ns and {cell.specify_load:g} pF", "  specify"]
+    lines += [f"    ({related} => {pin}) = ({rise:.3f}, {fall:.3f});" for (related, pin), (rise, fall) in delays.items()]
+    lines += ["  endspecify", "endmodule", "`endcelldefine"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m char.verilog")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--lib", required=True, help="the typical Liberty")
+    parser.add_argument("--out", required=True, help="folder for NAME.v")
+    options = parser.parse_args(argv)
+    try:
+        path = Path(options.lib)
+        if not path.is_file():
+            raise LibertyError(f"Liberty {path} is missing")
+        library = liberty.read(path.read_text())
+        corner_name = library.names[0] if library.names else path.stem
+        for name in options.cells:
+            if name not in CELLS:
+                raise CellError(f"no description of {name} in char/cells.py")
+            cell = CELLS[name].check()
+            text = model(cell, path_delays(library, cell), corner_name)
+            out = Path(options.out, f"{name}.v")
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(text)
+            print(f"verilog: wrote {out}")
+    except (CellError, LibertyError) as error:
+        print(f"verilog: FAILED: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

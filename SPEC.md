@@ -1,0 +1,47 @@
+# feedforward-domino specification
+
+This is the specification of the feedforward-domino cells. Every limit that a testbench judges is given here, and again, with the same value, as a `[[spec]]` row in the sign-off configuration (signoff/feedforward-domino.toml). Rows are judged on the netlist that `signoff extract` writes, at every corner below unless the row says otherwise. The figures of the source paper ('High-Speed, Robust CMOS Dynamic Circuit Design') come from a 0.18 um, 1.8 V process and are not limits here.
+
+## Corners
+
+| corner | models | VDD | temperature |
+|---|---|---|---|
+| tt | mos_tt | 1.20 V | 25 C |
+| ss | mos_ss | 1.08 V | 125 C |
+| ff | mos_ff | 1.32 V | -40 C |
+
+These are the corners of the kit's own Liberty files, so every table compares with sg13g2_stdcell at the same point. The leakage rows of the domino gates will also run at 125 C at every corner, which makes ff at 125 C the leakage corner.
+
+## npg_dly_1
+
+npg_dly_1 is the NPG's delay element. Inside npg_or8_1 it takes CLK on A and drives P on X, and P opens the pulse window at U for a time tau after CLK rises.
+
+| row | bench | condition | tt | ss | ff | unit |
+|---|---|---|---|---|---|---|
+| tau_tt, tau_ss, tau_ff | benches/tau.sp | A rising with a 60 ps (20 to 80%) slew, 4 fF on X, 50% to 50% | 115 to 175 | 180 to 270 | 80 to 120 | ps |
+
+The 4 fF stands for the gates of Mpc (1.2 um) and Mn (0.42 um) with their wire, the load that P carries in npg_or8_1.
+
+The lower bound at each corner is the tau with which the plan's schematic NPG gate evaluated every input at that corner (118 ps, 183 ps and 81 ps, rounded down). A narrower window was not shown to let U reach the threshold of Mn2, and with Mpc and Mc at half width the gate failed at every corner. The upper bound is 1.5 times the lower bound. A wider window lets noise that is present when the window opens charge U for longer, which lowers the noise level the gate rejects. The bound is provisional until the reject row of npg_or8_1 is measured against it, and it will be narrowed then, never widened to pass.
+
+| pin | limit | value |
+|---|---|---|
+| A | max_transition | given in the Liberty file |
+| X | max_capacitance | given in the Liberty file |
+
+## Rows of cells not built yet
+
+The rows below belong to cells that are not built yet. Each stands in signoff/pending until its cell and bench exist, and its limits will be set here when they are measured.
+
+| row | cells | what it judges |
+|---|---|---|
+| evaluate | npg_or8_1, fk_or8_1 | each single input and all inputs, set up before CLK, give Z high within the stated delay at the max_capacitance load; for npg_or8_1 the pulse at U is narrower than the stated width |
+| window | npg_or8_1 | the latest input that still evaluates is measured at each corner and slew; the stated setup must precede it by a stated margin in ps, and a case beyond the measured limit must be told apart |
+| setup_fall | npg_or8_1 | all eight inputs high and falling together while CLK is low, crossing 50% at the stated fall setup, leave Z low through evaluation |
+| clk_low_width | npg_or8_1 | after an evaluation with Z high, a CLK low pulse of the stated minimum width followed by an evaluation with all inputs low leaves Z low |
+| reject | npg_or8_1, fk_or8_1 | a noise pulse on all inputs tied, of the stated amplitude and of 300 ps and 500 ps, leaves Z below 10% of VDD for every start time swept from before CLK rises to late in evaluation, judged on the worst Z over the whole evaluation phase |
+| monotonic | npg_or8_1, fk_or8_1 | the bench's own input waveforms never fall while CLK is high, and the bench fails if they do |
+| precharge_hold | npg_or8_1 | after CLK is held low for the stated time at the leakage corner, the next evaluation with all inputs low keeps Z low |
+| f_hold | npg_or8_1 | with all inputs low and CLK held high, F stays above the output inverter's threshold for 10 us at the leakage corner |
+| z_hold | npg_or8_1, fk_or8_1 | with one input high and CLK held high, Z stays above 90% of VDD for 10 us at the leakage corner |
+| dly | dlyhf4_1 | delay and rise to fall delay ratio within the stated range, the lower bound judged at ff |
