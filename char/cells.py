@@ -56,6 +56,7 @@ class Cell:
     specify_load: float  # pF
     settle: float  # ns from the end of the input edge
     settle_per_pf: float  # ns added for each pF of load
+    datasheet: tuple = ()  # (nearest kit cell, description)
 
     @property
     def inputs(self):
@@ -158,6 +159,11 @@ NPG_DLY_1 = Cell(
     specify_load=0.004,
     settle=1.0,
     settle_per_pf=60.0,
+    datasheet=("sg13g2_dlygate4sd1_1",
+               "npg_dly_1 is the delay element of the narrow pulse generator (NPG), a chain of four inverters in which "
+               "X follows A after a delay tau. Inside npg_or8_1 the same circuit takes CLK on A and drives P, which "
+               "carries about 4 fF there. The inverted output of the first stage drives Mr in the gate, and in this "
+               "cell it stays internal."),
 )
 
 CELLS = {cell.name: cell for cell in (NPG_DLY_1,)}
