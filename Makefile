@@ -18,7 +18,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/feedforward_domino_$(corner).lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheet/%.md)
-BLOCK := build/block/6_final.odb build/block/6_final.gds
+BLOCK_FLOW := build/block-flow
+BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/feedforward_block/base
 
 .PHONY: all cells views test unit signoff block probe clean
 .SECONDEXPANSION:
@@ -54,6 +55,18 @@ build/verilog/%.v: build/lib/tt/feedforward_domino_tt.lib $(wildcard char/*.py) 
 
 build/datasheet/%.md: $(LIBS) $(LEF) $(wildcard char/*.py) | $(PYTHON)
 	$(PYTHON) -m char.datasheet --cell $* --libs $(LIBS) --lef build/lef/$*.lef --out $@
+
+# Routed block, run from scratch each time because ORFS does not track the Tcl hooks
+block: build/block/6_final.gds
+
+build/block/6_final.gds: $(GDS) $(LEF) $(LIBS) $(wildcard block/*)
+	rm -rf $(BLOCK_FLOW)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) NUM_CORES=$(shell nproc) OR_SEED=42 \
+	  ROW_CELLS="$(CELLS)"
+	mkdir -p build/block
+	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
+	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
 
 # Copy built views over the committed ones
 views: cells
