@@ -68,6 +68,17 @@ build/block/6_final.gds: $(GDS) $(LEF) $(LIBS) $(wildcard block/*)
 	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
 	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
 
+# PDKMaster probe, in a virtual environment of its own
+PROBE_VENV := build/probe-venv
+
+$(PROBE_VENV)/.installed: requirements-probe.txt
+	python3 -m venv $(PROBE_VENV)
+	$(PROBE_VENV)/bin/pip install --no-cache-dir -r requirements-probe.txt
+	touch $@
+
+probe: $(PROBE_VENV)/.installed
+	$(PROBE_VENV)/bin/python layout/probe_flexcell.py
+
 # Copy built views over the committed ones
 views: cells
 	cp $(LEF) lef/

@@ -4,6 +4,7 @@ import dataclasses
 import itertools
 import math
 import re
+from pathlib import Path
 
 SUPPLIES = ("VDD", "VSS")
 SENSES = ("positive_unate", "negative_unate")
@@ -12,6 +13,24 @@ OPERATORS = {"!": "not", "&": "and", "*": "and", "|": "or", "+": "or", "(": "(",
 
 class CellError(ValueError):
     pass
+
+
+def lef_size(path, name):
+    """(width, height) in um from the SIZE of the MACRO."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"LEF {path} is missing")
+    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", path.read_text())
+    size = macro and re.search(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1])
+    if not size:
+        raise CellError(f"{path.name} has no SIZE for MACRO {name}")
+    try:
+        width, height = float(size[1]), float(size[2])
+    except ValueError:
+        raise CellError(f"{path.name}: cannot read SIZE {size[1]} BY {size[2]}") from None
+    if not (width > 0 and height > 0 and math.isfinite(width * height)):
+        raise CellError(f"{path.name}: SIZE {width:g} BY {height:g} is no area")
+    return width, height
 
 
 @dataclasses.dataclass(frozen=True)

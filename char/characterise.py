@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from . import liberty, ngspice
-from .cells import CELLS, CellError
+from .cells import CELLS, CellError, lef_size
 from .corners import CORNERS
 from .liberty import LibertyError
 from .ngspice import SimulationError
@@ -34,19 +34,7 @@ def library_path(out, corner):
 
 def lef_area(folder, name):
     """Area in um2 from the SIZE of the cell's MACRO."""
-    path = Path(folder, f"{name}.lef")
-    if not path.is_file():
-        raise CellError(f"LEF {path} is missing")
-    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", path.read_text())
-    size = macro and re.search(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1])
-    if not size:
-        raise CellError(f"{path} has no SIZE for MACRO {name}")
-    try:
-        width, height = float(size[1]), float(size[2])
-    except ValueError:
-        raise CellError(f"{path}: cannot read SIZE {size[1]} BY {size[2]}") from None
-    if width <= 0 or height <= 0:
-        raise CellError(f"{path}: SIZE {width} BY {height} is no area")
+    width, height = lef_size(Path(folder, f"{name}.lef"), name)
     return width * height
 
 

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import liberty
-from .cells import CELLS, CellError
+from .cells import CELLS, CellError, lef_size
 from .corners import CORNERS
 from .liberty import LibertyError
 
@@ -126,24 +126,6 @@ def cell_figures(library, name, arcs, kinds, lookup):
             for point in POINTS:
                 figures["arcs"].setdefault((arc.name, point), {})[kind] = lookup(slews, loads, rows, *point)
     return figures
-
-
-def lef_size(path, name):
-    """(width, height) in um from the SIZE of the MACRO."""
-    path = Path(path)
-    if not path.is_file():
-        raise CellError(f"LEF {path} is missing")
-    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", path.read_text())
-    size = macro and re.search(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1])
-    if not size:
-        raise CellError(f"{path.name} has no SIZE for MACRO {name}")
-    try:
-        width, height = float(size[1]), float(size[2])
-    except ValueError:
-        raise CellError(f"{path.name}: cannot read SIZE {size[1]} BY {size[2]}") from None
-    if not (width > 0 and height > 0 and math.isfinite(width * height)):
-        raise CellError(f"{path.name}: SIZE {width:g} BY {height:g} is no area")
-    return width, height
 
 
 def own_libraries(paths):

@@ -39,9 +39,8 @@ def build(canvas_name, canvas, cell_makers, folder):
     from c4m.flexcell import factory as fab
     from c4m.pdk import ihpsg13g2 as ihp
 
-    lib = library.RoutingGaugeLibrary(
-        name="probe_" + canvas_name.replace("-", "_").replace(".", "p"), tech=ihp.tech, routinggauge=canvas.routinggauge,
-    )
+    lib_name = "probe_" + canvas_name.replace("-", "_").replace(".", "p")
+    lib = library.RoutingGaugeLibrary(name=lib_name, tech=ihp.tech, routinggauge=canvas.routinggauge)
     factory = fab.StdCellFactory(
         lib=lib, cktfab=ihp.cktfab, layoutfab=ihp.layoutfab, canvas=canvas,
     )
@@ -115,7 +114,7 @@ def run_drc(gds, cell):
     return dict(sorted(counts.items()))
 
 
-def check_short(gds, cell):
+def extract_short(gds, cell):
     deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
     run_dir = gds.parent / f"lvs_{cell}"
     log = gds.parent / f"lvs_{cell}.log"
@@ -130,10 +129,11 @@ def check_short(gds, cell):
         )
     netlist = run_dir / f"{gds.stem}_extracted.cir"
     if result.returncode != 0 or not netlist.is_file():
-        raise ProbeError(f"netlist extraction failed (exit {result.returncode}), see {log}")
+        raise ProbeError(f"exit {result.returncode}, see {log}")
 
-    # Find the net that carries vdd and the one that carries vss
-    # KLayout joins the labels of one net with '|' in the port list.
+    # Find the ports that carry vdd and vss
+    # KLayout joins the labels of one net with '|' in the port list. The deck
+    # writes no circuit at all for some broken layouts, which is reported as unchecked.
     header = [line.split() for line in netlist.read_text().splitlines()
               if line.upper().startswith(".SUBCKT")]
     if len(header) != 1 or header[0][1] != cell:
@@ -143,7 +143,50 @@ def check_short(gds, cell):
     vss = [index for index, port in enumerate(ports) if "vss" in port]
     if len(vdd) != 1 or len(vss) != 1:
         raise ProbeError(f"vdd or vss port missing in {netlist}: {header[0][2:]}")
-    return vdd == vss, header[0][2:]
+    return vdd == vss
+
+
+def trace_short(gds, cell):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    # Load the drawn layers
+    activ, poly, contact, metal1, psd = (
+        netlister.make_layer(layout.layer(number, 0), name)
+        for number, name in ((1, "activ"), (5, "poly"), (6, "contact"), (8, "metal1"), (14, "psd"))
+    )
+
+    # Split diffusion at the gates and at the pSD edge
+    diffusion = activ - poly
+    pdiff, ndiff = diffusion & psd, diffusion - psd
+    netlister.register(pdiff, "pdiff")
+    netlister.register(ndiff, "ndiff")
+
+    # Connect the conductors and trace
+    for conductor in (metal1, contact, poly, pdiff, ndiff):
+        netlister.connect(conductor)
+    for lower in (metal1, poly, pdiff, ndiff):
+        netlister.connect(contact, lower)
+    netlister.extract_netlist()
+
+    # Probe the nets under the supply labels
+    nets = {}
+    for shape in top.shapes(layout.layer(8, 25)).each():
+        if shape.is_text() and shape.text_string in ("vdd", "vss"):
+            net = netlister.probe_net(metal1, shape.text_dpos)
+            if net is None:
+                raise ProbeError(f"label {shape.text_string} is not on Metal1 in {gds}")
+            nets.setdefault(shape.text_string, set()).add(net.cluster_id)
+    if set(nets) != {"vdd", "vss"}:
+        raise ProbeError(f"vdd or vss label missing in {gds}")
+    return bool(nets["vdd"] & nets["vss"])
+
+
+SHORT_CHECKS = (("extraction", extract_short), ("trace", trace_short))
 
 
 def main():
@@ -198,25 +241,29 @@ def main():
 
             short = "not checked"
             if cell.startswith("inv"):
-                print(f"[{canvas_name}] {cell}: extracting netlist with the kit LVS deck", flush=True)
-                try:
-                    shorted, ports = check_short(gds, cell)
-                    short = "yes" if shorted else "no"
-                    print(f"[{canvas_name}] {cell}: ports {' '.join(ports)}", flush=True)
-                except (ProbeError, subprocess.TimeoutExpired) as error:
-                    short, broken = f"not checked: {error}", True
-                print(f"[{canvas_name}] {cell}: VDD-VSS short: {short}", flush=True)
+                answers = {}
+                for method, check in SHORT_CHECKS:
+                    print(f"[{canvas_name}] {cell}: short check by {method}", flush=True)
+                    try:
+                        answers[method] = "yes" if check(gds, cell) else "no"
+                    except (ProbeError, subprocess.TimeoutExpired) as error:
+                        answers[method] = "none"
+                        print(f"[{canvas_name}] {cell}: {method} gave no answer ({error})", flush=True)
+                    print(f"[{canvas_name}] {cell}: VDD-VSS short by {method}: {answers[method]}", flush=True)
+                short = ", ".join(f"{method} {answer}" for method, answer in answers.items())
+                if len(set(answers.values()) - {"none"}) != 1:
+                    short, broken = f"undecided ({short})", True
             rows.append((canvas_name, cell, drc, short))
 
     # Print the summary
     print("\nsummary (kit-W is the kit canvas with W um of rail inside the cell,")
-    print("short means vdd and vss on one net of the kit LVS extraction)")
+    print("extraction is the kit LVS deck with --net_only, trace follows Metal1, Cont, GatPoly and Activ)")
     print("| canvas | cell | failing rules (count) | VDD-VSS short |")
     print("|---|---|---|---|")
     for row in rows:
         print("| " + " | ".join(row) + " |")
     if broken:
-        print("probe incomplete: a cell was not built or a check did not run", flush=True)
+        print("probe incomplete: a cell was not built or a check gave no answer", flush=True)
         return 1
     return 0
 

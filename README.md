@@ -47,6 +47,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the library is 
 |---|---|---|
 | npg_dly_1 | klayout.db on layout/template.py | PDKMaster could not hold the kit's row geometry |
 
-The requirements name PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2 as the layout generator. On a canvas with the kit's row values (3.78 um height, 0.48 um site, 0.44 um rails) flexcell places its ties and source contacts under the rails, where they collide, so every cell is drawn by a klayout.db generator on the project's row template (layout/template.py). You can rerun the reason with `make probe`, which is described in doc/flexcell_probe.md.
+The requirements name PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2 as the layout generator, and all three install from the registry (PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3). Flexcell's own IHP canvas is 5.31 um high on a 0.80 um grid, and its inverter is clean there. On a canvas with the kit's row values (3.78 um height, 0.48 um grid, 0.44 um rails centred on the cell edges) flexcell puts its tie contacts against the source contacts under the rails. In the run recorded in doc/flexcell_probe.md its inverter, nand2, nor4 and and4 then failed the kit's DRC (among others Cnt.b, Cnt.f, the CntB rules, LU.a, M1.b and M1.c1), and the inverter had VDD shorted to VSS. No in-cell rail width from 0.22 um to 1.12 um gave a cell without DRC markers. So every cell is drawn by a klayout.db generator on the project's row template (layout/template.py).
+
+You can rerun the reason with `make probe`, which builds the same cells in a virtual environment of its own (build/probe-venv) and prints the failing rules. doc/flexcell_probe.md describes the probe and holds the tables of that run.
 
 ## Measured run times
+
+These figures come from one run on a clean clone on this project's build machine (8 cores, `nproc` = 8), with other jobs keeping the load average at about 12.
+
+| step | figure |
+|---|---|
+| `make` from a clean clone | 86 s, of which the routed block took about 70 s |
+| `signoff run signoff/feedforward-domino.toml` | 31 s |
+| `.ci/run` on a clean clone with an empty HOME | 2 min 58 s |
+| characterisation grid points, release 0.1 so far | 150 (2 arcs, 25 points, 3 corners) in 12 ngspice processes |
+| seconds per grid point, one thread each | 0.18 s with 8 jobs at a time, 0.10 s with one job at a time |
+
+The plan allows at most 0.5 s a grid point with one thread. The characteriser prints both figures at the end of every run, so you can compare your machine with these.
