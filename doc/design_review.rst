@@ -1,0 +1,316 @@
+Design review
+=============
+
+The domino gates of this library are footed OR8 gates. In npg_or8_1 a narrow pulse generator takes the place of the
+contending keeper on the dynamic node G. P is CLK delayed by tau through the npg_dly_1 circuit, so a pulse window
+of width tau opens at U when CLK rises. U discharges the output node F through Mn2, and F is held by PK and NK. The
+plan of the library ('feedforward-domino architecture') was put to a design review before any design work, and
+every finding came with a failing case. The plan was changed for each finding that held.
+
+This page keeps the result. Each row gives the failing case, its severity, the fix or the reason for none, and the
+test or run in this project that covers it. Where that test comes with a later cell or study, the row stands in
+signoff/pending under the key given until then, and you can follow its state there.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR-1
+     - high
+     - PK took its gate from Z. U is high for only about tau, so with 55 fF on Z the output rose too slowly to
+       turn PK off in time, and PK refilled F (Z reached 0.54 V and fell back). With 300 fF even a weak PK won.
+     - PK is driven by a small inverter of its own on F, and Z has a max_capacitance. The revised schematic of
+       the plan evaluated into 50 fF at every corner, with CLK to Z of 289 ps (tt), 463 ps (ss) and 187 ps (ff).
+     - Spec row evaluate at the max_capacitance load at every corner. Pending until npg_or8_1 is built
+       (spec:evaluate).
+   * - DR-2
+     - high
+     - With A launched on the rising edge of CLK, the old 1 was still on A when the footed gate evaluated, so Z
+       stayed 1 where the model CLK & OR(A) fell to 0. OpenSTA, given only the arcs, found no violation.
+     - The gates have an input contract. Inputs change only while CLK is low, are set up before CLK rises and
+       never fall during evaluation. Liberty carries setup, hold, a minimum CLK high pulse, max_transition and
+       max_capacitance, and the block launches into the domino gates and captures from them on the falling edge.
+     - Spec row window, OpenSTA on the routed block, and a copy of the block with a same-edge launch in
+       tests/cases, which OpenSTA must flag. The routed block holds only npg_dly_1 today, so all three are
+       pending until npg_or8_1 and fk_or8_1 (spec:window, review:DR-2).
+   * - DR-3
+     - high
+     - P was taken from G through an inverting delay. A 0.55 V, 300 ps noise pulse on all inputs left G at
+       0.60 V, below the trip of the delay, so P rose and turned Mpc off, and an input rising 1 ns later could
+       not evaluate (Z = 0 where the model gives 1). A smaller droop left G between that trip and the turn-off of
+       Mc, and U charged for the rest of evaluation.
+     - P is CLK through the delay element, as in section 2 of the paper, so the window is tau wide from the CLK
+       edge whatever G does. The revised schematic evaluated at every corner, and the latest input that still
+       evaluated arrived 11 to 23 ps after CLK.
+     - Spec rows tau_tt, tau_ss and tau_ff hold the tau of the delay element today (benches/tau.sp on
+       npg_dly_1). Rows evaluate, window and reject are pending until npg_or8_1 (spec:evaluate, spec:window,
+       spec:reject).
+   * - DR-4
+     - high
+     - Once Z = 1, only leakage held F low. With the clock stopped high, Z fell after 1.1 us at ff, 125 C in an
+       estimate and after 440 ns in the revised schematic, and no row looked at it.
+     - Row z_hold asks for 10 us at the leakage corner (ff, 125 C). A weak NMOS keeper NK on F, gated by the
+       inverter of PK, is planned to meet it.
+     - Spec row z_hold. Pending until npg_or8_1 and fk_or8_1 (spec:z_hold).
+   * - DR-5
+     - high
+     - The PK fault can only show through a leakage balance. The PMOS of the kit leak more than its NMOS (15
+       against 7.1 nA/um at ff, 125 C), so with Mn2 about as wide as Mp2 and PK missing, F settled between
+       0.87 V and 1.15 V and f_hold passed on the faulty layout.
+     - Mn2 is at least three times as wide as Mp2, a ratio set by speed because Mn2 must win against PK inside
+       the pulse. The bench runs for 10 us at ff, 125 C. With Mn2 at 1.0 um, Mp2 at 0.3 um and no PK, the
+       revised schematic let F cross the trip after 1.4 us at ff, 125 C, and never at ss, 125 C. If the sized cell
+       does not show the decay, the fault is listed as a miss and the design is left as it is.
+     - Spec row f_hold and the fault that removes the contact of PK. Pending until npg_or8_1 (spec:f_hold,
+       fault:pk_contact_removed).
+   * - DR-6
+     - high
+     - Holding U low with Mg on G needed Mg about three times as wide as Mc (U under 0.3 V at ff, 125 C with G at
+       0.60 V), which moved the trip of U to G = 0.53 V. A single input with a 2.5 ns slew then pulled G down too
+       late for the window, and Z stayed low.
+     - Mg was removed once P came from the clock. Mr, gated by the inverted clock from the first stage of the
+       delay element, holds U low through precharge and is off in evaluation. Inputs and CLK have a
+       max_transition, and the characterisation grid ends there. In the revised schematic U stayed at or below
+       45 uV through 10 us of precharge at ff, 125 C.
+     - Spec rows precharge_hold, and evaluate at max_transition. Today the first-stage node of npg_dly_1 (n1) is
+       in its schematic, and its grid ends at the max_transition of A. The rows are pending until npg_or8_1
+       (spec:precharge_hold, spec:evaluate).
+   * - DR-7
+     - medium
+     - Release 0.1 had no ff corner, although hold on dlyhf4_1 binds at ff (sg13g2_dlygate4sd3_1 is 240 ps at ff
+       against 345 ps typical) and the leakage rows bind at ff, 125 C, where the NMOS leak 4.5 times as much as
+       at tt, 125 C.
+     - tt, ss and ff are all in release 0.1, and the leakage rows run at 125 C through the `at` key.
+     - The sign-off configuration has the three corners today, with Liberty and a tau row at each. Spec row dly
+       with its lower bound at ff is pending until dlyhf4_1 (spec:dly), and the leakage rows until npg_or8_1
+       (spec:precharge_hold, spec:f_hold, spec:z_hold).
+   * - DR-8
+     - medium
+     - The Eq. 6 refit could not be judged. Mg fought Mc during the slow fall of G that Eq. 6 describes, and
+       Eqs. 7 to 9 force B^2/4AC to 0.75 while the fit of the paper (Eq. 11) gives 0.34. On the numbers of the
+       paper, Ymin is then 35.0 mV from the fit and 13.2 mV from Eq. 10.
+     - With Mr off in evaluation, only Mc and Mpc charge U. The study reports a free fit beside a fit with
+       B = sqrt(3AC), gives B^2/4AC of the free fit as a figure, and checks for a factor of two by comparing the
+       fitted curve with the simulated peak at one Vin.
+     - The Eq. 6 refit study and its test, release 0.2. Pending (study:eq6_refit).
+   * - DR-9
+     - medium
+     - Taps after one to four stage pairs need eight stages, not four. With taps after one to four single stages,
+       pdly4_1 gives X = !A in two of its select states.
+     - The chain has eight stages, tapped after stages 2, 4, 6 and 8. Its area is compared with
+       sg13g2_dlygate4sd3_1 plus sg13g2_mux4_1.
+     - Sign-off logic of pdly4_1 in all four select states, its arcs under `when`, and the fault with the select
+       bits swapped. Release 0.3, pending (cell:pdly4_1, fault:select_swapped).
+   * - DR-10
+     - medium
+     - From release 0.2 the characterisation reaches about 3,900 grid points. At 1 to 3 s a run that is 33 to
+       98 min on 2 cores before sign-off starts. The sign-off budget of the plan also added two separate
+       measurements into one figure.
+     - Each release has a budget row of its own. A job sweeps its grid inside one ngspice process per arc, a
+       grid point may take at most 0.5 s as measured on an extracted OR8, and the run time of an extracted
+       npg_or16_1 is measured before release 0.2.
+     - The CI log and the run-time table of the README, from the run that produced them. Today they hold the
+       npg_dly_1 grid, swept inside one ngspice process for each arc. The OR8 figure waits for npg_or8_1 and the
+       npg_or16_1 time for release 0.2 (review:DR-10).
+   * - DR-11
+     - high
+     - On the revised gate, noise on all inputs that started at the CLK edge with 100 ps edges did not lift Z at
+       any level up to 1.2 V, for 300 ps or 500 ps. A UNG search at that one alignment says nothing about noise
+       that is already present when the window opens.
+     - The UNG study sweeps the start of the pulse from before CLK rises to late in evaluation, and reports the
+       lowest UNG.
+     - The UNG study and its test, which must pick the minimum with the values given in both orders. Release
+       0.2, pending (study:ung).
+   * - DR-12
+     - medium
+     - The revised gate needed Mpc and Mc at 1.2 um. At 0.6 um, U peaked at 0.82 V (tt) and 0.75 V (ss) for 30
+       to 45 ps, and Z never rose at any corner.
+     - The sizes are fixed in the plan, and the evaluate row at ss with the max_capacitance load guards them.
+     - Spec row evaluate. Pending until npg_or8_1 (spec:evaluate).
+   * - DR-13
+     - medium
+     - The logic check of sign-off raises inputs while CLK is high, and its arcs check raises an input about 2 ns
+       after CLK, outside the window of the NPG.
+     - npg_or8_1 gives the logic check its legal sequences through `vectors`. Arcs that sign-off cannot place
+       inside the window stand in signoff/pending with a reason that starts with 'tool:', and the window bench
+       takes their place. The window is never widened to suit the check.
+     - Sign-off logic with `vectors`, and spec row window. Pending until npg_or8_1 (cell:npg_or8_1,
+       spec:window).
+
+Second review
+-------------
+
+A second review of the changed plan filed four cases against npg_or8_1. None of the cells concerned is built, so
+no case could be run on the real cell. R2-1, R2-3 and R2-4 were shown, and R2-2 was checked, on a rough schematic
+of the gate described below. R2-4 rests first on arithmetic with the limits of the plan. Three cases hold, and
+R2-2 does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - R2-1
+     - high
+     - The reject row gave the amplitude and the durations of the noise but not its start against CLK. A pulse
+       that starts at the CLK edge reaches its top only as the window closes, so the row passes at almost any
+       amplitude, while
+       the same pulse started earlier is at its top when the window opens and flips the gate. The Monte Carlo
+       reject fraction would reuse that bench. On the rough schematic at tt, a 300 ps pulse starting at the CLK
+       edge did not lift Z even at 1.2 V, and one starting 100 to 150 ps before CLK lifted Z at 0.68 V.
+     - The reject bench sweeps the start of the noise, in steps of at most 25 ps, from one pulse duration before
+       CLK rises to the end of evaluation. It judges the highest Z over the whole evaluation phase, and the
+       stated amplitude must hold at the worst start. The Monte Carlo reject fraction uses the same sweep.
+     - Spec row reject on npg_or8_1 and fk_or8_1, and the Monte Carlo study. Pending until npg_or8_1
+       (spec:reject) and release 0.3 (study:monte_carlo).
+   * - R2-2
+     - not held
+     - The case said that all eight inputs falling with 200 ps edges and crossing 50% at the CLK edge would
+       discharge G far enough for a false evaluation, which a setup taken from rising inputs allows. It was not
+       seen. On the rough schematic at tt, G fell only to 0.79 V, U stayed at the level it has with no input,
+       and Z stayed low. At every corner, with 50 ps and with 200 ps edges, the latest fall that kept Z low came
+       11 to 83 ps after the latest rise that still evaluated. The window ignores a slow and shallow droop of G,
+       as it ignores noise.
+     - No change to the plan. The fall setup of each A is a Liberty figure of its own all the same, so spec row
+       setup_fall measures it with all eight inputs falling together.
+     - Spec row setup_fall. Pending until npg_or8_1 (spec:setup_fall).
+   * - R2-3
+     - high
+     - Liberty bounded only the high pulse of CLK. After an evaluation with Z = 1, a short low phase can end
+       before Mp2 (0.3 um, working against NK) has lifted F past the threshold of the inverter of PK. NK then
+       pulls F back down, and Z stays 1 through an evaluation with all inputs low, while setup, hold and the
+       high pulse width are all met. On the rough schematic, low phases up to 150 ps at tt, 225 ps at ss and
+       90 ps at ff left Z high. With NK at minimum length, Mp2 never lifted F above 0.24 V at ss, however long
+       the low phase.
+     - Every domino gate has a minimum low pulse width on CLK in Liberty, measured at each corner from an
+       evaluation with Z high to a precharge that leaves Z low through the next evaluation. The constraint bench
+       runs it.
+     - Spec row clk_low_width and the constraint bench. Pending until npg_or8_1 (spec:clk_low_width). fk_or8_1
+       and ck_or8_1 take the same row when they are built.
+   * - R2-4
+     - medium
+     - The window row asked for a clean evaluation at the stated setup and a visible failure 30% later. The
+       measured limits lie after CLK (15 ps at tt, 23 ps at ss, 11 ps at ff) while the setup is meant to lie
+       before it. For a setup of 20 ps the 30% case arrives 14 ps before CLK and evaluates cleanly at every
+       corner, so the row fails. It passes only with the setup after CLK and within 23% of the limit (11.5 to
+       15 ps at tt, 17.7 to 23 ps at ss, 8.5 to 11 ps at ff), which leaves less than 2.6 ps at ff before a glitch
+       on Z. On the rough schematic at ff, an input 0.2 ps past the last clean arrival put a 0.28 V glitch on Z.
+     - The window bench measures the latest arrival that still evaluates at each corner and at each input and
+       CLK slew of the grid. The stated setup must precede it by a margin stated in ps, and the failing case is
+       placed beyond the measured limit instead of 30% after the setup.
+     - Spec row window. Pending until npg_or8_1 (spec:window).
+
+Rough schematic of the second review
+------------------------------------
+
+The runs above used a rough schematic of npg_or8_1 in the topology of the plan, simulated with ngspice and the
+models of the kit at schematic level, with one thread. It is not the cell, and it was not kept in the project.
+Where the plan gives a size, the schematic uses it. The input and footer NMOS were widened until the latest single
+rising input that evaluates lay within 2 ps of the limits of the plan at every corner. The other sizes were
+chosen for the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20
+
+   * - device
+     - W / L (um)
+     - from
+   * - A0 to A7, each
+     - 1.0 / 0.13
+     - chosen
+   * - footer
+     - 4.0 / 0.13
+     - chosen
+   * - precharge PMOS of G
+     - 0.6 / 0.13
+     - chosen
+   * - delay element
+     - schematic of npg_dly_1
+     - plan
+   * - Mc, Mpc
+     - 1.2 / 0.13
+     - plan
+   * - Mn, Mr
+     - 0.3 / 0.13
+     - chosen
+   * - Mn2
+     - 1.0 / 0.13
+     - plan
+   * - Mp2
+     - 0.3 / 0.13
+     - plan
+   * - PK
+     - 0.15 / 0.13
+     - chosen
+   * - inverter of PK (NMOS, PMOS)
+     - 0.15, 0.3 / 0.13
+     - chosen
+   * - NK
+     - 0.15 / 0.5
+     - chosen
+   * - output inverter (NMOS, PMOS)
+     - 0.74, 1.12 / 0.13, with 10 fF on Z
+     - chosen
+
+CLK had linear 40 ps edges (0 to 100%), and the inputs had linear ramps of the stated length. A noise pulse rose
+in 100 ps and fell in 100 ps, and its duration counts from the start of the rise to the end of the fall. Z counts
+as lifted when it passes 10% of VDD during evaluation, and an evaluation is clean when Z ends above 90% of VDD.
+The input limits were found by bisection to 0.2 ps and the noise levels by bisection to 2 mV. The low phases were
+stepped by 5 ps (10 ps at ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - latest single rising input that evaluates, 50 ps ramp (after CLK)
+     - 13.9 ps
+     - 23.1 ps
+     - 9.3 ps
+   * - the same with a 200 ps ramp (before CLK)
+     - 32.1 ps
+     - 23.5 ps
+     - 31.7 ps
+   * - latest 50% crossing of all eight inputs falling that keeps Z low, 50 ps ramp (after CLK)
+     - 28.9 ps
+     - 38.6 ps
+     - 20.8 ps
+   * - the same with a 200 ps ramp (after CLK)
+     - 45.0 ps
+     - 59.7 ps
+     - 30.5 ps
+   * - least noise that lifts Z, 300 ps, starting at the CLK edge
+     - not lifted at 1.2 V
+     - not run
+     - not run
+   * - least noise that lifts Z, 300 ps, worst start (100 to 150 ps before CLK)
+     - 0.68 V
+     - not run
+     - not run
+   * - least noise that lifts Z, 500 ps, worst start (150 to 300 ps before CLK)
+     - 0.67 V
+     - not run
+     - not run
+   * - shortest CLK low phase after Z = 1 that leaves Z low in the next evaluation
+     - 155 ps
+     - 230 ps
+     - 100 ps
+
+The falling case of R2-2 was also run with 333 ps ramps at all three corners, and at tt with 200 ps CLK edges.
+Z stayed low in each run with the inputs crossing 50% at the CLK edge.

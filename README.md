@@ -53,7 +53,7 @@ You can rerun the reason with `make probe`, which builds the same cells in a vir
 
 ## Measured run times
 
-These figures come from one run on a clean clone on this project's build machine (8 cores, `nproc` = 8), with other jobs keeping the load average at about 12.
+These figures come from one run of `.ci/run`, and one of `make` and `signoff run`, on a clean clone made on 2026-12-19 on the build machine of this project (8 cores, `nproc` = 8), while other jobs kept the load average at about 12.
 
 | step | figure |
 |---|---|

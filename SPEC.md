@@ -33,15 +33,17 @@ The characterisation grid ends at these limits, and Liberty states them so that 
 
 ## Rows of cells not built yet
 
-The rows below belong to cells that are not built yet. Each stands in signoff/pending until its cell and bench exist, and its limits will be set here when they are measured.
+The rows below belong to cells that are not built yet. Each stands in signoff/pending until its cell and bench exist, and its limits will be set here when they are measured. The rules of the window, setup_fall, clk_low_width and reject rows come from the second review of the plan (doc/design_review.rst, cases R2-1 to R2-4).
+
+NK must stay weak enough that Mp2 lifts F past the threshold of PK's inverter within the minimum CLK low width at ss. In the rough schematic of the second review (doc/design_review.rst), NK at 0.15/0.13 um never let Mp2 lift F above 0.24 V at ss. The clk_low_width bench catches that fault because it starts from Z high, and precharge_hold does not.
 
 | row | cells | what it judges |
 |---|---|---|
 | evaluate | npg_or8_1, fk_or8_1 | each single input and all inputs, set up before CLK, give Z high within the stated delay at the max_capacitance load; for npg_or8_1 the pulse at U is narrower than the stated width |
-| window | npg_or8_1 | the latest input that still evaluates is measured at each corner and slew; the stated setup must precede it by a stated margin in ps, and a case beyond the measured limit must be told apart |
-| setup_fall | npg_or8_1 | all eight inputs high and falling together while CLK is low, crossing 50% at the stated fall setup, leave Z low through evaluation |
-| clk_low_width | npg_or8_1 | after an evaluation with Z high, a CLK low pulse of the stated minimum width followed by an evaluation with all inputs low leaves Z low |
-| reject | npg_or8_1, fk_or8_1 | a noise pulse on all inputs tied, of the stated amplitude and of 300 ps and 500 ps, leaves Z below 10% of VDD for every start time swept from before CLK rises to late in evaluation, judged on the worst Z over the whole evaluation phase |
+| window | npg_or8_1 | at each corner and each input and CLK slew of the grid, the latest single rising input that still ends with Z above 90% of VDD is measured; the stated setup, and the hold against CLK falling, must come before that limit by a margin stated in ps, and the failing case is placed beyond the measured limit, never at a share of the setup |
+| setup_fall | npg_or8_1 | the fall setup of each A is measured, not copied from the rise setup; with all eight inputs falling together, the stated fall setup must come before the latest 50% crossing that keeps Z below 10% of VDD, by the window row's margin |
+| clk_low_width | every domino gate | Liberty gives CLK a minimum low pulse width, measured at each corner as the shortest low phase that, after an evaluation with Z high, keeps Z below 10% of VDD through a following evaluation with all inputs low; the bench runs the stated width, which must pass, and a shorter one below the measured minimum, which must leave Z high |
+| reject | npg_or8_1, fk_or8_1 | a noise pulse on all inputs tied, of the stated amplitude and of 300 ps and 500 ps, leaves the highest Z over the whole evaluation phase below 10% of VDD for every start time, swept in steps of at most 25 ps from one pulse duration before CLK rises to the end of evaluation; the Monte Carlo reject fraction uses the same sweep |
 | monotonic | npg_or8_1, fk_or8_1 | the bench's own input waveforms never fall while CLK is high, and the bench fails if they do |
 | precharge_hold | npg_or8_1 | after CLK is held low for the stated time at the leakage corner, the next evaluation with all inputs low keeps Z low |
 | f_hold | npg_or8_1 | with all inputs low and CLK held high, F stays above the output inverter's threshold for 10 us at the leakage corner |
