@@ -21,7 +21,7 @@ DATASHEETS := $(CELLS:%=build/datasheet/%.md)
 BLOCK_FLOW := build/block-flow
 BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/feedforward_block/base
 
-.PHONY: all cells views test unit signoff block probe clean
+.PHONY: all cells views test signoff block probe clean
 .SECONDEXPANSION:
 
 all: cells block

@@ -20,7 +20,7 @@ npg_dly_1 is the NPG's delay element. Inside npg_or8_1 it takes CLK on A and dri
 |---|---|---|---|---|---|---|
 | tau_tt, tau_ss, tau_ff | benches/tau.sp | A rising with a 60 ps (20 to 80%) slew, 4 fF on X, 50% to 50% | 115 to 175 | 180 to 270 | 80 to 120 | ps |
 
-The 4 fF stands for the gates of Mpc (1.2 um) and Mn (0.42 um), 2.4 fF of charge over swing at tt, with an allowance for their wire. It is the load that P carries in npg_or8_1, and it is a point of the Liberty grid, so tau equals the Liberty rise delay at 60 ps and 4 fF.
+The 4 fF stands for the gates of Mpc (1.2 um) and Mn (0.42 um) with an allowance for their wire. A single ngspice run of those two gates alone, at tt, drew 2.4 fF of charge over swing; its deck is not kept in the project. It is the load that P carries in npg_or8_1, and it is a point of the Liberty grid, so tau equals the Liberty rise delay at 60 ps and 4 fF.
 
 The lower bound at each corner is the tau with which the plan's schematic NPG gate evaluated every input at that corner (118 ps, 183 ps and 81 ps, rounded down). A narrower window was not shown to let U reach the threshold of Mn2, and with Mpc and Mc at half width the gate failed at every corner. The upper bound is 1.5 times the lower bound. A wider window lets noise that is present when the window opens charge U for longer, which lowers the noise level the gate rejects. The bound is provisional until the reject row of npg_or8_1 is measured against it, and it will be narrowed then, never widened to pass.
 
@@ -29,7 +29,7 @@ The lower bound at each corner is the tau with which the plan's schematic NPG ga
 | A | max_transition | 1.0 ns |
 | X | max_capacitance | 0.1 pF |
 
-The characterisation grid ends at these limits, and Liberty states them so that static timing keeps every use of the cell inside the tables. At 0.1 pF the last stage, sized as sg13g2_inv_1, already has an output transition of 0.41 ns at tt, and 1.0 ns is above the cell's own output transition at full load at every corner, so one npg_dly_1 can drive another.
+The characterisation grid ends at these limits, and Liberty states them so that static timing keeps every use of the cell inside the tables. In the Liberty files that `make` characterises, the last stage, sized as sg13g2_inv_1, already has an output transition of 0.41 ns at 0.1 pF at tt, and 1.0 ns is above the cell's own output transition at full load at every corner, so one npg_dly_1 can drive another.
 
 ## Rows of cells not built yet
 
