@@ -1,0 +1,347 @@
+"""Constraint testbench of npg_or8_1"""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from char import liberty  # noqa: E402
+from char.liberty import LibertyError  # noqa: E402
+
+CELL = "npg_or8_1"
+INPUTS = [f"A{index}" for index in range(8)]
+PORTS = " ".join(INPUTS + ["CLK", "Z", "VDD", "VSS"])
+RESOLUTION = 0.5e-12  # s, the width of a resolved bracket
+ITERATIONS = 24  # bisection and widening steps a search may take
+LIGHT_LOAD = 5e-15  # F on Z for the input window searches
+HEAVY_LOAD = 100e-15  # F, the max_capacitance of Z
+CLK_EDGE = 0.8e-9  # s, 50% of the CLK edge that starts the judged evaluation
+HIGH_PHASE = 1.2e-9  # s
+RECORD = re.compile(r"^@(\w+)((?: \S+)*)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Search:
+    """One bisection of the parameter shift, in seconds, between a passing and a failing side."""
+
+    name: str
+    sources: tuple  # netlist lines that use {shift}
+    stop: float  # s
+    measure: str  # control lines that leave the vector score
+    passes: str  # control condition on result, the score of the last run
+    passing_low: bool  # True when the low end of the bracket passes
+    low: float  # s, starting bracket
+    high: float
+    checks: tuple = ()  # (name, shift) runs after the search; 'limit' in shift reads the found limit
+
+
+def ramp(start_50, slew, rising, vdd):
+    """PWL points of a straight edge with its 50% crossing at start_50 and a 20-80% time of slew."""
+    half = slew / 0.6 / 2
+    before, after = (0, vdd) if rising else (vdd, 0)
+    return f"{{{start_50} - {half:.6g}}} {before:g} {{{start_50} + {half:.6g}}} {after:g}"
+
+
+def deck(search, header, netlist, vdd):
+    """A deck that brackets and bisects one search inside a single ngspice process."""
+    lo, hi = (search.low, search.high) if search.passing_low else (search.high, search.low)
+    lines = [f"* {CELL} constraint search {search.name}", f".include {header}", f".include {netlist}",
+             ".param shift=0", f"Xdut {PORTS} {CELL}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
+    lines += list(search.sources)
+    lines += [".control", "set num_threads=1", f"let good = {lo:.6g}", f"let bad = {hi:.6g}",
+              f"let span = {abs(hi - lo):.6g}", "let count = 0"]
+
+    # Vectors made before the first run live in the const plot, which every later run can see
+    lines += ["let good_ok = 0", "let bad_ok = 0", "let middle = 0", "let check = 0", "let result = 0"]
+
+    # Run one case at shift and leave its score
+    def case(shift):
+        return [f"alterparam shift = $&{shift}", "reset", f"tran 10p {search.stop:.6g}", *search.measure.splitlines(),
+                "let result = score", "destroy all"]
+
+    # Widen the bracket until both ends behave, then halve it
+    lines += ["let ends_ok = 0", f"while ends_ok eq 0 and count lt {ITERATIONS}"]
+    lines += ["  " + line for line in case("good")]
+    lines += [f"  let good_ok = {search.passes}"]
+    lines += ["  " + line for line in case("bad")]
+    lines += [f"  let bad_ok = {search.passes}", "  let count = count + 1",
+              "  if good_ok eq 1 and bad_ok eq 0", "    let ends_ok = 1", "  else", "    let span = 2 * span",
+              "    if good_ok eq 0", f"      let good = bad {'-' if search.passing_low else '+'} span", "    end",
+              "    if bad_ok eq 1", f"      let bad = good {'+' if search.passing_low else '-'} span", "    end", "  end", "end",
+              "if ends_ok eq 0", '  echo "@unresolved bracket"', "  quit 1", "end"]
+    lines += [f"while abs(bad - good) gt {RESOLUTION:.6g} and count lt {ITERATIONS}", "  let middle = (good + bad) / 2"]
+    lines += ["  " + line for line in case("middle")]
+    lines += [f"  if {search.passes}", "    let good = middle", "  else", "    let bad = middle", "  end",
+              "  let count = count + 1", "end",
+              f"if abs(bad - good) gt {RESOLUTION:.6g}", '  echo "@unresolved bisection"', "  quit 1", "end",
+              'echo "@limit $&good $&bad $&count"']
+
+    # Run the cases that read the limit
+    for name, shift in search.checks:
+        lines += [f"let check = {shift.replace('limit', 'good')}"] + case("check") + [f'echo "@check {name} $&result"']
+    lines += ['echo "@done"', "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_search(text):
+    """(limit s, other end s, checks) from a search run; anything unresolved or unread fails."""
+    limit, checks, done = None, {}, False
+    for line in text.splitlines():
+        if not line.startswith("@"):
+            continue
+        match = RECORD.match(line.strip())
+        if not match:
+            raise BenchError(f"cannot read the line {line.strip()!r}")
+        kind, words = match[1], match[2].split()
+        try:
+            if kind == "unresolved":
+                raise BenchError(f"the search did not resolve its {' '.join(words) or 'limit'}")
+            if kind == "limit" and len(words) == 3:
+                limit = tuple(float(word) for word in words[:2])
+            elif kind == "check" and len(words) == 2:
+                checks[words[0]] = float(words[1])
+            elif kind == "done" and not words:
+                done = True
+            else:
+                raise BenchError(f"cannot read the line {line.strip()!r}")
+        except ValueError:
+            raise BenchError(f"cannot read the line {line.strip()!r}") from None
+    if limit is None or not done:
+        raise BenchError("the search printed no limit or did not reach its end")
+    if not all(math.isfinite(value) for value in (*limit, *checks.values())):
+        raise BenchError("the search printed a value that is not finite")
+    return limit[0], limit[1], checks
+
+
+def run(search, header, netlist, vdd, folder, ngspice="ngspice"):
+    """(limit, other end, checks) of one search, run in a folder of its own with one thread."""
+    folder = Path(folder, search.name)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    if not init.is_file():
+        raise BenchError(f"the kit's .spiceinit is not at {init}")
+    shutil.copy(init, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck(search, header, netlist, vdd))
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=1800, check=False)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    for line in text.splitlines():
+        if re.search(r"(?i)\berror\b|no such vector|singular matrix|timestep too small", line):
+            raise BenchError(f"{search.name}: ngspice said {line.strip()!r}")
+    try:
+        found = read_search(text)
+    except BenchError as error:
+        raise BenchError(f"{search.name}: {error} (see {folder / 'ngspice.log'})") from None
+    if result.returncode:
+        raise BenchError(f"{search.name}: ngspice exited with {result.returncode}")
+    return found
+
+
+# Searches of the input contract
+
+def clock(vdd, clk_slew):
+    """CLK low, rising at CLK_EDGE and high from then on."""
+    return f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} 10 {vdd:g})"
+
+
+def rise_setup(pin, a_slew, clk_slew, setup, vdd):
+    """Latest 50% crossing of a single rising input, against CLK 50%, that ends with Z above 90% of VDD."""
+    others = [f"V{name} {name} 0 0" for name in INPUTS if name != pin]
+    end = CLK_EDGE + HIGH_PHASE
+    return Search(
+        name=f"rise_{pin}_{a_slew * 1e12:g}_{clk_slew * 1e12:g}",
+        sources=(clock(vdd, clk_slew), f"V{pin} {pin} 0 pwl(0 0 {ramp(f'{CLK_EDGE:.6g}+shift', a_slew, True, vdd)} 10 {vdd:g})",
+                 *others, f"Cz Z 0 {LIGHT_LOAD:g}"),
+        stop=end, measure=f"meas tran score find v(z) at={end - 20e-12:.6g}", passes=f"result gt {0.9 * vdd:.6g}",
+        passing_low=True, low=-setup - 100e-12, high=150e-12,
+        checks=(("at_setup", f"{-setup:.6g}"), ("past_limit", f"limit + 1e-12")))
+
+
+def fall_setup(a_slew, clk_slew, setup, vdd):
+    """Latest 50% crossing of all eight inputs falling together that keeps Z below 10% of VDD in evaluation."""
+    sources = [f"V{name} {name} 0 pwl(0 {vdd:g} {ramp(f'{CLK_EDGE:.6g}+shift', a_slew, False, vdd)} 10 0)" for name in INPUTS]
+    end = CLK_EDGE + HIGH_PHASE
+    return Search(
+        name=f"fall_{a_slew * 1e12:g}_{clk_slew * 1e12:g}",
+        sources=(clock(vdd, clk_slew), *sources, f"Cz Z 0 {LIGHT_LOAD:g}"),
+        stop=end, measure=f"meas tran score max v(z) from={CLK_EDGE:.6g} to={end:.6g}", passes=f"result lt {0.1 * vdd:.6g}",
+        passing_low=True, low=-setup - 100e-12, high=200e-12,
+        checks=(("at_setup", f"{-setup:.6g}"), ("past_limit", "limit + 1e-12")))
+
+
+def low_width(clk_slew, width, vdd):
+    """Shortest CLK low phase after an evaluation with Z high that leaves Z below 10% of VDD in the next one."""
+    full_ramp = clk_slew / 0.6
+    fall = CLK_EDGE + HIGH_PHASE
+    end = fall + 2e-9
+    clk = (f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(fall, clk_slew, False, vdd)} "
+           f"{ramp(f'{fall:.6g}+shift', clk_slew, True, vdd)} 10 {vdd:g})")
+    a0 = f"VA0 A0 0 pwl(0 {vdd:g} {ramp(f'{fall + full_ramp / 2:.6g}', 20e-12, False, vdd)} 10 0)"
+    others = [f"V{name} {name} 0 0" for name in INPUTS[1:]]
+
+    # CLK must reach VSS between its edges, so the narrowest low phase tried is one full ramp
+    return Search(
+        name=f"low_width_{clk_slew * 1e12:g}",
+        sources=(clk, a0, *others, f"Cz Z 0 {LIGHT_LOAD:g}"), stop=end,
+        measure=f"meas tran again when v(clk)={vdd / 2:.6g} rise=2\nmeas tran score max v(z) from=$&again to={end:.6g}",
+        passes=f"result lt {0.1 * vdd:.6g}", passing_low=False, low=full_ramp + 1e-12, high=800e-12,
+        checks=(("at_liberty", f"{width:.6g}"), ("short", "limit - 1e-12")))
+
+
+def high_width(pin, clk_slew, width, vdd):
+    """Shortest CLK high phase in which Z, at max_capacitance with one input set up, reaches 90% of VDD."""
+    others = [f"V{name} {name} 0 0" for name in INPUTS if name != pin]
+    end = CLK_EDGE + 3e-9
+    clk = f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(f'{CLK_EDGE:.6g}+shift', clk_slew, False, vdd)} 10 0)"
+    return Search(
+        name=f"high_width_{pin}_{clk_slew * 1e12:g}",
+        sources=(clk, f"V{pin} {pin} 0 {vdd:g}", *others, f"Cz Z 0 {HEAVY_LOAD:g}"), stop=end,
+        measure=f"meas tran score max v(z) from={CLK_EDGE:.6g} to={end:.6g}", passes=f"result gt {0.9 * vdd:.6g}",
+        passing_low=False, low=50e-12, high=2.5e-9,
+        checks=(("at_liberty", f"{width:.6g}"), ("short", "limit - 1e-12")))
+
+
+def physical_hold(pin, a_slew, clk_slew, hold, vdd):
+    """Earliest fall of a single high input after CLK rises, 50% to 50%, that still ends with Z above 90% of VDD."""
+    others = [f"V{name} {name} 0 0" for name in INPUTS if name != pin]
+    end = CLK_EDGE + HIGH_PHASE
+    return Search(
+        name=f"hold_{pin}_{a_slew * 1e12:g}_{clk_slew * 1e12:g}",
+        sources=(clock(vdd, clk_slew), f"V{pin} {pin} 0 pwl(0 {vdd:g} {ramp(f'{CLK_EDGE:.6g}+shift', a_slew, False, vdd)} 10 0)",
+                 *others, f"Cz Z 0 {LIGHT_LOAD:g}"),
+        stop=end, measure=f"meas tran score find v(z) at={end - 20e-12:.6g}", passes=f"result gt {0.9 * vdd:.6g}",
+        passing_low=False, low=-50e-12, high=HIGH_PHASE - 100e-12,
+        checks=(("at_contract", f"{HIGH_PHASE + hold:.6g}"),))
+
+
+# Liberty figures
+
+def constraint_tables(library, pin, timing_type):
+    """{'rise_constraint': (a slews, clk slews, rows), 'fall_constraint': ...} of one check of pin against CLK, in s."""
+    group = library.one("cell", CELL).one("pin", pin)
+    found = [timing for timing in group.all("timing")
+             if timing.attributes.get("related_pin") == "CLK" and timing.attributes.get("timing_type") == timing_type]
+    if len(found) != 1:
+        raise LibertyError(f"{CELL} pin {pin} has {len(found)} {timing_type} checks against CLK")
+    tables = {}
+    for kind in ("rise_constraint", "fall_constraint"):
+        table = found[0].one(kind)
+        template = next(other for other in library.groups if other.kind.endswith("_template") and other.names == table.names[:1])
+        first, second, rows = liberty.table(library, table)
+        order = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+        if order == ("constrained_pin_transition", "related_pin_transition"):
+            tables[kind] = ([value * 1e-9 for value in first], [value * 1e-9 for value in second],
+                            [[value * 1e-9 for value in row] for row in rows])
+        elif order == ("related_pin_transition", "constrained_pin_transition"):
+            tables[kind] = ([value * 1e-9 for value in second], [value * 1e-9 for value in first],
+                            [[rows[i][j] * 1e-9 for i in range(len(first))] for j in range(len(second))])
+        else:
+            raise LibertyError(f"{CELL} {pin} {timing_type} uses the template variables {order}")
+    return tables
+
+
+def pulse_width(library, edge):
+    """min_pulse_width_high or _low of CLK, in s."""
+    pin = library.one("cell", CELL).one("pin", "CLK")
+    try:
+        value = float(pin.attributes[f"min_pulse_width_{edge}"])
+    except (KeyError, ValueError):
+        raise LibertyError(f"{CELL} CLK has no number min_pulse_width_{edge}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise LibertyError(f"{CELL} CLK min_pulse_width_{edge} is {value}")
+    return value * 1e-9
+
+
+def plan(library, vdd):
+    """Every search of one corner, with what its figures are judged against."""
+    searches = []
+    for pin in INPUTS:
+        tables = constraint_tables(library, pin, "setup_rising")
+        slews, clocks, rows = tables["rise_constraint"]
+        for i, a_slew in enumerate(slews):
+            for j, clk_slew in enumerate(clocks):
+                searches.append(("window", rows[i][j], rise_setup(pin, a_slew, clk_slew, rows[i][j], vdd)))
+
+    # The fall table is measured with all eight inputs together, so A0's stands for all
+    slews, clocks, rows = constraint_tables(library, "A0", "setup_rising")["fall_constraint"]
+    for i, a_slew in enumerate(slews):
+        for j, clk_slew in enumerate(clocks):
+            searches.append(("setup_fall", rows[i][j], fall_setup(a_slew, clk_slew, rows[i][j], vdd)))
+
+    # Pulse widths and hold at every CLK slew of the A0 tables
+    hold = constraint_tables(library, "A0", "hold_falling")["fall_constraint"]
+    high, low = pulse_width(library, "high"), pulse_width(library, "low")
+    for j, clk_slew in enumerate(clocks):
+        searches.append(("clk_low_width", low, low_width(clk_slew, low, vdd)))
+        searches.append(("clk_high_width", high, high_width("A0", clk_slew, high, vdd)))
+        searches.append(("hold", high, physical_hold("A0", slews[0], clk_slew, hold[2][0][j], vdd)))
+    return searches
+
+
+def figures(row, stated, limit, checks, vdd):
+    """(name, value) pairs that the specification rows judge, from one search."""
+    ps = 1e12
+    percent = 100 / vdd
+    if row == "window":
+        return [("window_margin_ps", (limit + stated) * ps), ("window_at_setup_pct", checks["at_setup"] * percent),
+                ("window_past_limit_pct", checks["past_limit"] * percent)]
+    if row == "setup_fall":
+        return [("fall_margin_ps", (limit + stated) * ps), ("fall_at_setup_pct", checks["at_setup"] * percent),
+                ("fall_past_limit_pct", checks["past_limit"] * percent)]
+    if row == "clk_low_width":
+        return [("low_margin_ps", (stated - limit) * ps), ("low_at_liberty_pct", checks["at_liberty"] * percent),
+                ("low_short_pct", checks["short"] * percent)]
+    if row == "clk_high_width":
+        return [("high_margin_ps", (stated - limit) * ps), ("high_at_liberty_pct", checks["at_liberty"] * percent),
+                ("high_short_pct", checks["short"] * percent)]
+    if row == "hold":
+        return [("hold_physical_ps", limit * ps), ("hold_inside_contract_ps", (stated - limit) * ps),
+                ("hold_at_contract_pct", checks["at_contract"] * percent)]
+    raise BenchError(f"no figures for the row {row}")
+
+
+def main():
+    try:
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"constraints: FAILED: the sign-off environment lacks {error}", file=sys.stderr)
+        return 1
+    try:
+        path = ROOT / f"lib/feedforward_domino_{corner}.lib"
+        if not path.is_file():
+            raise LibertyError(f"no Liberty for the {corner} corner at {path}")
+        searches = plan(liberty.read(path.read_text()), vdd)
+        workers = max(1, min(4, os.cpu_count() or 1))
+        print(f"constraints: {len(searches)} searches at {corner}, {workers} at a time", file=sys.stderr)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = [pool.submit(run, search, header, netlist, vdd, folder) for _, _, search in searches]
+            results = [future.result() for future in futures]
+    except (LibertyError, BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"constraints: FAILED: {error}", file=sys.stderr)
+        return 1
+    for (row, stated, search), (limit, _, checks) in zip(searches, results):
+        for name, value in figures(row, stated, limit, checks, vdd):
+            print(f"{name} = {value:.6g}")
+        print(f"constraints: {search.name}: limit {limit * 1e12:.2f} ps, stated {stated * 1e12:.2f} ps", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,126 @@
+"""Constraint testbench of npg_or8_1: searches, records and Liberty reading"""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+from benches import constraints
+from benches.constraints import BenchError
+from char import liberty
+from char.liberty import LibertyError
+
+VDD = 1.2
+
+
+def records(*lines):
+    return "\n".join(["ngspice banner", *lines])
+
+
+def test_a_resolved_search_is_read():
+    limit, other, checks = constraints.read_search(records("@limit 1.9e-11 1.93e-11 12", "@check at_setup 1.2",
+                                                           "@check past_limit 2e-7", "@done"))
+    assert (limit, other) == (1.9e-11, 1.93e-11)
+    assert checks == {"at_setup": 1.2, "past_limit": 2e-7}
+
+
+@pytest.mark.parametrize("text, words", [
+    (records("@unresolved bracket", "@done"), "did not resolve its bracket"),
+    (records("@limit 1e-11 1.1e-11 9"), "did not reach its end"),
+    (records("@check at_setup 1.2", "@done"), "no limit"),
+    (records("@limit 1e-11 l.1e-11 9", "@done"), "cannot read"),
+    (records("@limit 1e-11 9", "@done"), "cannot read"),
+    (records("@limit 1e-11 1.1e-11 9", "@check at_setup nan", "@done"), "not finite"),
+    (records("@limit 1e-11 1.1e-11 9", "@surprise 1", "@done"), "cannot read"),
+    ("", "no limit"),
+])
+def test_an_unresolved_garbled_or_missing_search_fails(text, words):
+    with pytest.raises(BenchError, match=words):
+        constraints.read_search(text)
+
+
+@pytest.mark.parametrize("passing_low", [True, False])
+def test_the_bracket_widens_away_from_the_passing_end(passing_low):
+    search = constraints.Search("probe", ("Vx x 0 {shift}",), 1e-9, "meas tran score find v(x) at=1e-10",
+                                "result gt 0.5", passing_low, low=-1e-11, high=2e-11)
+    text = constraints.deck(search, "header.spice", "cells.spice", VDD)
+    good, bad = (-1e-11, 2e-11) if passing_low else (2e-11, -1e-11)
+    assert f"let good = {good:.6g}" in text and f"let bad = {bad:.6g}" in text
+    sign = "-" if passing_low else "+"
+    assert f"let good = bad {sign} span" in text
+    assert f"let bad = good {'+' if passing_low else '-'} span" in text
+
+    # Every comparison is a word, because > and < redirect output in ngspice's control language
+    control = text.split(".control")[1]
+    assert ">" not in control.replace('echo "', "") and "<" not in control
+
+
+def test_each_row_reports_the_margin_with_the_right_sense():
+    # a limit 19 ps after CLK and a setup of 5 ps before it leave 24 ps
+    assert constraints.figures("window", 5e-12, 19e-12, {"at_setup": 1.2, "past_limit": 0.0}, VDD)[0] == \
+        ("window_margin_ps", pytest.approx(24))
+    # a measured low phase of 280 ps and a stated 300 ps leave 20 ps; the other order is negative
+    assert constraints.figures("clk_low_width", 300e-12, 280e-12, {"at_liberty": 0, "short": 1}, VDD)[0][1] == \
+        pytest.approx(20)
+    assert constraints.figures("clk_low_width", 280e-12, 300e-12, {"at_liberty": 0, "short": 1}, VDD)[0][1] == \
+        pytest.approx(-20)
+    assert constraints.figures("hold", 600e-12, 94e-12, {"at_contract": 1.2}, VDD)[1] == \
+        ("hold_inside_contract_ps", pytest.approx(506))
+    with pytest.raises(BenchError):
+        constraints.figures("nokit", 1e-12, 1e-12, {}, VDD)
+
+
+def library(first, second, first_values=(0.01, 0.02), second_values=(0.03, 0.04, 0.05)):
+    """A one-pin Liberty whose setup tables grow 1 ps along the first index and 10 ps along the second."""
+    rows = [", ".join(f"{0.001 * i + 0.01 * j:.3f}" for j in range(len(second_values))) for i in range(len(first_values))]
+    values = ", ".join(f'"{row}"' for row in rows)
+    return liberty.read(f"""library (probe) {{
+  lu_table_template (check) {{ variable_1 : {first}; variable_2 : {second};
+    index_1 ("{', '.join(map(str, first_values))}"); index_2 ("{', '.join(map(str, second_values))}"); }}
+  cell (npg_or8_1) {{
+    pin (A0) {{ direction : input;
+      timing () {{ related_pin : "CLK"; timing_type : setup_rising;
+        rise_constraint (check) {{ values ({values}); }} fall_constraint (check) {{ values ({values}); }} }} }}
+    pin (CLK) {{ direction : input; clock : true; min_pulse_width_high : 0.6; min_pulse_width_low : 0.3; }}
+  }}
+}}""")
+
+
+def test_constraint_tables_are_read_in_either_template_order():
+    plain = constraints.constraint_tables(library("constrained_pin_transition", "related_pin_transition"), "A0",
+                                          "setup_rising")["rise_constraint"]
+    assert plain[0] == pytest.approx([1e-11, 2e-11]) and plain[1] == pytest.approx([3e-11, 4e-11, 5e-11])
+    assert plain[2][1][2] == pytest.approx(0.021e-9)
+
+    # the same figures with the indices exchanged must land on the same input and CLK slews
+    turned = constraints.constraint_tables(library("related_pin_transition", "constrained_pin_transition",
+                                                   (0.03, 0.04, 0.05), (0.01, 0.02)), "A0", "setup_rising")["rise_constraint"]
+    assert turned[0] == pytest.approx([1e-11, 2e-11]) and turned[1] == pytest.approx([3e-11, 4e-11, 5e-11])
+    assert turned[2][1][2] == pytest.approx(0.012e-9)
+
+
+def test_missing_checks_and_widths_fail():
+    probe = library("constrained_pin_transition", "related_pin_transition")
+    with pytest.raises(LibertyError, match="hold_falling"):
+        constraints.constraint_tables(probe, "A0", "hold_falling")
+    with pytest.raises(LibertyError):
+        constraints.constraint_tables(probe, "A1", "setup_rising")
+    with pytest.raises(LibertyError, match="uses the template variables"):
+        constraints.constraint_tables(library("input_net_transition", "related_pin_transition"), "A0", "setup_rising")
+    assert constraints.pulse_width(probe, "high") == pytest.approx(0.6e-9)
+    probe.one("cell", "npg_or8_1").one("pin", "CLK").attributes.pop("min_pulse_width_low")
+    with pytest.raises(LibertyError, match="min_pulse_width_low"):
+        constraints.pulse_width(probe, "low")
+
+
+def test_a_failing_ngspice_run_fails_the_search(tmp_path):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho '@limit 1e-11 1.1e-11 9'\necho 'Error: unknown subckt: npg_or8_1'\necho '@done'\n")
+    fake.chmod(0o755)
+    search = constraints.rise_setup("A0", 1e-10, 1e-10, 2e-11, VDD)
+    with pytest.raises(BenchError, match="unknown subckt"):
+        constraints.run(search, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path / "runs", str(fake))
+    fake.write_text("#!/bin/sh\necho '@limit 1e-11 1.1e-11 9'\necho '@done'\nexit 3\n")
+    with pytest.raises(BenchError, match="exited with 3"):
+        constraints.run(search, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path / "runs", str(fake))
