@@ -6,14 +6,14 @@ Every width below was chosen from ngspice runs of the schematic with the kit's m
 | --- | --- | --- |
 | MA0 to MA7 (inputs) | 0.80 / 0.13 | At 0.5 um with a 0.9 um footer, CLK to Z into 0.1 pF was 463 ps at tt, slower than the kit's OR8 pair (433 ps). |
 | MF (footer) | 1.60 / 0.13 | Twice one input, so that a single input sees the footer as a small series resistance. Drawn as two fingers. |
-| MPG (precharge of G) | 0.60 / 0.13 | Restores G within the shortest CLK low phase that F allows. |
+| MPG (precharge of G) | 0.60 / 0.13 | The size of the rough schematic of the design review. The CLK low width that Liberty states is set by F, not by G, in the constraint bench. |
 | delay element | as npg_dly_1 | P is CLK delayed by the tau of npg_dly_1, so the tau rows of npg_dly_1 also set the window of this cell. |
 | Mpc, Mc | 1.20 / 0.13 | At 1.0 um the pulse at U fell to 0.91 V at ss and CLK to Z slowed by 15 to 37 ps. |
 | Mn | 0.30 / 0.13 | Ends the pulse at U once P has risen. |
 | Mr | 0.30 / 0.13 | Holds U low through precharge. It is gated by n1, the inverted clock, and is off in evaluation. |
 | Mn2 | 1.20 / 0.13 | Four times Mp2. Going from 0.9 um to 1.2 um (with the larger output inverter) took 49 ps off CLK to Z at tt. |
 | Mp2 | 0.30 / 0.13 | Has the whole precharge phase to restore F, against NK. |
-| PK, NK | 0.15 / 0.13, 0.15 / 0.50 | The weakest keepers that hold F. NK is long so that Mp2 overcomes it at the start of precharge. |
+| PK, NK | 0.15 / 0.13, 0.15 / 0.50 | The smallest width the kit allows. NK is long so that Mp2 overcomes it at the start of precharge, because at 0.15 / 0.13 it kept F low at ss in the rough schematic of the design review. Their hold over 10 us is judged by the f_hold and z_hold rows. |
 | inverter of F (for PK and NK) | 0.15 / 0.13 and 0.30 / 0.13 | Drives only the two keepers, so it does not load F. |
 | output inverter | 0.90 / 0.13 and 1.36 / 0.13 | The widest single fingers that the row's diffusion bands hold, for the 0.1 pF max_capacitance. |
 
