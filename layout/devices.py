@@ -104,3 +104,142 @@ def draw_inverter_chain(row, stages, left):
         left = right + ACTIV_SPACE
     return placed
 
+
+
+# Shared-diffusion strips, for cells that pack many devices in one band
+NMOS_CHANNEL_BOTTOM = 480
+PMOS_CHANNEL_TOP = 3300
+CONT_TO_GATE_NOTCH = 140
+COLUMN_HALF = CONTACT // 2 + CONT_IN_ACTIV
+POLY_PAD_HALF = CONTACT // 2 + POLY_IN_CONT
+VIA = 190
+VIA_M1_SIDE = 10
+VIA_M1_END = 50
+VIA_M2_SIDE = 5
+VIA_M2_END = 50
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One finger: channel width and length in nm, and where its channel sits."""
+
+    width: int
+    length: int = 130
+    edge: int | None = None
+
+    def channel(self, band):
+        if band == "n":
+            bottom = NMOS_CHANNEL_BOTTOM if self.edge is None else self.edge
+            return bottom, bottom + self.width
+        top = PMOS_CHANNEL_TOP if self.edge is None else self.edge
+        return top - self.width, top
+
+
+class Strip:
+    """Transistors of one band sharing source and drain columns, laid out left to right.
+
+    Add columns and gates in turn with column() and gate(), starting and ending with a
+    column, then call draw(). A column lists the bottom edges of its contacts. A gate sits
+    CONT_TO_GATE from a contact column of the same height as its channel, and
+    CONT_TO_GATE_NOTCH from a taller one, so that the poly keeps its space to the wider
+    diffusion. Positions in nm are in `x` by name after draw().
+    """
+
+    def __init__(self, row, band, left):
+        if band not in ("n", "p"):
+            raise TemplateError(f"{row.name}: band {band!r} is neither 'n' nor 'p'")
+        self.row = row
+        self.band = band
+        self.left = left
+        self.parts = []
+        self.x = {}
+
+    def column(self, name, contacts, low=None, high=None):
+        if self.parts and self.parts[-1][0] == "column":
+            raise TemplateError(f"{self.row.name}: column {name} follows another column")
+        self.parts.append(("column", name, sorted(contacts), low, high))
+        return self
+
+    def gate(self, name, mos, before=None, after=None):
+        if not self.parts or self.parts[-1][0] != "column":
+            raise TemplateError(f"{self.row.name}: gate {name} does not follow a column")
+        self.parts.append(("gate", name, mos, before, after))
+        return self
+
+    def _column_extent(self, index):
+        _, name, contacts, low, high = self.parts[index]
+        spans = []
+        for neighbour in (index - 1, index + 1):
+            if 0 <= neighbour < len(self.parts):
+                spans.append(self.parts[neighbour][2].channel(self.band))
+        spans += [(bottom - CONT_IN_ACTIV, bottom + CONTACT + CONT_IN_ACTIV) for bottom in contacts]
+        bottom = min(span[0] for span in spans) if low is None else low
+        top = max(span[1] for span in spans) if high is None else high
+        return bottom, top
+
+    def draw(self):
+        row = self.row
+        if not self.parts or self.parts[-1][0] != "column":
+            raise TemplateError(f"{row.name}: a strip must end with a column")
+        extents = {index: self._column_extent(index) for index, part in enumerate(self.parts) if part[0] == "column"}
+
+        # Place columns and gates
+        x = self.left
+        positions = []
+        for index, part in enumerate(self.parts):
+            if part[0] == "gate":
+                mos = part[2]
+                channel = mos.channel(self.band)
+                before = CONT_TO_GATE if extents[index - 1] == channel else CONT_TO_GATE_NOTCH
+                after = CONT_TO_GATE if extents[index + 1] == channel else CONT_TO_GATE_NOTCH
+                before = before if part[3] is None else part[3]
+                after = after if part[4] is None else part[4]
+                gate = x + CONTACT // 2 + before + mos.length // 2
+                positions.append(gate)
+                x = gate + mos.length // 2 + after + CONTACT // 2
+            else:
+                positions.append(x)
+        for part, position in zip(self.parts, positions):
+            self.x[part[1]] = position
+
+        # Draw diffusion, gates and contacts
+        for index, (part, position) in enumerate(zip(self.parts, positions)):
+            if part[0] == "column":
+                bottom, top = extents[index]
+                row.box("Activ", position - COLUMN_HALF, bottom, position + COLUMN_HALF, top)
+                for contact in part[2]:
+                    row.box("Cont", position - CONTACT // 2, contact, position + CONTACT // 2, contact + CONTACT)
+            else:
+                mos = part[2]
+                bottom, top = mos.channel(self.band)
+                row.box("Activ", positions[index - 1], bottom, positions[index + 1], top)
+                half = mos.length // 2
+                row.box("GatPoly", position - half, bottom - GATE_ENDCAP, position + half, top + GATE_ENDCAP)
+        return self.x
+
+    @property
+    def right(self):
+        return self.x[self.parts[-1][1]]
+
+
+def poly_contact(row, x, y, metal="across"):
+    """Contact a gate at (x, contact bottom y): poly pad, contact and a Metal1 pad.
+
+    The Metal1 pad takes its end caps across (left and right) or along (above and below).
+    """
+    row.box("Cont", x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
+    row.box("GatPoly", x - POLY_PAD_HALF, y - POLY_IN_CONT, x + POLY_PAD_HALF, y + CONTACT + POLY_IN_CONT)
+    if metal == "across":
+        return row.box("Metal1", x - CONTACT // 2 - M1_ENDCAP, y, x + CONTACT // 2 + M1_ENDCAP, y + CONTACT)
+    return row.box("Metal1", x - CONTACT // 2, y - M1_ENDCAP, x + CONTACT // 2, y + CONTACT + M1_ENDCAP)
+
+
+def via1(row, x, y, metal1="across", metal2="across"):
+    """Draw a Via1 centred at (x, y) with its Metal1 and Metal2 enclosures."""
+    half = VIA // 2
+    row.box("Via1", x - half, y - half, x + half, y + half)
+    for layer, side, end, orientation in (("Metal1", VIA_M1_SIDE, VIA_M1_END, metal1), ("Metal2", VIA_M2_SIDE, VIA_M2_END, metal2)):
+        if orientation == "across":
+            row.box(layer, x - half - end, y - half - side, x + half + end, y + half + side)
+        else:
+            row.box(layer, x - half - side, y - half - end, x + half + side, y + half + end)

@@ -15,6 +15,8 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Via1": (19, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
@@ -86,6 +88,11 @@ class RowCell:
         text = db.Text(net, db.Trans((left + right) // 2 // GRID * GRID, (bottom + top) // 2 // GRID * GRID))
         self.cell.shapes(self.layers["Metal1.text"]).insert(text)
         self.pins.setdefault(net, direction)
+
+    def label(self, net, x, y):
+        """Name an inner net with a Metal1 text that is not a pin."""
+        text = db.Text(net, db.Trans(x // GRID * GRID, y // GRID * GRID))
+        self.cell.shapes(self.layers["Metal1.text"]).insert(text)
 
     def _draw_frame(self):
         width = self.width
