@@ -22,28 +22,35 @@ def rectangles(region):
     for polygon in region.each_merged():
         for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             if not part.is_box():
-                raise LefError(f"non-rectangular Metal1 piece {part}")
+                raise LefError(f"non-rectangular metal piece {part}")
             boxes.append(part.bbox())
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
 def read_pins(layout, cell):
-    """Return each labelled net's Metal1 region and the Metal1 left over."""
+    """Return each pin's Metal1 region, the Metal1 left over and the inner net names.
+
+    A label on a Metal1.pin shape names a pin. A label off every pin shape names an
+    inner net for probing: it must sit on Metal1 that no pin owns, and it is left out
+    of the abstract.
+    """
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1"])))
     pin_shapes = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1.pin"])))
     metal_pieces = list(metal.merged().each())
     nets = {}
+    inner = {}
     for shape in cell.shapes(layout.layer(*LAYERS["Metal1.text"])).each():
         if not shape.is_text():
             continue
         name = shape.text.string
         point = shape.text.trans.disp.to_p()
         marker = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        if (pin_shapes & marker).is_empty():
-            raise LefError(f"label {name} does not sit on a Metal1 pin shape")
         pieces = [piece for piece in metal_pieces if not (db.Region(piece) & marker).is_empty()]
         if len(pieces) != 1:
             raise LefError(f"label {name} touches {len(pieces)} Metal1 pieces")
+        if (pin_shapes & marker).is_empty():
+            inner.setdefault(name, db.Region()).insert(pieces[0])
+            continue
         region = nets.setdefault(name, db.Region())
         region.insert(pieces[0])
     if not nets:
@@ -51,7 +58,12 @@ def read_pins(layout, cell):
     used = db.Region()
     for region in nets.values():
         used += region
-    return nets, metal - used
+    for name, region in inner.items():
+        if name in nets:
+            raise LefError(f"inner label {name} has the name of a pin")
+        if not (region & used).is_empty():
+            raise LefError(f"inner label {name} sits on the metal of a pin")
+    return nets, metal - used, sorted(inner)
 
 
 def fmt(value):
@@ -73,7 +85,8 @@ def write_lef(gds_path, directions):
         raise LefError(f"{cell.name}: prBoundary {boundary} is not a row cell outline")
     if boundary.width() % SITE:
         raise LefError(f"{cell.name}: width {boundary.width()} nm is not a whole number of sites")
-    nets, obstruction = read_pins(layout, cell)
+    nets, obstruction, _ = read_pins(layout, cell)
+    upper = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal2"])))
     missing = sorted(set(nets) - set(directions) - set(POWER))
     if missing:
         raise LefError(f"{cell.name}: no direction for pins {missing}")
@@ -104,11 +117,14 @@ def write_lef(gds_path, directions):
         for box in rectangles(nets[name]):
             lines.append(f"        RECT {fmt(box.left)} {fmt(box.bottom)} {fmt(box.right)} {fmt(box.top)} ;")
         lines += ["    END", f"  END {name}"]
-    boxes = rectangles(obstruction)
-    if boxes:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for box in boxes:
-            lines.append(f"      RECT {fmt(box.left)} {fmt(box.bottom)} {fmt(box.right)} {fmt(box.top)} ;")
+    layers = [(name, rectangles(region)) for name, region in (("Metal1", obstruction), ("Metal2", upper))]
+    if any(boxes for _, boxes in layers):
+        lines.append("  OBS")
+        for name, boxes in layers:
+            if boxes:
+                lines.append(f"    LAYER {name} ;")
+                for box in boxes:
+                    lines.append(f"      RECT {fmt(box.left)} {fmt(box.bottom)} {fmt(box.right)} {fmt(box.top)} ;")
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

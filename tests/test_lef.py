@@ -2,7 +2,6 @@
 
 import os
 
-import klayout.db as db
 import pytest
 
 from layout.lef import LefError, generator_pins, write_lef
@@ -11,12 +10,16 @@ from layout.template import RowCell
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def small_cell(path, width=0.96, label_on_pin=True, second_top=False):
+def small_cell(path, width=0.96, inner=None, second_top=False, upper=False):
     row = RowCell("probe_cell", width)
     row.pin("A", 150, 1535, 450, 1835, "input")
+    row.box("Metal1", 450, 1600, 560, 1760)
     row.box("Metal1", 600, 600, 760, 2600)
-    if not label_on_pin:
-        row.cell.shapes(row.layers["Metal1.text"]).insert(db.Text("B", db.Trans(680, 1000)))
+    if inner:
+        name, x, y = inner
+        row.label(name, x, y)
+    if upper:
+        row.box("Metal2", 100, 2400, 860, 2600)
     if second_top:
         row.layout.create_cell("stray")
     row.write(str(path))
@@ -29,6 +32,7 @@ def test_pins_and_obstruction(tmp_path):
     assert "SITE CoreSite ;" in text
     assert "PIN A\n    DIRECTION INPUT ;" in text
     assert "RECT 0.15 1.535 0.45 1.835 ;" in text
+    assert "RECT 0.45 1.6 0.56 1.76 ;" in text.split("  OBS\n")[0]
     assert "USE POWER ;" in text and "USE GROUND ;" in text
     obstruction = text.split("  OBS\n")[1]
     assert "RECT 0.6 0.6 0.76 2.6 ;" in obstruction
@@ -39,9 +43,37 @@ def test_missing_gds_fails(tmp_path):
         write_lef(str(tmp_path / "none.gds"), {"A": "input"})
 
 
-def test_label_off_pin_fails(tmp_path):
-    with pytest.raises(LefError, match="does not sit on a Metal1 pin"):
-        write_lef(small_cell(tmp_path / "a.gds", label_on_pin=False), {"A": "input"})
+def test_inner_label_left_out(tmp_path):
+    text = write_lef(small_cell(tmp_path / "a.gds", inner=("B", 680, 1000)), {"A": "input"})
+    assert "PIN B" not in text
+    assert "RECT 0.6 0.6 0.76 2.6 ;" in text.split("  OBS\n")[1]
+
+
+def test_inner_label_off_metal_fails(tmp_path):
+    with pytest.raises(LefError, match="touches 0 Metal1 pieces"):
+        write_lef(small_cell(tmp_path / "a.gds", inner=("B", 680, 2700)), {"A": "input"})
+
+
+def test_inner_label_on_pin_metal_fails(tmp_path):
+    with pytest.raises(LefError, match="metal of a pin"):
+        write_lef(small_cell(tmp_path / "a.gds", inner=("B", 520, 1680)), {"A": "input"})
+
+
+def test_inner_label_named_as_pin_fails(tmp_path):
+    with pytest.raises(LefError, match="name of a pin"):
+        write_lef(small_cell(tmp_path / "a.gds", inner=("A", 680, 1000)), {"A": "input"})
+
+
+def test_label_on_pin_without_direction_fails(tmp_path):
+    with pytest.raises(LefError, match="no direction for pins \\['A'\\]"):
+        write_lef(small_cell(tmp_path / "a.gds", inner=("B", 680, 1000)), {})
+
+
+def test_metal2_obstruction(tmp_path):
+    text = write_lef(small_cell(tmp_path / "a.gds", upper=True), {"A": "input"})
+    obstruction = text.split("  OBS\n")[1]
+    assert "    LAYER Metal2 ;\n      RECT 0.1 2.4 0.86 2.6 ;" in obstruction
+    assert "LAYER Metal2" not in text.split("  OBS\n")[0]
 
 
 def test_two_top_cells_fail(tmp_path):
@@ -69,3 +101,8 @@ def test_garbled_gds_fails(tmp_path):
 def test_npg_dly_1_generator_directions():
     pins = generator_pins(os.path.join(ROOT, "cells", "npg_dly_1", "npg_dly_1.py"))
     assert pins == {"A": "input", "X": "output"}
+
+
+def test_npg_or8_1_generator_directions():
+    pins = generator_pins(os.path.join(ROOT, "cells", "npg_or8_1", "npg_or8_1.py"))
+    assert pins == {**{f"A{index}": "input" for index in range(8)}, "CLK": "input", "Z": "output"}
