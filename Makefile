@@ -1,6 +1,6 @@
 # feedforward-domino build
 
-CELLS := npg_dly_1
+CELLS := npg_dly_1 npg_or8_1
 CORNERS := tt ss ff
 CONFIG := signoff/feedforward-domino.toml
 PYTHON := .venv/bin/python

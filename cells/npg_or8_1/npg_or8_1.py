@@ -1,0 +1,335 @@
+"""npg_or8_1 layout"""
+
+import sys
+
+from layout.devices import Mos, Strip, poly_contact, via1
+from layout.template import RowCell, TemplateError
+
+SITES = 33
+MC_WIDTH = 1200
+
+# Input strip columns
+S1_LEFT = 570
+PITCH = 510
+
+
+def place(row):
+    x = {}
+
+    # Draw the input strip: footer fingers at both ends, inputs between
+    strip = Strip(row, "n", S1_LEFT)
+    nets = ["VSS", "FOOT", "G", "FOOT", "G", "FOOT", "G", "FOOT", "G", "FOOT", "VSS"]
+    gates = ["MFa"] + [f"MA{index}" for index in range(8)] + ["MFb"]
+    for index, net in enumerate(nets):
+        strip.column(f"s{index}", [1050] if net == "G" else [550])
+        if index < len(gates):
+            strip.gate(gates[index], Mos(800))
+    x.update(strip.draw())
+
+    # Draw the precharge device over the left footer finger
+    strip = Strip(row, "p", x["s0"])
+    strip.column("mpg_g", [2900]).gate("MPG", Mos(600)).column("mpg_vdd", [2900])
+    x.update(strip.draw())
+
+    # Draw the delay chain, last stage first
+    c10 = x["s10"]
+    strip = Strip(row, "n", c10 + PITCH)
+    strip.column("inv4_p", [550, 890]).gate("MDN4", Mos(740)).column("inv4_vss", [550, 890])
+    x.update(strip.draw())
+    strip = Strip(row, "p", c10)
+    strip.column("mdp4_vdd_a", [2940]).gate("MDP4b", Mos(560)).column("inv4_pp", [2940])
+    strip.gate("MDP4a", Mos(560)).column("mdp4_vdd_b", [2940])
+    x.update(strip.draw())
+
+    strip = Strip(row, "n", x["inv4_vss"] + PITCH)
+    strip.column("inv3_n3", [550]).gate("MDN3", Mos(420)).column("inv3_vss", [550])
+    x.update(strip.draw())
+    strip = Strip(row, "p", x["inv3_n3"])
+    strip.column("inv3_n3p", [2730, 3070]).gate("MDP3", Mos(640)).column("inv3_vdd", [2730, 3070])
+    x.update(strip.draw())
+
+    strip = Strip(row, "n", x["inv3_vss"] + PITCH)
+    strip.column("inv2_n2", [550]).gate("MDN2", Mos(420)).column("inv21_vss", [550])
+    strip.gate("MDN1", Mos(420), before=130).column("inv1_n1", [550])
+    x.update(strip.draw())
+    strip = Strip(row, "p", x["inv2_n2"])
+    strip.column("inv2_n2p", [2730, 3070]).gate("MDP2", Mos(640)).column("inv21_vdd", [2730, 3070])
+    strip.gate("MDP1", Mos(640), before=130).column("inv1_n1p", [2730, 3070])
+    x.update(strip.draw())
+
+    # Draw the pulse generator, the evaluation pull-down of F and the keeper inverter
+    strip = Strip(row, "n", x["inv1_n1"] + PITCH)
+    strip.column("npg_vss", [550]).gate("MR", Mos(300)).column("npg_u", [550])
+    strip.gate("MN", Mos(300)).column("npg_vss2", [430]).gate("MN2a", Mos(600)).column("mn2_f", [700])
+    strip.gate("MN2b", Mos(600)).column("mn2_vss", [700]).gate("MKN", Mos(150)).column("mkn_k", [515])
+    x.update(strip.draw())
+    strip = Strip(row, "p", x["npg_vss"])
+    strip.column("mc_u", [2130]).gate("MC", Mos(MC_WIDTH, edge=3260)).column("npg_c", [])
+    strip.gate("MPC", Mos(1200, edge=3260)).column("mpc_vdd", [2670, 3010])
+    x.update(strip.draw())
+    strip = Strip(row, "p", x["mn2_f"])
+    strip.column("mp2_f", [3070]).gate("MP2", Mos(300)).column("mp2_vdd", [3070])
+    strip.gate("MKP", Mos(300), before=140, after=140).column("mkp_k", [3070])
+    x.update(strip.draw())
+
+    # Draw the output keeper, its own source contact first
+    strip = Strip(row, "n", x["mkn_k"] + PITCH)
+    strip.column("mnk_vss", [515]).gate("MNK", Mos(150, 500)).column("mnk_f", [515])
+    x.update(strip.draw())
+    strip = Strip(row, "p", x["mnk_vss"])
+    strip.column("mpk_vdd", [3080]).gate("MPK", Mos(150), before=325, after=325).column("mpk_f", [3080])
+    x.update(strip.draw())
+
+    # Draw the output inverter
+    strip = Strip(row, "n", x["mnk_f"] + PITCH)
+    strip.column("mzn_vss", [550, 890]).gate("MZN", Mos(900)).column("z_n", [550, 890])
+    x.update(strip.draw())
+    strip = Strip(row, "p", x["mzn_vss"])
+    strip.column("mzp_vdd_a", [2900]).gate("MZPa", Mos(680)).column("z_p", [2900])
+    strip.gate("MZPb", Mos(680)).column("mzp_vdd_b", [2900])
+    x.update(strip.draw())
+    return x
+
+
+# Wiring heights in nm (contact bottoms and Metal1 tracks)
+FOOT_BUS = (440, 600)
+G_BUS = (1050, 1210)
+A_CONTACT = 1600
+A_PAD = (1535, 1965)
+G_VIA = 1250
+CLK_VIA = 2520
+CLK_CONTACT = 2380
+N3_LOW = 1360
+N3_HIGH = 2040
+P_HIGH = 1700
+P_LOW = 1380
+CHAIN_LOW = 1040
+CHAIN_HIGH = 2230
+GATE_VIA = 1825
+U_LOW = 770
+U_HIGH = 2130
+U_CONTACT = 1250
+F_TRACK = 1600
+K_LOW = 860
+K_HIGH = 2700
+TRACK = 160
+TRACK_X = 480
+TRACK_Y = 420
+HALF_BOX = (105, 145)
+
+
+def metal(row, left, bottom, right, top):
+    row.box("Metal1", min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+
+
+def poly(row, left, bottom, right, top):
+    row.box("GatPoly", min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+
+
+def rail_strap(row, x, contact, down):
+    """Strap a supply column from its contacts to the rail."""
+    if down:
+        metal(row, x - 130, 0, x + 130, contact + 160)
+    else:
+        metal(row, x - 130, contact, x + 130, 3780)
+
+
+def gate_contact(row, gate, bottom, offset=150):
+    """Contact a gate beside it, away from the drain strap on the other side."""
+    poly(row, gate - 65, bottom - 70, gate + 65, bottom + 230)
+    poly_contact(row, gate + offset, bottom)
+    return gate + offset
+
+
+def input_pad(gate):
+    """Metal1 pad over a gate contact that holds a Via1 site on the nearest track."""
+    track = round(gate / TRACK_X) * TRACK_X
+    if abs(gate - track) > 115:
+        raise TemplateError(f"gate at {gate} nm is {gate - track} nm from the Metal1 track at {track} nm")
+    return min(gate - 80, track - HALF_BOX[0]), max(gate + 80, track + HALF_BOX[0])
+
+
+def wire(row, x):
+    # Supply straps
+    for name in ("s0", "s10", "inv4_vss", "inv3_vss", "inv21_vss", "npg_vss"):
+        rail_strap(row, x[name], 550 if name != "inv4_vss" else 890, True)
+    rail_strap(row, x["mnk_vss"], 515, True)
+    rail_strap(row, x["npg_vss2"], 430, True)
+    rail_strap(row, x["mn2_vss"], 700, True)
+    rail_strap(row, x["mzn_vss"], 890, True)
+    for name, contact in (("mpg_vdd", 2900), ("mdp4_vdd_a", 2940), ("mdp4_vdd_b", 2940), ("inv3_vdd", 2730),
+                          ("inv21_vdd", 2730), ("mpc_vdd", 2670), ("mp2_vdd", 3070), ("mzp_vdd_a", 2900),
+                          ("mzp_vdd_b", 2900)):
+        rail_strap(row, x[name], contact, False)
+
+    # Tie the footer fingers and the input sources together below the strip
+    foot = [x[f"s{index}"] for index in (1, 3, 5, 7, 9)]
+    for column in foot:
+        metal(row, column - 130, FOOT_BUS[0], column + 130, 710)
+    metal(row, foot[0] - 130, FOOT_BUS[0], foot[-1] + 130, FOOT_BUS[1])
+
+    # Collect G over the strip and raise it to the precharge drain
+    metal(row, x["s0"] - 80, G_BUS[0], x["s8"] + 130, G_BUS[1])
+    metal(row, x["s0"] - 80, G_BUS[0], x["s0"] + 80, 3110)
+    row.label("G", x["s4"], (G_BUS[0] + G_BUS[1]) // 2)
+
+    # Bring the input gates up to their pins
+    for index in range(8):
+        gate = x[f"MA{index}"]
+        poly(row, gate - 65, 1280, gate + 65, A_CONTACT)
+        row.box("Cont", gate - 80, A_CONTACT, gate + 80, A_CONTACT + 160)
+        poly(row, gate - 150, A_CONTACT - 70, gate + 150, A_CONTACT + 230)
+        left, right = input_pad(gate)
+        row.pin(f"A{index}", left, A_PAD[0], right, A_PAD[1], "input")
+
+    # Join the left footer finger to the precharge gate and contact it at the clock via
+    mfa, s1 = x["MFa"], x["s1"]
+    poly(row, mfa - 65, 1460, mfa + 65, 2520)
+    poly(row, mfa - 65, CLK_CONTACT - 70, s1 + 150, CLK_CONTACT + 230)
+    row.box("Cont", s1 - 80, CLK_CONTACT, s1 + 80, CLK_CONTACT + 160)
+    metal(row, s1 - 145, CLK_CONTACT, s1 + 145, CLK_VIA + 105)
+    via1(row, s1, CLK_VIA)
+
+    # Contact the right footer finger at the clock via
+    mfb = x["MFb"]
+    poly(row, mfb - 65, 1460, mfb + 65, CLK_CONTACT)
+    row.box("Cont", mfb - 80, CLK_CONTACT, mfb + 80, CLK_CONTACT + 160)
+    poly(row, mfb - 150, CLK_CONTACT - 70, mfb + 150, CLK_CONTACT + 230)
+    metal(row, mfb - 145, CLK_CONTACT - 90, mfb + 145, CLK_VIA + 105)
+    via1(row, mfb, CLK_VIA)
+
+    # Join each delay stage gate across the channel
+    for name, bottom, top in (("MDN4", 1400, 2560), ("MDN3", 1080, 2480), ("MDN2", 1080, 2480), ("MDN1", 1080, 2480)):
+        poly(row, x[name] - 65, bottom, x[name] + 65, top)
+    poly(row, x["MDP4b"] - 65, 2470, x["MDP4a"] + 65, 2600)
+
+    # Strap P at the last stage and run it back to the pulse generator
+    p_column = x["inv4_p"]
+    metal(row, p_column - 80, 500, p_column + 80, 3150)
+    metal(row, p_column - 80, P_HIGH, x["inv3_vss"] + 80, P_HIGH + TRACK)
+    metal(row, x["inv3_vss"] - 80, P_LOW, x["inv3_vss"] + 80, P_HIGH + TRACK)
+    metal(row, x["inv3_vss"] - 80, P_LOW, x["MN"] - 100, P_LOW + TRACK)
+    gate_contact(row, x["MN"], P_LOW, -100)
+    poly(row, x["MN"] - 65, 960, x["MN"] + 65, 1880)
+    row.label("P", p_column, P_HIGH + TRACK // 2)
+
+    # Feed n3 to the last stage, low side and high side
+    n3, mdn4 = x["inv3_n3"], x["MDN4"]
+    metal(row, n3 - 80, 500, n3 + 80, N3_LOW + TRACK)
+    contact = gate_contact(row, mdn4, N3_LOW)
+    metal(row, contact - 130, N3_LOW, n3 + 80, N3_LOW + TRACK)
+    metal(row, n3 - 80, N3_HIGH, n3 + 80, 3280)
+    contact = gate_contact(row, mdn4, N3_HIGH)
+    metal(row, contact - 130, N3_HIGH, n3 + 80, N3_HIGH + TRACK)
+
+    # Feed n2 to the third stage and n1 to the second stage
+    for drain, gate, offset in (("inv2_n2", "MDN3", 150), ("inv1_n1", "MDN2", 135)):
+        column, target = x[drain], x[gate]
+        metal(row, column - 80, 500, column + 80, CHAIN_LOW + TRACK)
+        contact = gate_contact(row, target, CHAIN_LOW, offset)
+        metal(row, contact - 130, CHAIN_LOW, column + 80, CHAIN_LOW + TRACK)
+        metal(row, column - 80, CHAIN_HIGH, column + 80, 3280)
+        contact = gate_contact(row, target, CHAIN_HIGH, offset)
+        metal(row, contact - 130, CHAIN_HIGH, column + 80, CHAIN_HIGH + TRACK)
+
+    # Carry n1 on to the reset device
+    metal(row, x["inv1_n1"] - 80, CHAIN_LOW, x["MR"] - 150, CHAIN_LOW + TRACK)
+    gate_contact(row, x["MR"], CHAIN_LOW, -150)
+    poly(row, x["MR"] - 65, 960, x["MR"] + 65, CHAIN_LOW)
+
+    # Contact the first stage gate between its tracks and drop the clock to it
+    mdn1 = x["MDN1"]
+    row.box("Cont", mdn1 - 80, GATE_VIA - 80, mdn1 + 80, GATE_VIA + 80)
+    poly(row, mdn1 - 150, GATE_VIA - 150, mdn1 + 150, GATE_VIA + 150)
+    via1(row, mdn1, GATE_VIA)
+    metal(row, mdn1 - 285, GATE_VIA - 105, mdn1 + 145, GATE_VIA + 105)
+    row.box("Metal2", mdn1 - 100, GATE_VIA - 100, mdn1 + 100, CLK_VIA + 100)
+
+    # Contact Mc's gate below its channel and drop G to it
+    mc = x["MC"] - 100
+    row.box("Cont", mc - 80, GATE_VIA - 80, mc + 80, GATE_VIA + 80)
+    poly(row, mc - 150, GATE_VIA - 150, mc + 150, GATE_VIA + 150)
+    poly(row, x["MC"] - 65, GATE_VIA - 150, x["MC"] + 65, 2060)
+    via1(row, mc, GATE_VIA)
+    metal(row, mc - 285, GATE_VIA - 105, mc + 145, GATE_VIA + 105)
+    via1(row, x["s8"], G_VIA)
+    row.box("Metal2", x["s8"] - 145, G_VIA - 100, mc + 100, G_VIA + 100)
+    row.box("Metal2", mc - 100, G_VIA - 100, mc + 100, GATE_VIA + 100)
+
+    # Join U from the reset and evaluate drains and the Mc drain at one strap
+    u_strap = x["npg_vss2"] + 105
+    u_column = x["npg_u"]
+    metal(row, u_column - 80, 500, u_column + 80, U_LOW + TRACK)
+    metal(row, u_column - 80, U_LOW, u_strap + 80, U_LOW + TRACK)
+    metal(row, x["mc_u"] - 130, U_HIGH, u_strap + 80, U_HIGH + TRACK)
+    metal(row, u_strap - 80, U_LOW, u_strap + 80, U_HIGH + TRACK)
+    row.label("U", u_strap, (U_LOW + U_HIGH) // 2)
+
+    # Drive both evaluation fingers from U
+    mn2a, mn2b = x["MN2a"], x["MN2b"]
+    metal(row, u_strap - 80, U_CONTACT, mn2a - 150, U_CONTACT + TRACK)
+    poly_contact(row, mn2a - 150, U_CONTACT, "along")
+    poly(row, mn2a - 65, 1260, mn2b + 65, 1390)
+
+    # Strap F at the evaluation drain and run it to the keeper and output gates
+    f_column, f_keep = x["mn2_f"], x["mnk_f"]
+    metal(row, f_column - 80, 650, f_column + 80, 3280)
+    metal(row, f_keep - 80, 465, f_keep + 80, 3290)
+    f_output = x["mzn_vss"] + 70
+    metal(row, f_column - 80, F_TRACK, f_output + 130, F_TRACK + TRACK)
+    row.label("F", f_column, F_TRACK + TRACK // 2)
+    mkn = x["MKN"]
+    poly_contact(row, mkn, F_TRACK)
+    poly(row, mkn - 65, 810, mkn + 65, 2820)
+    poly_contact(row, f_output, F_TRACK)
+    mzn, mzpb = x["MZN"], x["MZPb"]
+    poly(row, mzn - 65, 1560, mzn + 65, 2440)
+    poly(row, mzn - 65, 2310, mzpb + 65, 2440)
+
+    # Feed K to the keeper gate, low side and high side
+    k_column, mnk = x["mkn_k"], x["MNK"]
+    metal(row, k_column - 80, 465, k_column + 80, K_LOW + TRACK)
+    metal(row, k_column - 80, K_LOW, mnk + 130, K_LOW + TRACK)
+    poly_contact(row, mnk, K_LOW)
+    metal(row, k_column - 80, K_HIGH, k_column + 80, 3280)
+    metal(row, k_column - 80, K_HIGH, mnk + 130, K_HIGH + TRACK)
+    poly_contact(row, mnk, K_HIGH)
+    poly(row, mnk - 250, 810, mnk + 250, 1100)
+    poly(row, mnk - 65, 1100, mnk + 65, 2970)
+
+    # Give PK its own source contact: the VDD-side contact of MPK, mpk_vdd
+    rail_strap(row, x["mpk_vdd"], 3080, False)
+
+    # Contact Mp2 beside its drain strap and join the clock line
+    mp2 = x["MP2"]
+    clk_contact = x["mp2_f"] + 400
+    poly(row, mp2 - 65, CLK_CONTACT - 70, mp2 + 65, 2820)
+    poly(row, clk_contact - 150, CLK_CONTACT - 70, clk_contact + 150, CLK_CONTACT + 230)
+    row.box("Cont", clk_contact - 80, CLK_CONTACT, clk_contact + 80, CLK_CONTACT + 160)
+    clk_via = x["mp2_f"] + 405
+    metal(row, clk_via - 145, CLK_CONTACT - 90, clk_via + 145, CLK_VIA + 105)
+    via1(row, clk_via, CLK_VIA)
+    row.box("Metal2", s1 - 145, CLK_VIA - 100, clk_via + 145, CLK_VIA + 100)
+
+    # Strap Z and widen it into the output pin
+    z = x["z_n"]
+    metal(row, z - 80, 500, z + 80, 3110)
+    track = round(z / TRACK_X) * TRACK_X
+    row.pin("Z", track - HALF_BOX[0], 3 * TRACK_Y - HALF_BOX[1], track + HALF_BOX[0], 3 * TRACK_Y + HALF_BOX[1], "output")
+
+    # Widen the clock line into its pin left of the first footer finger
+    track = round((s1 - 120) / TRACK_X) * TRACK_X
+    row.pin("CLK", track - HALF_BOX[0], 5 * TRACK_Y - HALF_BOX[1], track + HALF_BOX[0], 5 * TRACK_Y + HALF_BOX[1], "input")
+    metal(row, track + HALF_BOX[0] - 160, 5 * TRACK_Y, track + HALF_BOX[0], CLK_VIA + 105)
+
+
+def build():
+    row = RowCell("npg_or8_1", SITES * 0.48)
+    x = place(row)
+    wire(row, x)
+    row.positions = x
+    return row
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1])
