@@ -212,6 +212,84 @@ R2-2 does not.
        placed beyond the measured limit instead of 30% after the setup.
      - Spec row window. Pending until npg_or8_1 (spec:window).
 
+Review of the release 0.1 issues
+--------------------------------
+
+Before the issues of release 0.1 were filed, a reviewer who had no part in them read them against the requirements,
+the plan, the project as built and the help of `signoff`. Each finding came with a failing case, and the issues were
+changed before filing. npg_or8_1 is the first cell that these findings touch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - IR-1
+     - high
+     - A constraint case 30% short of the setup cannot fail for the NPG gate. On a rough schematic the latest
+       evaluating input arrived 13.9 ps (tt) and 9.3 ps (ff) after CLK, so with any safe margin the 30% case
+       still evaluates, and a setup twice too large passes the same test. The hold against CLK falling has no
+       failing case at all, because once P has risen an edge on A never reaches Z, and a bisection for it never
+       resolves.
+     - The setup cases run at the stated value and just past the measured limit, with the margin in ps. The hold
+       against CLK falling is a contract figure, and its bench runs the passing case only. The physical limit (A
+       falling inside the window) is measured and shown to lie inside the contract. One setup limit is checked
+       by plain transients 1 ps either side of it.
+     - Rows window_*, setup_fall_*, clk_low_width_*, clk_high_width_* and hold_* of benches/constraints.py, and
+       the setup cross-check of the characteriser (tests/test_char_domino_crosscheck.py).
+   * - IR-2
+     - high
+     - Under the function CLK & OR(A) both orders of an A edge and a CLK edge give the same final Z, so `signoff`
+       notes the setup and hold of a precharge cell as not simulated, and its pulse widths too. With contract
+       `vectors` the A-to-Z tables of npg_or8_1 are only noted as well. A note does not fail, so nothing would
+       check those figures.
+     - Both domino gates get the constraint rows of the project. Each note in report.json is mapped below to the
+       row that covers it, one A-to-Z entry is compared with a second simulation, and `vectors` and `precharge`
+       stand in each gate's own [[cell]] entry.
+     - The constraint rows of npg_or8_1 and the table of notes below. fk_or8_1 is pending (cell:fk_or8_1).
+   * - IR-3
+     - high
+     - The constraint searches were not counted. Per corner, eight rise-setup tables, one fall-setup table and
+       eight hold tables on 3 by 3 grids are 153 searches, about 4,000 transients over three corners, 31 to 38
+       CPU-minutes at 0.5 s each, doubled by fk_or8_1. With the arc grid that exceeds 60 minutes on two cores.
+     - Count before building, measure the time per transient on the extracted OR8 first, start each search from
+       its neighbour's result, drop the hold searches (IR-1), and state the two-core limit beside the
+       eight-core goal.
+     - The budget table of the README, from the run named there.
+   * - IR-4
+     - medium
+     - npg_or8_1 was to move to "rc" parasitics if its delay moved by 2%, while fk_or8_1 stayed on "c". The two
+       extractions can differ by 9 to 15%, so the keeper sized for equal delay would be compared on unlike
+       netlists and come out stronger than equal delay calls for, which favours fk_or8_1 in the noise ranking.
+     - One parasitics setting for every domino gate, chosen once from measured figures and stated in the
+       specification. The keeper of fk_or8_1 is sized on that netlist.
+     - The parasitics section of SPEC.md, from study/parasitics.py. The equal-delay check of fk_or8_1 is pending
+       (cell:fk_or8_1).
+   * - IR-5
+     - medium
+     - The fallback for the keeper of fk_or8_1 picked the keeper that holds z_hold with the smallest delay. With an
+       input high the keeper is off, so z_hold passes for any keeper, and the rule picks the weakest one, which
+       flatters npg_or8_1.
+     - Fall back to the keeper closest to equal delay that still evaluates at every corner, and record its delay
+       gap and its reject figure.
+     - The keeper sweep in the datasheet of fk_or8_1. Pending (cell:fk_or8_1).
+   * - IR-6
+     - low
+     - Sharing diffusion wherever possible can leave PK without a contact of its own, so the PK fault would cut
+       Mp2 too and be caught for the wrong reason.
+     - PK keeps one contact that serves PK alone.
+     - The layout generator of npg_or8_1 draws it, and the PK fault is pending (fault:pk_contact_removed).
+   * - IR-7
+     - low
+     - The Via1 rule for pins was written for the block's own 0.48 um y-tracks, while the platform's Metal2
+       tracks lie on a 0.42 um grid in y.
+     - Every pin holds a whole Via1 at a crossing of the platform's own Metal1 and Metal2 tracks.
+     - The pin test of the layout generators, and the routed block.
+
 Rough schematic of the second review
 ------------------------------------
 
