@@ -21,10 +21,12 @@ INPUTS = [f"A{index}" for index in range(8)]
 PORTS = " ".join(INPUTS + ["CLK", "Z", "VDD", "VSS"])
 RESOLUTION = 0.5e-12  # s, the width of a resolved bracket
 ITERATIONS = 24  # bisection and widening steps a search may take
-LIGHT_LOAD = 5e-15  # F on Z for the input window searches
+LIGHT_LOAD = 1e-15  # F on Z for the input window searches, the lightest load of the Liberty grid
 HEAVY_LOAD = 100e-15  # F, the max_capacitance of Z
 CLK_EDGE = 0.8e-9  # s, 50% of the CLK edge that starts the judged evaluation
-HIGH_PHASE = 1.2e-9  # s
+HIGH_PHASE = 1.5e-9  # s
+JUDGED = 0.5e-9  # s at the end of the high phase over which Z must stay above 90% of VDD
+FIRST_EVALUATION = 1.0e-9  # s of CLK high before the low phase of the low width search
 RECORD = re.compile(r"^@(\w+)((?: \S+)*)$")
 
 
@@ -168,8 +170,8 @@ def rise_setup(pin, a_slew, clk_slew, setup, vdd):
         name=f"rise_{pin}_{a_slew * 1e12:g}_{clk_slew * 1e12:g}",
         sources=(clock(vdd, clk_slew), f"V{pin} {pin} 0 pwl(0 0 {ramp(f'{CLK_EDGE:.6g}+shift', a_slew, True, vdd)} 10 {vdd:g})",
                  *others, f"Cz Z 0 {LIGHT_LOAD:g}"),
-        stop=end, measure=f"meas tran score find v(z) at={end - 20e-12:.6g}", passes=f"result gt {0.9 * vdd:.6g}",
-        passing_low=True, low=-setup - 100e-12, high=150e-12,
+        stop=end, measure=f"meas tran score min v(z) from={end - JUDGED:.6g} to={end:.6g}",
+        passes=f"result gt {0.9 * vdd:.6g}", passing_low=True, low=-setup - 100e-12, high=150e-12,
         checks=(("at_setup", f"{-setup:.6g}"), ("past_limit", f"limit + 1e-12")))
 
 
@@ -188,11 +190,11 @@ def fall_setup(a_slew, clk_slew, setup, vdd):
 def low_width(clk_slew, width, vdd):
     """Shortest CLK low phase after an evaluation with Z high that leaves Z below 10% of VDD in the next one."""
     full_ramp = clk_slew / 0.6
-    fall = CLK_EDGE + HIGH_PHASE
-    end = fall + 2e-9
+    fall = CLK_EDGE + FIRST_EVALUATION
+    end = fall + 800e-12 + HIGH_PHASE
     clk = (f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(fall, clk_slew, False, vdd)} "
            f"{ramp(f'{fall:.6g}+shift', clk_slew, True, vdd)} 10 {vdd:g})")
-    a0 = f"VA0 A0 0 pwl(0 {vdd:g} {ramp(f'{fall + full_ramp / 2:.6g}', 20e-12, False, vdd)} 10 0)"
+    a0 = f"VA0 A0 0 pwl(0 {vdd:g} {ramp(f'{fall + 20e-12 / 0.6 / 2:.6g}', 20e-12, False, vdd)} 10 0)"
     others = [f"V{name} {name} 0 0" for name in INPUTS[1:]]
 
     # CLK must reach VSS between its edges, so the narrowest low phase tried is one full ramp
@@ -225,8 +227,8 @@ def physical_hold(pin, a_slew, clk_slew, hold, vdd):
         name=f"hold_{pin}_{a_slew * 1e12:g}_{clk_slew * 1e12:g}",
         sources=(clock(vdd, clk_slew), f"V{pin} {pin} 0 pwl(0 {vdd:g} {ramp(f'{CLK_EDGE:.6g}+shift', a_slew, False, vdd)} 10 0)",
                  *others, f"Cz Z 0 {LIGHT_LOAD:g}"),
-        stop=end, measure=f"meas tran score find v(z) at={end - 20e-12:.6g}", passes=f"result gt {0.9 * vdd:.6g}",
-        passing_low=False, low=-50e-12, high=HIGH_PHASE - 100e-12,
+        stop=end, measure=f"meas tran score min v(z) from={end - JUDGED:.6g} to={end:.6g}",
+        passes=f"result gt {0.9 * vdd:.6g}", passing_low=False, low=-50e-12, high=HIGH_PHASE - JUDGED - 100e-12,
         checks=(("at_contract", f"{HIGH_PHASE + hold:.6g}"),))
 
 
@@ -256,41 +258,62 @@ def constraint_tables(library, pin, timing_type):
     return tables
 
 
-def pulse_width(library, edge):
-    """min_pulse_width_high or _low of CLK, in s."""
+def pulse_widths(library):
+    """{"high": {CLK slew: width}, "low": {...}} of CLK's min_pulse_width check, in s; rise_constraint is the high
+    phase."""
     pin = library.one("cell", CELL).one("pin", "CLK")
-    try:
-        value = float(pin.attributes[f"min_pulse_width_{edge}"])
-    except (KeyError, ValueError):
-        raise LibertyError(f"{CELL} CLK has no number min_pulse_width_{edge}") from None
-    if not (math.isfinite(value) and value > 0):
-        raise LibertyError(f"{CELL} CLK min_pulse_width_{edge} is {value}")
-    return value * 1e-9
+    found = [timing for timing in pin.all("timing") if timing.attributes.get("timing_type") == "min_pulse_width"]
+    if len(found) != 1:
+        raise LibertyError(f"{CELL} CLK has {len(found)} min_pulse_width checks")
+    widths = {}
+    for kind, phase in (("rise_constraint", "high"), ("fall_constraint", "low")):
+        table = found[0].one(kind)
+        template = next((other for other in library.groups if other.kind.endswith("_template")
+                         and other.names == table.names[:1]), None)
+        slews = liberty.values(table if "index_1" in table.attributes else template, "index_1")
+        values = liberty.values(table, "values")
+        if len(values) != len(slews) or not all(value > 0 for value in values):
+            raise LibertyError(f"{CELL} CLK min_pulse_width {kind} has {len(values)} values for {len(slews)} slews")
+        widths[phase] = {slew * 1e-9: value * 1e-9 for slew, value in zip(slews, values)}
+    return widths
+
+
+def nearest(index, wanted):
+    return min(range(len(index)), key=lambda at: (abs(index[at] - wanted), at))
 
 
 def plan(library, vdd):
-    """Every search of one corner, with what its figures are judged against."""
+    """Every search of one corner, with the stated figure that it is judged against.
+
+    A0 and A7, at the ends of the input strip, are searched at every point of their rise setup tables, and the
+    other inputs at the point nearest to 80 ps on both axes, which keeps the bench to about 50 searches a corner."""
     searches = []
     for pin in INPUTS:
-        tables = constraint_tables(library, pin, "setup_rising")
-        slews, clocks, rows = tables["rise_constraint"]
-        for i, a_slew in enumerate(slews):
-            for j, clk_slew in enumerate(clocks):
-                searches.append(("window", rows[i][j], rise_setup(pin, a_slew, clk_slew, rows[i][j], vdd)))
+        slews, clocks, rows = constraint_tables(library, pin, "setup_rising")["rise_constraint"]
+        points = [(i, j) for i in range(len(slews)) for j in range(len(clocks))]
+        if pin not in ("A0", "A7"):
+            points = [(nearest(slews, 80e-12), nearest(clocks, 80e-12))]
+        for i, j in points:
+            searches.append(("window", rows[i][j], rise_setup(pin, slews[i], clocks[j], rows[i][j], vdd)))
 
-    # The fall table is measured with all eight inputs together, so A0's stands for all
+    # Measure the fall table with all eight inputs together, so A0's stands for all
     slews, clocks, rows = constraint_tables(library, "A0", "setup_rising")["fall_constraint"]
     for i, a_slew in enumerate(slews):
         for j, clk_slew in enumerate(clocks):
             searches.append(("setup_fall", rows[i][j], fall_setup(a_slew, clk_slew, rows[i][j], vdd)))
 
-    # Pulse widths and hold at every CLK slew of the A0 tables
+    # Search the pulse widths at every CLK slew, and the physical hold at the middle one
     hold = constraint_tables(library, "A0", "hold_falling")["fall_constraint"]
-    high, low = pulse_width(library, "high"), pulse_width(library, "low")
-    for j, clk_slew in enumerate(clocks):
-        searches.append(("clk_low_width", low, low_width(clk_slew, low, vdd)))
-        searches.append(("clk_high_width", high, high_width("A0", clk_slew, high, vdd)))
-        searches.append(("hold", high, physical_hold("A0", slews[0], clk_slew, hold[2][0][j], vdd)))
+    widths = pulse_widths(library)
+    for clk_slew in widths["low"]:
+        searches.append(("clk_low_width", widths["low"][clk_slew], low_width(clk_slew, widths["low"][clk_slew], vdd)))
+    for clk_slew in widths["high"]:
+        searches.append(("clk_high_width", widths["high"][clk_slew],
+                         high_width("A0", clk_slew, widths["high"][clk_slew], vdd)))
+    j = nearest(hold[1], 80e-12)
+    clk_slew = hold[1][j]
+    high = widths["high"][min(widths["high"], key=lambda slew: abs(slew - clk_slew))]
+    searches.append(("hold", high, physical_hold("A0", hold[0][0], clk_slew, hold[2][0][j], vdd)))
     return searches
 
 

@@ -82,7 +82,10 @@ def library(first, second, first_values=(0.01, 0.02), second_values=(0.03, 0.04,
     pin (A0) {{ direction : input;
       timing () {{ related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (check) {{ values ({values}); }} fall_constraint (check) {{ values ({values}); }} }} }}
-    pin (CLK) {{ direction : input; clock : true; min_pulse_width_high : 0.6; min_pulse_width_low : 0.3; }}
+    pin (CLK) {{ direction : input; clock : true;
+      timing () {{ related_pin : "CLK"; timing_type : min_pulse_width;
+        rise_constraint (width) {{ index_1 ("0.02, 0.08, 0.4"); values ("0.6, 0.62, 0.7"); }}
+        fall_constraint (width) {{ index_1 ("0.02, 0.08, 0.4"); values ("0.3, 0.32, 0.4"); }} }} }}
   }}
 }}""")
 
@@ -108,10 +111,16 @@ def test_missing_checks_and_widths_fail():
         constraints.constraint_tables(probe, "A1", "setup_rising")
     with pytest.raises(LibertyError, match="uses the template variables"):
         constraints.constraint_tables(library("input_net_transition", "related_pin_transition"), "A0", "setup_rising")
-    assert constraints.pulse_width(probe, "high") == pytest.approx(0.6e-9)
-    probe.one("cell", "npg_or8_1").one("pin", "CLK").attributes.pop("min_pulse_width_low")
-    with pytest.raises(LibertyError, match="min_pulse_width_low"):
-        constraints.pulse_width(probe, "low")
+    widths = constraints.pulse_widths(probe)
+    assert sorted(widths["high"].items()) == pytest.approx([(0.02e-9, 0.6e-9), (0.08e-9, 0.62e-9), (0.4e-9, 0.7e-9)])
+    assert sorted(widths["low"].values()) == pytest.approx([0.3e-9, 0.32e-9, 0.4e-9])
+    clock = probe.one("cell", "npg_or8_1").one("pin", "CLK")
+    clock.one("timing").one("fall_constraint").attributes["values"] = "0.3, 0.32"
+    with pytest.raises(LibertyError, match="2 values for 3 slews"):
+        constraints.pulse_widths(probe)
+    clock.groups.clear()
+    with pytest.raises(LibertyError, match="0 min_pulse_width"):
+        constraints.pulse_widths(probe)
 
 
 def test_a_failing_ngspice_run_fails_the_search(tmp_path):
