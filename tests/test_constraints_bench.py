@@ -112,7 +112,8 @@ def test_missing_checks_and_widths_fail():
     with pytest.raises(LibertyError, match="uses the template variables"):
         constraints.constraint_tables(library("input_net_transition", "related_pin_transition"), "A0", "setup_rising")
     widths = constraints.pulse_widths(probe)
-    assert sorted(widths["high"].items()) == pytest.approx([(0.02e-9, 0.6e-9), (0.08e-9, 0.62e-9), (0.4e-9, 0.7e-9)])
+    assert sorted(widths["high"]) == pytest.approx([0.02e-9, 0.08e-9, 0.4e-9])
+    assert [widths["high"][slew] for slew in sorted(widths["high"])] == pytest.approx([0.6e-9, 0.62e-9, 0.7e-9])
     assert sorted(widths["low"].values()) == pytest.approx([0.3e-9, 0.32e-9, 0.4e-9])
     clock = probe.one("cell", "npg_or8_1").one("pin", "CLK")
     clock.one("timing").one("fall_constraint").attributes["values"] = "0.3, 0.32"
