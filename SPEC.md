@@ -31,20 +31,61 @@ The lower bound at each corner is the tau with which the plan's schematic NPG ga
 
 The characterisation grid ends at these limits, and Liberty states them so that static timing keeps every use of the cell inside the tables. In the Liberty files that `make` characterises, the last stage, sized as sg13g2_inv_1, already has an output transition of 0.41 ns at 0.1 pF at tt, and 1.0 ns is above the cell's own output transition at full load at every corner, so one npg_dly_1 can drive another.
 
+## npg_or8_1
+
+npg_or8_1 is the footed domino OR8 with the narrow pulse generator, Z = CLK & (A0 | ... | A7). Its rows run on the netlist that `signoff extract` writes with parasitics "c". Every domino gate of the library is characterised and benched with that one setting, so that the gates compare like for like. It was chosen from study/parasitics.md, where CLK to Z and the latest evaluating input moved by at most 1.5% between "c" and "rc" at any corner, which is below the 2% that would have called for "rc".
+
+### Input contract
+
+An input may change only while CLK is low, must be set up before CLK rises, and must never fall while CLK is high. Liberty states the contract as checks, so that static timing enforces it.
+
+| pin | check or limit | value |
+|---|---|---|
+| A0 to A7 | max_transition | 0.4 ns |
+| A0 to A7 | setup_rising, rise and fall tables | the measured limit, plus the margin below |
+| A0 to A7 | hold_falling | 0 ns, a contract figure |
+| A0 to A7 | hold_rising | the CLK min_pulse_width high at the same CLK slew |
+| CLK | max_transition | 0.4 ns |
+| CLK | min_pulse_width high and low | the measured limit, plus the margin below |
+| Z | max_capacitance | 0.1 pF |
+
+The margin is 20 ps. The characteriser measures each limit by bisection to 0.5 ps and adds 20 ps, rounded up to a whole picosecond, and the constraint bench measures the limit again and requires the stated figure to keep at least 20 ps from it.
+
+The hold against CLK falling has no failing case in the transistors. Once P has risen, an edge on A no longer reaches Z, so a search for a physical limit never resolves. The 0 ns figure keeps the Verilog model Z = CLK & OR(A) exact, and its bench runs the passing case only. The physical limit that does exist is the earliest fall of a high input after CLK rises that still evaluates, and the hold row shows that it lies inside the shortest legal high phase. OpenSTA pairs a rising launch with the next rising edge for setup and with the previous falling edge for hold_falling, so neither check can see an input launched on the same rising edge of CLK. hold_rising, equal to the shortest legal high phase, is the check that reports such a launch.
+
+### Rows
+
+| row | bench | condition | tt | ss | ff | unit |
+|---|---|---|---|---|---|---|
+| evaluate_delay_tt, _ss, _ff | benches/evaluate.sp | CLK to Z at 50%, each input alone and all eight, set up before CLK with the 0.4 ns max_transition, CLK slew 60 ps, 0.1 pF on Z, at most | 433 | 667 | 288 | ps |
+| evaluate_level | benches/evaluate.sp | Z at the end of each of those evaluations, at least | 90 | 90 | 90 | % of VDD |
+| evaluate_pulse_tt, _ss, _ff | benches/evaluate.sp | width of the pulse at U at half VDD in those evaluations, at most | 175 | 270 | 120 | ps |
+| monotonic_evaluate | benches/evaluate.sp | fall of any input while CLK is high in that bench, at most | 1 | 1 | 1 | mV |
+| window_margin | benches/constraints.py | latest single rising input that keeps Z above 90% of VDD over the last 0.5 ns of a 1.5 ns evaluation, less the stated rise setup, at least | 20 | 20 | 20 | ps |
+| window_at_setup, window_past_limit | benches/constraints.py | lowest Z over that time with the input at the stated setup (at least), and 1 ps past the measured limit (at most) | 90 | 90 | 90 | % of VDD |
+| setup_fall_margin | benches/constraints.py | latest 50% crossing of all eight inputs falling together that keeps Z below 10% of VDD through evaluation, less the stated fall setup, at least | 20 | 20 | 20 | ps |
+| setup_fall_at_setup, setup_fall_past_limit | benches/constraints.py | highest Z in evaluation with the fall at the stated setup (at most), and 1 ps past the measured limit (at least) | 10 | 10 | 10 | % of VDD |
+| clk_low_width_margin | benches/constraints.py | stated min_pulse_width low less the shortest CLK low phase that, after an evaluation with Z high, keeps Z below 10% of VDD through an evaluation with all inputs low, at least | 20 | 20 | 20 | ps |
+| clk_low_width_at_liberty, clk_low_width_short | benches/constraints.py | highest Z in that evaluation after the stated low phase (at most), and after one 1 ps shorter than the measured minimum (at least) | 10 | 10 | 10 | % of VDD |
+| clk_high_width_margin | benches/constraints.py | stated min_pulse_width high less the shortest high phase in which Z reaches 90% of VDD into 0.1 pF, at least | 20 | 20 | 20 | ps |
+| clk_high_width_at_liberty, clk_high_width_short | benches/constraints.py | highest Z in a high phase of the stated width (at least), and of one 1 ps shorter than the measured minimum (at most) | 90 | 90 | 90 | % of VDD |
+| hold_inside_contract | benches/constraints.py | stated min_pulse_width high less the earliest fall of a high input after CLK rises that still evaluates, at least | 0 | 0 | 0 | ps |
+| hold_at_contract | benches/constraints.py | lowest Z over the last 0.5 ns of evaluation with the input falling at the stated hold after CLK falls, at least | 90 | 90 | 90 | % of VDD |
+
+The delay limit at each corner is the slowest rising path of the kit's sg13g2_or4_1 into sg13g2_or2_1, read from the kit's Liberty at the same slew and load by `python -m char.kit_pair --slew 0.06 --load 0.1` (433.0 ps at tt, 667.6 ps at ss, 288.1 ps at ff, rounded down). The pulse at U is reset by Mn once P rises, a time tau after CLK, so it must end within the longest window that the tau row of npg_dly_1 allows at that corner. With Mn missing, U stays high until the next precharge.
+
+The constraint bench searches A0 and A7, the inputs at the two ends of the input strip, at every point of their rise setup tables, and the other six inputs at the point nearest to 80 ps on both axes. The fall setup is searched at every point of its table, and the pulse widths at every CLK slew.
+
 ## Rows of cells not built yet
 
-The rows below belong to cells that are not built yet. Each stands in signoff/pending until its cell and bench exist, and its limits will be set here when they are measured. The rules of the window, setup_fall, clk_low_width and reject rows come from the second review of the plan (doc/design_review.rst, cases R2-1 to R2-4).
+The rows below belong to cells or benches that are not built yet. Each stands in signoff/pending until its cell and bench exist, and its limits will be set here when they are measured. The rules of the window, setup_fall, clk_low_width and reject rows come from the second review of the plan (doc/design_review.rst, cases R2-1 to R2-4).
 
 NK must stay weak enough that Mp2 lifts F past the threshold of PK's inverter within the minimum CLK low width at ss. In the rough schematic of the second review (doc/design_review.rst), NK at 0.15/0.13 um never let Mp2 lift F above 0.24 V at ss. The clk_low_width bench catches that fault because it starts from Z high, and precharge_hold does not.
 
 | row | cells | what it judges |
 |---|---|---|
-| evaluate | npg_or8_1, fk_or8_1 | each single input and all inputs, set up before CLK, give Z high within the stated delay at the max_capacitance load; for npg_or8_1 the pulse at U is narrower than the stated width |
-| window | npg_or8_1 | at each corner and each input and CLK slew of the grid, the latest single rising input that still ends with Z above 90% of VDD is measured; the stated setup, and the hold against CLK falling, must come before that limit by a margin stated in ps, and the failing case is placed beyond the measured limit, never at a share of the setup |
-| setup_fall | npg_or8_1 | the fall setup of each A is measured, not copied from the rise setup; with all eight inputs falling together, the stated fall setup must come before the latest 50% crossing that keeps Z below 10% of VDD, by the window row's margin |
 | clk_low_width | every domino gate | Liberty gives CLK a minimum low pulse width, measured at each corner as the shortest low phase that, after an evaluation with Z high, keeps Z below 10% of VDD through a following evaluation with all inputs low; the bench runs the stated width, which must pass, and a shorter one below the measured minimum, which must leave Z high |
 | reject | npg_or8_1, fk_or8_1 | a noise pulse on all inputs tied, of the stated amplitude and of 300 ps and 500 ps, leaves the highest Z over the whole evaluation phase below 10% of VDD for every start time, swept in steps of at most 25 ps from one pulse duration before CLK rises to the end of evaluation; the Monte Carlo reject fraction uses the same sweep |
-| monotonic | npg_or8_1, fk_or8_1 | the bench's own input waveforms never fall while CLK is high, and the bench fails if they do |
 | precharge_hold | npg_or8_1 | after CLK is held low for the stated time at the leakage corner, the next evaluation with all inputs low keeps Z low |
 | f_hold | npg_or8_1 | with all inputs low and CLK held high, F stays above the output inverter's threshold for 10 us at the leakage corner |
 | z_hold | npg_or8_1, fk_or8_1 | with one input high and CLK held high, Z stays above 90% of VDD for 10 us at the leakage corner |
