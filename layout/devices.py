@@ -110,6 +110,7 @@ def draw_inverter_chain(row, stages, left):
 NMOS_CHANNEL_BOTTOM = 480
 PMOS_CHANNEL_TOP = 3300
 CONT_TO_GATE_NOTCH = 140
+ACTIV_EXTENSION = 230
 COLUMN_HALF = CONTACT // 2 + CONT_IN_ACTIV
 POLY_PAD_HALF = CONTACT // 2 + POLY_IN_CONT
 VIA = 190
@@ -160,10 +161,11 @@ class Strip:
         self.parts.append(("column", name, sorted(contacts), low, high))
         return self
 
-    def gate(self, name, mos, before=None, after=None):
+    def gate(self, name, mos, before=None, after=None, drawn=True):
+        """Add a gate; one not drawn keeps its place for draw_gate() elsewhere."""
         if not self.parts or self.parts[-1][0] != "column":
             raise TemplateError(f"{self.row.name}: gate {name} does not follow a column")
-        self.parts.append(("gate", name, mos, before, after))
+        self.parts.append(("gate", name, mos, before, after, drawn))
         return self
 
     def _column_extent(self, index):
@@ -190,10 +192,16 @@ class Strip:
             if part[0] == "gate":
                 mos = part[2]
                 channel = mos.channel(self.band)
-                before = CONT_TO_GATE if extents[index - 1] == channel else CONT_TO_GATE_NOTCH
-                after = CONT_TO_GATE if extents[index + 1] == channel else CONT_TO_GATE_NOTCH
-                before = before if part[3] is None else part[3]
-                after = after if part[4] is None else part[4]
+                before = CONT_TO_GATE if within(extents[index - 1], channel) else CONT_TO_GATE_NOTCH
+                after = CONT_TO_GATE if within(extents[index + 1], channel) else CONT_TO_GATE_NOTCH
+                if part[3] is not None:
+                    if part[3] < before:
+                        raise TemplateError(f"{row.name}: gate {part[1]} set {part[3]} nm from its contact, below {before} nm")
+                    before = part[3]
+                if part[4] is not None:
+                    if part[4] < after:
+                        raise TemplateError(f"{row.name}: gate {part[1]} set {part[4]} nm from its contact, below {after} nm")
+                    after = part[4]
                 gate = x + CONTACT // 2 + before + mos.length // 2
                 positions.append(gate)
                 x = gate + mos.length // 2 + after + CONTACT // 2
@@ -209,17 +217,30 @@ class Strip:
                 row.box("Activ", position - COLUMN_HALF, bottom, position + COLUMN_HALF, top)
                 for contact in part[2]:
                     row.box("Cont", position - CONTACT // 2, contact, position + CONTACT // 2, contact + CONTACT)
-            else:
-                mos = part[2]
-                bottom, top = mos.channel(self.band)
-                row.box("Activ", positions[index - 1], bottom, positions[index + 1], top)
-                half = mos.length // 2
-                row.box("GatPoly", position - half, bottom - GATE_ENDCAP, position + half, top + GATE_ENDCAP)
+            elif part[5]:
+                draw_gate(row, self.band, positions[index - 1], position, positions[index + 1], part[2])
         return self.x
 
     @property
     def right(self):
         return self.x[self.parts[-1][1]]
+
+
+def within(column, channel):
+    """True when a contact column stays inside the height of a channel beside it."""
+    return channel[0] <= column[0] and column[1] <= channel[1]
+
+
+def draw_gate(row, band, left, x, right, mos):
+    """Draw one channel between two contact columns and its gate poly.
+
+    The channel reaches ACTIV_EXTENSION past the poly on both sides even where it is
+    taller than the column beside it.
+    """
+    bottom, top = mos.channel(band)
+    half = mos.length // 2
+    row.box("Activ", min(left, x - half - ACTIV_EXTENSION), bottom, max(right, x + half + ACTIV_EXTENSION), top)
+    row.box("GatPoly", x - half, bottom - GATE_ENDCAP, x + half, top + GATE_ENDCAP)
 
 
 def poly_contact(row, x, y, metal="across"):
