@@ -2,11 +2,16 @@
 
 import sys
 
-from layout.devices import Mos, Strip, poly_contact, via1
+from layout.devices import Mos, Strip, draw_gate, poly_contact, via1
 from layout.template import RowCell, TemplateError
 
 SITES = 33
+
+# Mc grows upward from a fixed bottom edge, so a wider Mc moves nothing else
 MC_WIDTH = 1200
+MC_BOTTOM = 2060
+
+MN = Mos(300)
 
 # Input strip columns
 S1_LEFT = 570
@@ -60,11 +65,12 @@ def place(row):
     # Draw the pulse generator, the evaluation pull-down of F and the keeper inverter
     strip = Strip(row, "n", x["inv1_n1"] + PITCH)
     strip.column("npg_vss", [550]).gate("MR", Mos(300)).column("npg_u", [550])
-    strip.gate("MN", Mos(300)).column("npg_vss2", [430]).gate("MN2a", Mos(600)).column("mn2_f", [700])
+    strip.gate("MN", MN, drawn=False).column("npg_vss2", [430]).gate("MN2a", Mos(600)).column("mn2_f", [700])
     strip.gate("MN2b", Mos(600)).column("mn2_vss", [700]).gate("MKN", Mos(150)).column("mkn_k", [515])
     x.update(strip.draw())
     strip = Strip(row, "p", x["npg_vss"])
-    strip.column("mc_u", [2130]).gate("MC", Mos(MC_WIDTH, edge=3260)).column("npg_c", [])
+    strip.column("mc_u", [2130]).gate("MC", Mos(MC_WIDTH, edge=MC_BOTTOM + MC_WIDTH))
+    strip.column("npg_c", [], low=MC_BOTTOM, high=3260)
     strip.gate("MPC", Mos(1200, edge=3260)).column("mpc_vdd", [2670, 3010])
     x.update(strip.draw())
     strip = Strip(row, "p", x["mn2_f"])
@@ -210,7 +216,7 @@ def wire(row, x):
     metal(row, x["inv3_vss"] - 80, P_LOW, x["inv3_vss"] + 80, P_HIGH + TRACK)
     metal(row, x["inv3_vss"] - 80, P_LOW, x["MN"] - 100, P_LOW + TRACK)
     gate_contact(row, x["MN"], P_LOW, -100)
-    poly(row, x["MN"] - 65, 960, x["MN"] + 65, 1880)
+    poly(row, x["MN"] - 65, P_LOW + 230, x["MN"] + 65, 1880)
     row.label("P", p_column, P_HIGH + TRACK // 2)
 
     # Feed n3 to the last stage, low side and high side
@@ -255,6 +261,10 @@ def wire(row, x):
     via1(row, x["s8"], G_VIA)
     row.box("Metal2", x["s8"] - 145, G_VIA - 100, mc + 100, G_VIA + 100)
     row.box("Metal2", mc - 100, G_VIA - 100, mc + 100, GATE_VIA + 100)
+
+    # Draw Mn, the evaluate device of the pulse generator, from U to VSS under P
+    draw_gate(row, "n", x["npg_u"], x["MN"], x["npg_vss2"], MN)
+    poly(row, x["MN"] - 65, 960, x["MN"] + 65, P_LOW - 70)
 
     # Join U from the reset and evaluate drains and the Mc drain at one strap
     u_strap = x["npg_vss2"] + 105
