@@ -66,6 +66,7 @@ class RowCell:
         self.cell = self.layout.create_cell(name)
         self.layers = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
         self.pins = {}
+        self.pin_boxes = {}
         self._draw_frame()
 
     def box(self, layer, left, bottom, right, top):
@@ -84,7 +85,7 @@ class RowCell:
         if direction not in ("input", "output", "inout"):
             raise TemplateError(f"{self.name}: pin {net} has direction {direction!r}")
         self.box("Metal1", left, bottom, right, top)
-        self.box("Metal1.pin", left, bottom, right, top)
+        self.pin_boxes.setdefault(net, []).append(self.box("Metal1.pin", left, bottom, right, top))
         text = db.Text(net, db.Trans((left + right) // 2 // GRID * GRID, (bottom + top) // 2 // GRID * GRID))
         self.cell.shapes(self.layers["Metal1.text"]).insert(text)
         self.pins.setdefault(net, direction)

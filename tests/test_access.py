@@ -1,0 +1,70 @@
+"""Router access to Metal1 pins"""
+
+import importlib.util
+import os
+
+import klayout.db as db
+import pytest
+
+from layout.access import AccessError, check_pin_access, via_sites
+from layout.template import RowCell
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def generator(cell):
+    path = os.path.join(ROOT, "cells", cell, f"{cell}.py")
+    spec = importlib.util.spec_from_file_location(cell, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("cell", ["npg_dly_1", "npg_or8_1"])
+def test_every_signal_pin_holds_a_via(cell):
+    row = generator(cell).build()
+    sites = check_pin_access(row)
+    print(f"{cell}: " + ", ".join(f"{net} at {places[0]}" for net, places in sites.items()))
+    assert set(sites) == set(row.pins) - {"VDD", "VSS"}
+
+
+def probe(left, bottom, right, top):
+    row = RowCell("probe_cell", 1.44)
+    row.pin("A", left, bottom, right, top, "input")
+    return row
+
+
+def test_exact_landing_across_accepted():
+    assert check_pin_access(probe(335, 1575, 625, 1785)) == {"A": [(480, 1680)]}
+
+
+def test_exact_landing_along_accepted():
+    assert check_pin_access(probe(375, 1535, 585, 1825)) == {"A": [(480, 1680)]}
+
+
+@pytest.mark.parametrize("box", [(340, 1575, 625, 1785), (335, 1575, 625, 1780), (375, 1540, 585, 1825), (380, 1535, 585, 1825)])
+def test_landing_one_grid_step_short_refused(box):
+    with pytest.raises(AccessError, match="holds no Via1"):
+        check_pin_access(probe(*box))
+
+
+def test_landing_off_the_tracks_refused():
+    with pytest.raises(AccessError, match="holds no Via1"):
+        check_pin_access(probe(600, 1535, 890, 1825))
+
+
+def test_two_boxes_make_one_landing():
+    assert via_sites([db.Box(335, 1575, 480, 1785), db.Box(480, 1575, 625, 1785)]) == [(480, 1680)]
+
+
+def test_cell_without_signal_pins_refused():
+    with pytest.raises(AccessError, match="no signal pins"):
+        check_pin_access(RowCell("probe_cell", 0.96))
+
+
+def test_garbled_input_refused():
+    with pytest.raises(AccessError, match="not a row cell"):
+        check_pin_access(object())
+    with pytest.raises(AccessError, match="not a box"):
+        via_sites([(335, 1575, 625, 1785)])
+
