@@ -23,6 +23,8 @@ MACRO npg_dly_1
     PORT
       LAYER Metal1 ;
         RECT 3.75 0.59 4.1 3.16 ;
+        RECT 3.735 0.695 3.75 0.985 ;
+        RECT 3.735 2.375 3.75 2.665 ;
     END
   END X
   PIN VDD

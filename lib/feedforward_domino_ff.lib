@@ -66,44 +66,44 @@ library (feedforward_domino_ff_1p32V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0671486, 0.0736094, 0.0884284, 0.129, 0.242678", \
-            "0.0813733, 0.0878322, 0.102651, 0.143222, 0.25692", \
-            "0.101296, 0.107752, 0.122568, 0.163139, 0.276847", \
-            "0.134119, 0.14058, 0.155394, 0.195985, 0.309675", \
-            "0.179939, 0.186438, 0.201267, 0.241872, 0.355604" \
+            "0.0671864, 0.0736434, 0.0884618, 0.129034, 0.242717", \
+            "0.0814111, 0.0878661, 0.102684, 0.14325, 0.256948", \
+            "0.101334, 0.107786, 0.122601, 0.16317, 0.27686", \
+            "0.134157, 0.140614, 0.155428, 0.196018, 0.30971", \
+            "0.179977, 0.186473, 0.2013, 0.241908, 0.355641" \
           );
         }
         rise_transition (delay_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.011006, 0.017931, 0.037573, 0.096176, 0.262845", \
-            "0.011009, 0.017936, 0.037579, 0.096143, 0.262731", \
-            "0.011038, 0.017946, 0.037566, 0.096178, 0.26282", \
-            "0.01116, 0.018034, 0.037595, 0.096146, 0.262725", \
-            "0.01149, 0.01826, 0.0377, 0.09613, 0.26267" \
+            "0.011035, 0.017962, 0.037607, 0.096207, 0.262874", \
+            "0.011039, 0.017967, 0.037599, 0.096188, 0.262669", \
+            "0.011068, 0.017976, 0.037599, 0.096216, 0.262878", \
+            "0.011189, 0.018065, 0.037628, 0.096198, 0.262843", \
+            "0.01153, 0.01829, 0.03773, 0.09621, 0.26283" \
           );
         }
         cell_fall (delay_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0688189, 0.0749288, 0.0880106, 0.122252, 0.217499", \
-            "0.0827219, 0.0888306, 0.101911, 0.136158, 0.23139", \
-            "0.101127, 0.107233, 0.120317, 0.154561, 0.249817", \
-            "0.128874, 0.134985, 0.148085, 0.182342, 0.277597", \
-            "0.162866, 0.169005, 0.182144, 0.216428, 0.311698" \
+            "0.0688565, 0.0749618, 0.0880421, 0.122284, 0.217531", \
+            "0.0827595, 0.0888635, 0.101942, 0.136189, 0.231423", \
+            "0.101164, 0.107266, 0.120349, 0.154594, 0.249849", \
+            "0.128912, 0.135018, 0.148116, 0.182374, 0.277629", \
+            "0.162904, 0.169039, 0.182175, 0.216459, 0.31173" \
           );
         }
         fall_transition (delay_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.01048, 0.016197, 0.03159, 0.077615, 0.209825", \
-            "0.010484, 0.0162, 0.031587, 0.077597, 0.209778", \
-            "0.010513, 0.016226, 0.031586, 0.077611, 0.209777", \
-            "0.010606, 0.016295, 0.031635, 0.077614, 0.20977", \
-            "0.01084, 0.01648, 0.03173, 0.07765, 0.20984" \
+            "0.010507, 0.016223, 0.031618, 0.077643, 0.209856", \
+            "0.010511, 0.016227, 0.031615, 0.077652, 0.209805", \
+            "0.01054, 0.016253, 0.031616, 0.077642, 0.209786", \
+            "0.010632, 0.016321, 0.031663, 0.077644, 0.209799", \
+            "0.01087, 0.01651, 0.03175, 0.07768, 0.20987" \
           );
         }
       }
@@ -113,22 +113,22 @@ library (feedforward_domino_ff_1p32V_m40C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0101418, 0.0103018, 0.0104922, 0.0106036, 0.0106048", \
-            "0.0100615, 0.0102198, 0.0104093, 0.0105215, 0.0105256", \
-            "0.0103722, 0.010526, 0.0107111, 0.0108285, 0.0108358", \
-            "0.0118089, 0.0119506, 0.0121345, 0.0122638, 0.0122639", \
-            "0.0159378, 0.0160592, 0.0162337, 0.0163706, 0.0164098" \
+            "0.0101561, 0.0103162, 0.0105067, 0.0106184, 0.0106193", \
+            "0.0100759, 0.0102342, 0.0104238, 0.0105343, 0.0105401", \
+            "0.0103866, 0.0105404, 0.0107256, 0.010843, 0.010849", \
+            "0.0118231, 0.011965, 0.0121491, 0.0122789, 0.0122784", \
+            "0.0159518, 0.0160734, 0.0162481, 0.0163861, 0.0164244" \
           );
         }
         fall_power (energy_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.013569, 0.0137508, 0.0139377, 0.014047, 0.0140902", \
-            "0.0135193, 0.0136993, 0.0138861, 0.0139967, 0.0140408", \
-            "0.0138654, 0.0140404, 0.0142273, 0.0143424, 0.0143887", \
-            "0.0153429, 0.0155076, 0.0156946, 0.0158197, 0.0158723", \
-            "0.0194936, 0.0196414, 0.0198283, 0.0199681, 0.0200332" \
+            "0.0135823, 0.0137643, 0.0139512, 0.0140606, 0.0141039", \
+            "0.0135328, 0.0137128, 0.0138996, 0.0140104, 0.0140546", \
+            "0.0138789, 0.0140538, 0.0142407, 0.014356, 0.0144025", \
+            "0.0153561, 0.0155209, 0.0157081, 0.0158333, 0.015886", \
+            "0.0195067, 0.0196547, 0.0198416, 0.0199816, 0.0200469" \
           );
         }
       }

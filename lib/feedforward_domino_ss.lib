@@ -66,44 +66,44 @@ library (feedforward_domino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.158576, 0.173847, 0.209908, 0.309887, 0.590608", \
-            "0.176527, 0.191796, 0.227858, 0.327841, 0.608552", \
-            "0.215039, 0.230309, 0.26637, 0.366342, 0.647064", \
-            "0.28792, 0.303178, 0.33922, 0.439205, 0.719952", \
-            "0.395282, 0.410539, 0.446578, 0.546619, 0.827364" \
+            "0.158668, 0.173931, 0.209991, 0.309983, 0.590693", \
+            "0.176619, 0.191879, 0.227942, 0.327925, 0.608638", \
+            "0.215131, 0.230393, 0.266453, 0.366426, 0.647149", \
+            "0.288011, 0.303262, 0.339303, 0.43929, 0.720043", \
+            "0.395374, 0.410623, 0.446662, 0.546691, 0.827449" \
           );
         }
         rise_transition (delay_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.026225, 0.043016, 0.09077, 0.232385, 0.634236", \
-            "0.026225, 0.043004, 0.090786, 0.232427, 0.634185", \
-            "0.026227, 0.043015, 0.090813, 0.232386, 0.634218", \
-            "0.026282, 0.043046, 0.090811, 0.232332, 0.634238", \
-            "0.02653, 0.04319, 0.09085, 0.23246, 0.63421" \
+            "0.026296, 0.043092, 0.090847, 0.232515, 0.634316", \
+            "0.026297, 0.043074, 0.090866, 0.232506, 0.634296", \
+            "0.026299, 0.043091, 0.090892, 0.232465, 0.6343", \
+            "0.026354, 0.043123, 0.090886, 0.232412, 0.63433", \
+            "0.0266, 0.04326, 0.09095, 0.23252, 0.63428" \
           );
         }
         cell_fall (delay_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.162575, 0.177227, 0.209316, 0.294795, 0.533435", \
-            "0.180089, 0.194739, 0.226831, 0.312304, 0.550979", \
-            "0.217538, 0.232184, 0.264266, 0.34975, 0.588408", \
-            "0.285122, 0.299762, 0.331855, 0.417334, 0.656048", \
-            "0.375879, 0.390524, 0.422651, 0.508167, 0.746857" \
+            "0.162667, 0.17731, 0.209396, 0.294876, 0.533517", \
+            "0.180181, 0.194822, 0.22691, 0.312386, 0.551061", \
+            "0.21763, 0.232267, 0.264345, 0.349816, 0.588491", \
+            "0.285215, 0.299844, 0.331935, 0.417416, 0.656132", \
+            "0.375972, 0.390607, 0.422731, 0.508247, 0.746939" \
           );
         }
         fall_transition (delay_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.025411, 0.039202, 0.076677, 0.188479, 0.508589", \
-            "0.025416, 0.039211, 0.076672, 0.188489, 0.508504", \
-            "0.025419, 0.03921, 0.07665, 0.188513, 0.508561", \
-            "0.025476, 0.039255, 0.076682, 0.188514, 0.50845", \
-            "0.02567, 0.03939, 0.07676, 0.18852, 0.50847" \
+            "0.02548, 0.039268, 0.076747, 0.18855, 0.50866", \
+            "0.025478, 0.039277, 0.076742, 0.18856, 0.508575", \
+            "0.025485, 0.039277, 0.076721, 0.188585, 0.508632", \
+            "0.025542, 0.039322, 0.076751, 0.188586, 0.50852", \
+            "0.02573, 0.03946, 0.07682, 0.18859, 0.50857" \
           );
         }
       }
@@ -113,22 +113,22 @@ library (feedforward_domino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0068181, 0.00692061, 0.00703431, 0.00709713, 0.00710012", \
-            "0.0066992, 0.00680165, 0.00691535, 0.00697839, 0.00698235", \
-            "0.00661362, 0.00671547, 0.00682841, 0.00689156, 0.00689584", \
-            "0.00664644, 0.00674573, 0.00685651, 0.00692311, 0.00692794", \
-            "0.00699653, 0.00708952, 0.00719933, 0.00727695, 0.00728037" \
+            "0.00682783, 0.00693033, 0.00704414, 0.00710804, 0.00711092", \
+            "0.00670893, 0.00681137, 0.00692518, 0.00698833, 0.00699207", \
+            "0.00662334, 0.00672519, 0.00683824, 0.00690149, 0.00690556", \
+            "0.00665616, 0.00675534, 0.00686634, 0.00693294, 0.00693874", \
+            "0.0070062, 0.00709924, 0.00720905, 0.00728526, 0.00729009" \
           );
         }
         fall_power (energy_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00896339, 0.00907868, 0.00918698, 0.00924491, 0.00926571", \
-            "0.00885275, 0.00896797, 0.00907616, 0.00913407, 0.00915495", \
-            "0.00877112, 0.00888561, 0.00899356, 0.00905211, 0.00907333", \
-            "0.0088009, 0.00891224, 0.00902097, 0.00908279, 0.00910582", \
-            "0.00913712, 0.00924278, 0.00935364, 0.00942309, 0.00945012" \
+            "0.00897249, 0.00908773, 0.00919607, 0.00925407, 0.00927492", \
+            "0.00886184, 0.00897702, 0.00908524, 0.00914325, 0.00916417", \
+            "0.0087802, 0.00889462, 0.00900264, 0.00906126, 0.00908255", \
+            "0.00880994, 0.00892126, 0.00903004, 0.00909195, 0.00911503", \
+            "0.00914611, 0.00925178, 0.0093627, 0.00943224, 0.00945936" \
           );
         }
       }

@@ -66,44 +66,44 @@ library (feedforward_domino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0998526, 0.109638, 0.1327, 0.196548, 0.375678", \
-            "0.117006, 0.126791, 0.149852, 0.213692, 0.392819", \
-            "0.146208, 0.155991, 0.179052, 0.2429, 0.422053", \
-            "0.19573, 0.205506, 0.228558, 0.292413, 0.471586", \
-            "0.265528, 0.275326, 0.298369, 0.362251, 0.541413" \
+            "0.0999099, 0.10969, 0.132753, 0.196603, 0.375733", \
+            "0.117063, 0.126844, 0.149905, 0.213745, 0.392868", \
+            "0.146266, 0.156042, 0.179103, 0.242952, 0.42209", \
+            "0.195787, 0.205558, 0.228609, 0.292478, 0.471637", \
+            "0.265586, 0.275378, 0.298425, 0.362312, 0.541465" \
           );
         }
         rise_transition (delay_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.016506, 0.027372, 0.058291, 0.149929, 0.409866", \
-            "0.016505, 0.027373, 0.058271, 0.14994, 0.409684", \
-            "0.016527, 0.027381, 0.058309, 0.149939, 0.409972", \
-            "0.016603, 0.027421, 0.058322, 0.149883, 0.409908", \
-            "0.01691, 0.02762, 0.05837, 0.14994, 0.40977" \
+            "0.016551, 0.027421, 0.058345, 0.14999, 0.40993", \
+            "0.016551, 0.027421, 0.058341, 0.149992, 0.409708", \
+            "0.016572, 0.027432, 0.058357, 0.149985, 0.409932", \
+            "0.016649, 0.027468, 0.058373, 0.14998, 0.409948", \
+            "0.01696, 0.02768, 0.05842, 0.14999, 0.4098" \
           );
         }
         cell_fall (delay_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.103582, 0.11271, 0.132269, 0.183559, 0.326306", \
-            "0.12027, 0.129396, 0.148953, 0.200243, 0.34298", \
-            "0.14867, 0.15779, 0.177353, 0.228651, 0.371381", \
-            "0.193403, 0.202523, 0.222091, 0.273407, 0.416103", \
-            "0.250531, 0.259672, 0.279282, 0.330619, 0.473411" \
+            "0.103639, 0.11276, 0.132317, 0.183608, 0.326356", \
+            "0.120327, 0.129447, 0.149001, 0.200292, 0.343031", \
+            "0.148727, 0.157841, 0.177401, 0.2287, 0.371433", \
+            "0.193461, 0.202574, 0.222139, 0.273457, 0.416152", \
+            "0.250589, 0.259723, 0.27933, 0.330668, 0.473461" \
           );
         }
         fall_transition (delay_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.01576, 0.024138, 0.046633, 0.113834, 0.306727", \
-            "0.015761, 0.024139, 0.046633, 0.113819, 0.306759", \
-            "0.015784, 0.024152, 0.046639, 0.113837, 0.306754", \
-            "0.015848, 0.024202, 0.046662, 0.113794, 0.306723", \
-            "0.01606, 0.02437, 0.04673, 0.11385, 0.30671" \
+            "0.015802, 0.024179, 0.046675, 0.113877, 0.30677", \
+            "0.015803, 0.024179, 0.046676, 0.113863, 0.306818", \
+            "0.015825, 0.024192, 0.046682, 0.113892, 0.306799", \
+            "0.015889, 0.024242, 0.046704, 0.113837, 0.306764", \
+            "0.0161, 0.02441, 0.04678, 0.11389, 0.30675" \
           );
         }
       }
@@ -113,22 +113,22 @@ library (feedforward_domino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0083732, 0.00850565, 0.00865739, 0.00874468, 0.00874823", \
-            "0.00821804, 0.00835024, 0.00850174, 0.00858891, 0.00859102", \
-            "0.00819071, 0.0083207, 0.00847076, 0.00856009, 0.0085634", \
-            "0.00848884, 0.00861333, 0.00876206, 0.00885307, 0.00886334", \
-            "0.00961551, 0.00972931, 0.00987276, 0.00998022, 0.0100044" \
+            "0.00838517, 0.00851765, 0.00866951, 0.00875656, 0.00876023", \
+            "0.00823002, 0.00836224, 0.00851374, 0.00860103, 0.00860302", \
+            "0.00820268, 0.0083327, 0.00848288, 0.00857233, 0.0085778", \
+            "0.00850075, 0.00862521, 0.00877406, 0.00886555, 0.00887654", \
+            "0.00962735, 0.00974119, 0.00988488, 0.00999198, 0.0100164" \
           );
         }
         fall_power (energy_npg_dly_1) {
           index_1 ("0.02, 0.06, 0.15, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0111019, 0.0112529, 0.0113965, 0.011475, 0.0115045", \
-            "0.0109667, 0.0111173, 0.0112607, 0.0113394, 0.0113692", \
-            "0.0109513, 0.0110994, 0.011243, 0.0113239, 0.0113551", \
-            "0.011265, 0.0114074, 0.0115529, 0.0116394, 0.0116739", \
-            "0.0124041, 0.0125368, 0.0126844, 0.0127829, 0.0128251" \
+            "0.0111131, 0.0112641, 0.0114077, 0.0114863, 0.0115159", \
+            "0.0109779, 0.0111285, 0.0112719, 0.0113507, 0.0113805", \
+            "0.0109625, 0.0111105, 0.0112542, 0.0113353, 0.0113665", \
+            "0.0112762, 0.0114186, 0.0115641, 0.0116507, 0.0116852", \
+            "0.0124151, 0.0125478, 0.0126956, 0.0127942, 0.0128365" \
           );
         }
       }

@@ -2,6 +2,7 @@
 
 import sys
 
+from layout.access import TRACK_X, TRACK_Y
 from layout.devices import GATE_PAD_Y, Inverter, draw_inverter_chain
 from layout.template import RowCell
 
@@ -24,6 +25,11 @@ def build():
     # Widen the output strip over the track at x = 3.84 um, clear of the last gate wire
     last = placed[-1]["drain"]
     row.pin("X", last[0] - 115, last[1], last[2] + 75, last[3], "output")
+
+    # Widen it again at two crossings away from that wire, where a whole Via1 fits
+    track = 8 * TRACK_X
+    for row_y in (2 * TRACK_Y, 6 * TRACK_Y):
+        row.pin("X", track - 105, row_y - 145, last[2] + 75, row_y + 145, "output")
     return row
 
 

@@ -23,20 +23,20 @@ Delays run from 50% of the input to 50% of the output, and transitions from 20% 
 
 | corner | slew at A | load on X | rise delay | fall delay | rise transition | fall transition |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 60 ps | 4 fF | 126.8 ps | 129.4 ps | 27.4 ps | 24.1 ps |
-| tt | 150 ps | 35 fF | 242.9 ps | 228.7 ps | 149.9 ps | 113.8 ps |
-| ss | 60 ps | 4 fF | 191.8 ps | 194.7 ps | 43.0 ps | 39.2 ps |
-| ss | 150 ps | 35 fF | 366.3 ps | 349.8 ps | 232.4 ps | 188.5 ps |
-| ff | 60 ps | 4 fF | 87.8 ps | 88.8 ps | 17.9 ps | 16.2 ps |
-| ff | 150 ps | 35 fF | 163.1 ps | 154.6 ps | 96.2 ps | 77.6 ps |
+| tt | 60 ps | 4 fF | 126.8 ps | 129.4 ps | 27.4 ps | 24.2 ps |
+| tt | 150 ps | 35 fF | 243.0 ps | 228.7 ps | 150.0 ps | 113.9 ps |
+| ss | 60 ps | 4 fF | 191.9 ps | 194.8 ps | 43.1 ps | 39.3 ps |
+| ss | 150 ps | 35 fF | 366.4 ps | 349.8 ps | 232.5 ps | 188.6 ps |
+| ff | 60 ps | 4 fF | 87.9 ps | 88.9 ps | 18.0 ps | 16.2 ps |
+| ff | 150 ps | 35 fF | 163.2 ps | 154.6 ps | 96.2 ps | 77.6 ps |
 
 Leakage is the Liberty cell_leakage_power. Internal energy is given per output edge at 60 ps and 4 fF.
 
 | corner | leakage | internal energy, X rising | internal energy, X falling |
 | --- | --- | --- | --- |
-| tt | 155 pW | 8.35 fJ | 11.12 fJ |
-| ss | 799 pW | 6.80 fJ | 8.97 fJ |
-| ff | 273 pW | 10.22 fJ | 13.70 fJ |
+| tt | 155 pW | 8.36 fJ | 11.13 fJ |
+| ss | 799 pW | 6.81 fJ | 8.98 fJ |
+| ff | 273 pW | 10.23 fJ | 13.71 fJ |
 
 ## Comparison with sg13g2_dlygate4sd1_1
 
@@ -53,10 +53,10 @@ sg13g2_dlygate4sd1_1 is the nearest cell of the kit. Its delays are read from th
 | corner | slew at A | load on X | rise delay | fall delay | kit rise delay | kit fall delay |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | 60 ps | 4 fF | 126.8 ps | 129.4 ps | 142.2 ps | 163.2 ps |
-| tt | 150 ps | 35 fF | 242.9 ps | 228.7 ps | 263.2 ps | 274.4 ps |
-| ss | 60 ps | 4 fF | 191.8 ps | 194.7 ps | 216.7 ps | 245.5 ps |
-| ss | 150 ps | 35 fF | 366.3 ps | 349.8 ps | 397.9 ps | 413.0 ps |
-| ff | 60 ps | 4 fF | 87.8 ps | 88.8 ps | 97.5 ps | 112.3 ps |
-| ff | 150 ps | 35 fF | 163.1 ps | 154.6 ps | 177.5 ps | 190.0 ps |
+| tt | 150 ps | 35 fF | 243.0 ps | 228.7 ps | 263.2 ps | 274.4 ps |
+| ss | 60 ps | 4 fF | 191.9 ps | 194.8 ps | 216.7 ps | 245.5 ps |
+| ss | 150 ps | 35 fF | 366.4 ps | 349.8 ps | 397.9 ps | 413.0 ps |
+| ff | 60 ps | 4 fF | 87.9 ps | 88.9 ps | 97.5 ps | 112.3 ps |
+| ff | 150 ps | 35 fF | 163.2 ps | 154.6 ps | 177.5 ps | 190.0 ps |
 
 The figures of npg_dly_1 come from feedforward_domino_tt.lib, feedforward_domino_ss.lib and feedforward_domino_ff.lib, which `make` characterised with ngspice on the netlist that `signoff extract` wrote, and its size from npg_dly_1.lef. The figures of sg13g2_dlygate4sd1_1 come from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib and sg13g2_stdcell_fast_1p32V_m40C.lib, and its size from the kit's sg13g2_stdcell.lef.
