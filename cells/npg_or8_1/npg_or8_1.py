@@ -2,6 +2,7 @@
 
 import sys
 
+from layout.access import END, SIDE, TRACK_X, TRACK_Y, VIA
 from layout.devices import Mos, Strip, draw_gate, poly_contact, via1
 from layout.template import RowCell, TemplateError
 
@@ -11,6 +12,7 @@ SITES = 33
 MC_WIDTH = 1200
 MC_BOTTOM = 2060
 
+# Mn keeps its slot in the pulse generator strip but is drawn in a block of its own
 MN = Mos(300)
 
 # Input strip columns
@@ -78,7 +80,7 @@ def place(row):
     strip.gate("MKP", Mos(300), before=140, after=140).column("mkp_k", [3070])
     x.update(strip.draw())
 
-    # Draw the output keeper, its own source contact first
+    # Draw the output keeper; mpk_vdd is the VDD-side contact of PK and serves PK alone
     strip = Strip(row, "n", x["mkn_k"] + PITCH)
     strip.column("mnk_vss", [515]).gate("MNK", Mos(150, 500)).column("mnk_f", [515])
     x.update(strip.draw())
@@ -119,9 +121,7 @@ F_TRACK = 1600
 K_LOW = 860
 K_HIGH = 2700
 TRACK = 160
-TRACK_X = 480
-TRACK_Y = 420
-HALF_BOX = (105, 145)
+HALF_BOX = (VIA // 2 + SIDE, VIA // 2 + END)
 
 
 def metal(row, left, bottom, right, top):
@@ -251,7 +251,8 @@ def wire(row, x):
     metal(row, mdn1 - 285, GATE_VIA - 105, mdn1 + 145, GATE_VIA + 105)
     row.box("Metal2", mdn1 - 100, GATE_VIA - 100, mdn1 + 100, CLK_VIA + 100)
 
-    # Contact Mc's gate below its channel and drop G to it
+    # Contact Mc's gate below its channel and bring G to it on Metal2. Metal1 cannot
+    # cross the delay chain, because the P strap of its last stage spans the band.
     mc = x["MC"] - 100
     row.box("Cont", mc - 80, GATE_VIA - 80, mc + 80, GATE_VIA + 80)
     poly(row, mc - 150, GATE_VIA - 150, mc + 150, GATE_VIA + 150)
@@ -307,10 +308,11 @@ def wire(row, x):
     poly(row, mnk - 250, 810, mnk + 250, 1100)
     poly(row, mnk - 65, 1100, mnk + 65, 2970)
 
-    # Give PK its own source contact: the VDD-side contact of MPK, mpk_vdd
+    # Strap PK's own VDD contact to the rail
     rail_strap(row, x["mpk_vdd"], 3080, False)
 
-    # Contact Mp2 beside its drain strap and join the clock line
+    # Contact Mp2 beside its drain strap and run the clock on Metal2 from the strip to
+    # here, over the delay chain that Metal1 cannot cross
     mp2 = x["MP2"]
     clk_contact = x["mp2_f"] + 400
     poly(row, mp2 - 65, CLK_CONTACT - 70, mp2 + 65, 2820)
@@ -337,7 +339,6 @@ def build():
     row = RowCell("npg_or8_1", SITES * 0.48)
     x = place(row)
     wire(row, x)
-    row.positions = x
     return row
 
 
