@@ -2,11 +2,18 @@
 
 import sys
 
-from layout.devices import Mos, Strip, poly_contact, via1
+from layout.access import END, SIDE, TRACK_X, TRACK_Y, VIA
+from layout.devices import Mos, Strip, draw_gate, poly_contact, via1
 from layout.template import RowCell, TemplateError
 
 SITES = 33
+
+# Mc grows upward from a fixed bottom edge, so a wider Mc moves nothing else
 MC_WIDTH = 1200
+MC_BOTTOM = 2060
+
+# Mn keeps its slot in the pulse generator strip but is drawn in a block of its own
+MN = Mos(300)
 
 # Input strip columns
 S1_LEFT = 570
@@ -60,11 +67,12 @@ def place(row):
     # Draw the pulse generator, the evaluation pull-down of F and the keeper inverter
     strip = Strip(row, "n", x["inv1_n1"] + PITCH)
     strip.column("npg_vss", [550]).gate("MR", Mos(300)).column("npg_u", [550])
-    strip.gate("MN", Mos(300)).column("npg_vss2", [430]).gate("MN2a", Mos(600)).column("mn2_f", [700])
+    strip.gate("MN", MN, drawn=False).column("npg_vss2", [430]).gate("MN2a", Mos(600)).column("mn2_f", [700])
     strip.gate("MN2b", Mos(600)).column("mn2_vss", [700]).gate("MKN", Mos(150)).column("mkn_k", [515])
     x.update(strip.draw())
     strip = Strip(row, "p", x["npg_vss"])
-    strip.column("mc_u", [2130]).gate("MC", Mos(MC_WIDTH, edge=3260)).column("npg_c", [])
+    strip.column("mc_u", [2130]).gate("MC", Mos(MC_WIDTH, edge=MC_BOTTOM + MC_WIDTH))
+    strip.column("npg_c", [], low=MC_BOTTOM, high=3260)
     strip.gate("MPC", Mos(1200, edge=3260)).column("mpc_vdd", [2670, 3010])
     x.update(strip.draw())
     strip = Strip(row, "p", x["mn2_f"])
@@ -72,7 +80,7 @@ def place(row):
     strip.gate("MKP", Mos(300), before=140, after=140).column("mkp_k", [3070])
     x.update(strip.draw())
 
-    # Draw the output keeper, its own source contact first
+    # Draw the output keeper; mpk_vdd is the VDD-side contact of PK and serves PK alone
     strip = Strip(row, "n", x["mkn_k"] + PITCH)
     strip.column("mnk_vss", [515]).gate("MNK", Mos(150, 500)).column("mnk_f", [515])
     x.update(strip.draw())
@@ -113,9 +121,7 @@ F_TRACK = 1600
 K_LOW = 860
 K_HIGH = 2700
 TRACK = 160
-TRACK_X = 480
-TRACK_Y = 420
-HALF_BOX = (105, 145)
+HALF_BOX = (VIA // 2 + SIDE, VIA // 2 + END)
 
 
 def metal(row, left, bottom, right, top):
@@ -210,7 +216,7 @@ def wire(row, x):
     metal(row, x["inv3_vss"] - 80, P_LOW, x["inv3_vss"] + 80, P_HIGH + TRACK)
     metal(row, x["inv3_vss"] - 80, P_LOW, x["MN"] - 100, P_LOW + TRACK)
     gate_contact(row, x["MN"], P_LOW, -100)
-    poly(row, x["MN"] - 65, 960, x["MN"] + 65, 1880)
+    poly(row, x["MN"] - 65, P_LOW + 230, x["MN"] + 65, 1880)
     row.label("P", p_column, P_HIGH + TRACK // 2)
 
     # Feed n3 to the last stage, low side and high side
@@ -245,7 +251,8 @@ def wire(row, x):
     metal(row, mdn1 - 285, GATE_VIA - 105, mdn1 + 145, GATE_VIA + 105)
     row.box("Metal2", mdn1 - 100, GATE_VIA - 100, mdn1 + 100, CLK_VIA + 100)
 
-    # Contact Mc's gate below its channel and drop G to it
+    # Contact Mc's gate below its channel and bring G to it on Metal2. Metal1 cannot
+    # cross the delay chain, because the P strap of its last stage spans the band.
     mc = x["MC"] - 100
     row.box("Cont", mc - 80, GATE_VIA - 80, mc + 80, GATE_VIA + 80)
     poly(row, mc - 150, GATE_VIA - 150, mc + 150, GATE_VIA + 150)
@@ -255,6 +262,10 @@ def wire(row, x):
     via1(row, x["s8"], G_VIA)
     row.box("Metal2", x["s8"] - 145, G_VIA - 100, mc + 100, G_VIA + 100)
     row.box("Metal2", mc - 100, G_VIA - 100, mc + 100, GATE_VIA + 100)
+
+    # Draw Mn, the evaluate device of the pulse generator, from U to VSS under P
+    draw_gate(row, "n", x["npg_u"], x["MN"], x["npg_vss2"], MN)
+    poly(row, x["MN"] - 65, 960, x["MN"] + 65, P_LOW - 70)
 
     # Join U from the reset and evaluate drains and the Mc drain at one strap
     u_strap = x["npg_vss2"] + 105
@@ -297,10 +308,11 @@ def wire(row, x):
     poly(row, mnk - 250, 810, mnk + 250, 1100)
     poly(row, mnk - 65, 1100, mnk + 65, 2970)
 
-    # Give PK its own source contact: the VDD-side contact of MPK, mpk_vdd
+    # Strap PK's own VDD contact to the rail
     rail_strap(row, x["mpk_vdd"], 3080, False)
 
-    # Contact Mp2 beside its drain strap and join the clock line
+    # Contact Mp2 beside its drain strap and run the clock on Metal2 from the strip to
+    # here, over the delay chain that Metal1 cannot cross
     mp2 = x["MP2"]
     clk_contact = x["mp2_f"] + 400
     poly(row, mp2 - 65, CLK_CONTACT - 70, mp2 + 65, 2820)
@@ -327,7 +339,6 @@ def build():
     row = RowCell("npg_or8_1", SITES * 0.48)
     x = place(row)
     wire(row, x)
-    row.positions = x
     return row
 
 
