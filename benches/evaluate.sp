@@ -1,7 +1,9 @@
 * evaluate: npg_or8_1 with each input alone and all inputs, set up before CLK, into max_capacitance
 * Nine 3 ns cycles. In the low phase of cycle k input Ak rises (all inputs in the ninth),
 * with the 0.4 ns max_transition of A, and it falls again in the next low phase, so the
-* inputs never move while CLK is high. CLK has a 60 ps slew and Z carries 0.1 pF.
+* inputs never move while CLK is high. CLK has a 60 ps slew and Z carries 0.1 pF. The width of
+* the pulse at U is the time that U spends above half VDD in each evaluation, so a pulse that
+* never ends still gives a figure.
 
 .param period=3n
 .param clk_ramp=100p
@@ -33,11 +35,11 @@ while cycle <= 9
   let phase_end = clk_edge + 1.5e-9 - 1.1e-10
   meas tran clk_to_z trig v(clk) val=$&half rise=$&cycle targ v(z) val=$&half rise=$&cycle
   meas tran z_end find v(z) at=$&phase_end
-  meas tran u_rise when v(xdut.u)=$&half rise=$&cycle
-  meas tran u_fall when v(xdut.u)=$&half fall=$&cycle
+  let u_above = v(xdut.u) gt half
+  meas tran u_high integ u_above from=$&clk_edge to=$&phase_end
   let delay_ps = clk_to_z * 1e12
   let z_end_pct = 100 * z_end / vdd_level
-  let u_width_ps = (u_fall - u_rise) * 1e12
+  let u_width_ps = u_high * 1e12
   echo "delay_ps = $&delay_ps"
   echo "z_end_pct = $&z_end_pct"
   echo "u_width_ps = $&u_width_ps"
