@@ -27,6 +27,7 @@ CLK_EDGE = 0.8e-9  # s, 50% of the CLK edge that starts the judged evaluation
 HIGH_PHASE = 1.5e-9  # s
 JUDGED = 0.5e-9  # s at the end of the high phase over which Z must stay above 90% of VDD
 FIRST_EVALUATION = 1.0e-9  # s of CLK high before the low phase of the low width search
+FLOOR_GUARD = 5e-12  # s above a search's floor inside which a shorter case is no legal waveform and is skipped
 RECORD = re.compile(r"^@(\w+)((?: \S+)*)$")
 
 
@@ -47,6 +48,7 @@ class Search:
     low: float  # s, starting bracket
     high: float
     checks: tuple = ()  # (name, shift) runs after the search; 'limit' in shift reads the found limit
+    floor: float = -1.0  # s, the least legal shift of a search whose high end passes; a check below it is skipped
 
 
 def ramp(start_50, slew, rising, vdd):
@@ -73,17 +75,22 @@ def deck(search, header, netlist, vdd):
         return [f"alterparam shift = $&{shift}", "reset", f"tran 10p {search.stop:.6g}", *search.measure.splitlines(),
                 "let result = score", "destroy all"]
 
-    # Widen the bracket until both ends behave, then halve it
-    lines += ["let ends_ok = 0", f"while ends_ok eq 0 and count lt {ITERATIONS}"]
+    # Widen the bracket until both ends behave, then halve it. A search whose high end passes stops at its floor,
+    # where it reports the floor itself as the limit.
+    lines += ["let at_floor = 0", f"let floor = {search.floor:.6g}", f"while ends_ok eq 0 and count lt {ITERATIONS}"]
     lines += ["  " + line for line in case("good")]
     lines += [f"  let good_ok = {search.passes}"]
     lines += ["  " + line for line in case("bad")]
     lines += [f"  let bad_ok = {search.passes}", "  let count = count + 1",
-              "  if good_ok eq 1 and bad_ok eq 0", "    let ends_ok = 1", "  else", "    let span = 2 * span",
-              "    if good_ok eq 0", f"      let good = bad {'-' if search.passing_low else '+'} span", "    end",
-              "    if bad_ok eq 1", f"      let bad = good {'+' if search.passing_low else '-'} span", "    end", "  end", "end",
+              "  if good_ok eq 1 and bad_ok eq 0", "    let ends_ok = 1",
+              "  else", "    if bad_ok eq 1 and good_ok eq 1 and bad le floor", "      let at_floor = 1",
+              "      let ends_ok = 1", "      let good = bad", "    else", "      let span = 2 * span",
+              "      if good_ok eq 0", f"        let good = bad {'-' if search.passing_low else '+'} span", "      end",
+              "      if bad_ok eq 1", f"        let bad = good {'+' if search.passing_low else '-'} span", "      end",
+              "      if bad lt floor", "        let bad = floor", "      end", "    end", "  end", "end",
               "if ends_ok eq 0", '  echo "@unresolved bracket"', "  quit 1", "end"]
-    lines += [f"while abs(bad - good) gt {RESOLUTION:.6g} and count lt {ITERATIONS}", "  let middle = (good + bad) / 2"]
+    lines += [f"while abs(bad - good) gt {RESOLUTION:.6g} and at_floor eq 0 and count lt {ITERATIONS}",
+              "  let middle = (good + bad) / 2"]
     lines += ["  " + line for line in case("middle")]
     lines += [f"  if {search.passes}", "    let good = middle", "  else", "    let bad = middle", "  end",
               "  let count = count + 1", "end",
@@ -92,7 +99,9 @@ def deck(search, header, netlist, vdd):
 
     # Run the cases that read the limit
     for name, shift in search.checks:
-        lines += [f"let check = {shift.replace('limit', 'good')}"] + case("check") + [f'echo "@check {name} $&result"']
+        lines += [f"let check = {shift.replace('limit', 'good')}", f"if check lt floor + {FLOOR_GUARD:.6g}",
+                  f'  echo "@check {name} skipped"', "else"]
+        lines += ["  " + line for line in case("check") + [f'echo "@check {name} $&result"']] + ["end"]
     lines += ['echo "@done"', "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -113,7 +122,7 @@ def read_search(text):
             if kind == "limit" and len(words) == 3:
                 limit = tuple(float(word) for word in words[:2])
             elif kind == "check" and len(words) == 2:
-                checks[words[0]] = float(words[1])
+                checks[words[0]] = None if words[1] == "skipped" else float(words[1])
             elif kind == "done" and not words:
                 done = True
             else:
@@ -122,7 +131,7 @@ def read_search(text):
             raise BenchError(f"cannot read the line {line.strip()!r}") from None
     if limit is None or not done:
         raise BenchError("the search printed no limit or did not reach its end")
-    if not all(math.isfinite(value) for value in (*limit, *checks.values())):
+    if not all(math.isfinite(value) for value in (*limit, *checks.values()) if value is not None):
         raise BenchError("the search printed a value that is not finite")
     return limit[0], limit[1], checks
 
@@ -203,7 +212,7 @@ def low_width(clk_slew, width, vdd):
         sources=(clk, a0, *others, f"Cz Z 0 {LIGHT_LOAD:g}"), stop=end,
         measure=f"meas tran again when v(clk)={vdd / 2:.6g} rise=2\nmeas tran score max v(z) from=$&again to={end:.6g}",
         passes=f"result lt {0.1 * vdd:.6g}", passing_low=False, low=full_ramp + 1e-12, high=800e-12,
-        checks=(("at_liberty", f"{width:.6g}"), ("short", "limit - 1e-12")))
+        checks=(("at_liberty", f"{width:.6g}"), ("short", "limit - 1e-12")), floor=full_ramp)
 
 
 def high_width(pin, clk_slew, width, vdd):
@@ -328,8 +337,8 @@ def figures(row, stated, limit, checks, vdd):
         return [("fall_margin_ps", (limit + stated) * ps), ("fall_at_setup_pct", checks["at_setup"] * percent),
                 ("fall_past_limit_pct", checks["past_limit"] * percent)]
     if row == "clk_low_width":
-        return [("low_margin_ps", (stated - limit) * ps), ("low_at_liberty_pct", checks["at_liberty"] * percent),
-                ("low_short_pct", checks["short"] * percent)]
+        found = [("low_margin_ps", (stated - limit) * ps), ("low_at_liberty_pct", checks["at_liberty"] * percent)]
+        return found + [("low_short_pct", checks["short"] * percent)] * (checks["short"] is not None)
     if row == "clk_high_width":
         return [("high_margin_ps", (stated - limit) * ps), ("high_at_liberty_pct", checks["at_liberty"] * percent),
                 ("high_short_pct", checks["short"] * percent)]

@@ -134,3 +134,13 @@ def test_a_failing_ngspice_run_fails_the_search(tmp_path):
     fake.write_text("#!/bin/sh\necho '@limit 1e-11 1.1e-11 9'\necho '@done'\nexit 3\n")
     with pytest.raises(BenchError, match="exited with 3"):
         constraints.run(search, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path / "runs", str(fake))
+
+
+def test_a_check_skipped_at_the_floor_gives_no_short_figure():
+    limit, _, checks = constraints.read_search(records("@limit 6.67e-10 6.67e-10 3", "@check at_liberty 0.001",
+                                                       "@check short skipped", "@done"))
+    assert checks["short"] is None
+    names = [name for name, _ in constraints.figures("clk_low_width", 6.9e-10, limit, checks, VDD)]
+    assert names == ["low_margin_ps", "low_at_liberty_pct"]
+    text = constraints.deck(constraints.low_width(4e-10, 7e-10, VDD), "header.spice", "cells.spice", VDD)
+    assert f"let floor = {4e-10 / 0.6:.6g}" in text and "if check lt floor + 5e-12" in text

@@ -74,7 +74,7 @@ The hold against CLK falling has no failing case in the transistors. Once P has 
 
 The delay limit at each corner is the slowest rising path of the kit's sg13g2_or4_1 into sg13g2_or2_1, read from the kit's Liberty at the same slew and load by `python -m char.kit_pair --slew 0.06 --load 0.1` (433.0 ps at tt, 667.6 ps at ss, 288.1 ps at ff, rounded down). The pulse at U is reset by Mn once P rises, a time tau after CLK, so it must end within the longest window that the tau row of npg_dly_1 allows at that corner. With Mn missing, U stays high until the next precharge.
 
-The constraint bench searches A0 and A7, the inputs at the two ends of the input strip, at every point of their rise setup tables, and the other six inputs at the point nearest to 80 ps on both axes. The fall setup is searched at every point of its table, and the pulse widths at every CLK slew.
+The constraint bench searches A0 and A7, the inputs at the two ends of the input strip, at every point of their rise setup tables, and the other six inputs at the point nearest to 80 ps on both axes. The fall setup is searched at every point of its table, and the pulse widths at every CLK slew. A CLK low phase shorter than the clock's own edge (50% to 50%) never reaches VSS and is no legal clock, so where the shortest low phase lies within 5 ps of that edge the shorter case is not run and clk_low_width_short has no figure at that slew.
 
 ## Rows of cells not built yet
 
