@@ -338,7 +338,9 @@ def figures(row, stated, limit, checks, vdd):
                 ("fall_past_limit_pct", checks["past_limit"] * percent)]
     if row == "clk_low_width":
         found = [("low_margin_ps", (stated - limit) * ps), ("low_at_liberty_pct", checks["at_liberty"] * percent)]
-        return found + [("low_short_pct", checks["short"] * percent)] * (checks["short"] is not None)
+        if checks["short"] is not None:
+            found.append(("low_short_pct", checks["short"] * percent))
+        return found
     if row == "clk_high_width":
         return [("high_margin_ps", (stated - limit) * ps), ("high_at_liberty_pct", checks["at_liberty"] * percent),
                 ("high_short_pct", checks["short"] * percent)]
