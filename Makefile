@@ -1,6 +1,7 @@
 # feedforward-domino build
 
 CELLS := npg_dly_1 npg_or8_1
+DOMINO := npg_or8_1
 CORNERS := tt ss ff
 CONFIG := signoff/feedforward-domino.toml
 PYTHON := .venv/bin/python
@@ -55,6 +56,9 @@ build/verilog/%.v: build/lib/tt/feedforward_domino_tt.lib $(wildcard char/*.py) 
 
 build/datasheet/%.md: $(LIBS) $(LEF) $(wildcard char/*.py) | $(PYTHON)
 	$(PYTHON) -m char.datasheet --cell $* --libs $(LIBS) --lef build/lef/$*.lef --out $@
+
+$(DOMINO:%=build/datasheet/%.md): build/datasheet/%.md: $(LIBS) $(LEF) cells/%/sizing.md $(wildcard char/*.py) | $(PYTHON)
+	$(PYTHON) -m char.domino_sheet --cell $* --libs $(LIBS) --lef build/lef/$*.lef --sizing cells/$*/sizing.md --out $@
 
 # Routed block, run from scratch each time because ORFS does not track the Tcl hooks
 block: build/block/6_final.gds
