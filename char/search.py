@@ -1,0 +1,82 @@
+"""Bisection in the ngspice control language"""
+
+import re
+
+STATE = ("s_guess", "s_width", "s_lo", "s_hi", "s_lo_known", "s_hi_known", "s_x", "s_ok", "s_mode", "s_count")
+NAME = re.compile(r"[a-z]\w*")
+
+
+def declarations(keys, scratch=()):
+    """Lines that create every search variable, and the result r_KEY of every point, before the first transient.
+
+    ngspice keeps a vector made before any analysis in its const plot, where destroy all leaves it, and let then
+    updates that vector from any later plot. A vector first made after a transient is lost with its plot."""
+    names = STATE + tuple(scratch) + tuple(result(key) for key in keys)
+    for name in names:
+        if not NAME.fullmatch(name):
+            raise ValueError(f"{name!r} is no vector name")
+    return [f"let {name} = 0" for name in names]
+
+
+def result(key):
+    return f"r_{key}"
+
+
+def seconds(value):
+    return f"{value * 1e-9:.9g}"
+
+
+def limit(key, trial, resolution, iterations, guess, width, sign=1):
+    """Lines that bracket and bisect one limit, and print it as '@value KEY limit' with '@value KEY count'.
+
+    The trial lines run one transient at s_x (seconds) and set s_ok. With sign 1 the trial passes below the limit
+    and the latest passing s_x is printed; with sign -1 it passes above, and the earliest passing s_x is printed.
+    The search starts from guess, a time in ns or an expression of the results r_KEY of points found before (in
+    seconds, times sign). Its bracket of half-width width (ns) doubles on the failing side until it holds the
+    limit, and then halves until it is no wider than resolution (ns). Every transient counts, and a point that has
+    not resolved after iterations prints '@unresolved KEY' and stops the run."""
+    if iterations < 3 or resolution <= 0 or width <= 0 or sign not in (1, -1):
+        raise ValueError(f"{key}: a search needs a count of at least 3, a resolution and a bracket")
+    lines = [f"* search {key}", f"let s_guess = {guess if isinstance(guess, str) else seconds(sign * guess)}"]
+    lines += [f"let s_width = {seconds(width)}", "let s_lo = s_guess - s_width", "let s_hi = s_guess + s_width",
+              "let s_lo_known = 0", "let s_hi_known = 0", "let s_count = 0"]
+
+    # pick the next trial: the low end, the high end, then the middle
+    lines += [f"while s_count lt {iterations}",
+              "  if s_lo_known = 0", "    let s_mode = 1", "    let s_x = s_lo",
+              "  else",
+              "    if s_hi_known = 0", "      let s_mode = 2", "      let s_x = s_hi",
+              "    else",
+              f"      if s_hi - s_lo le {seconds(resolution * 1.001)}", "        break", "      end",
+              "      let s_mode = 3", "      let s_x = (s_lo + s_hi) / 2",
+              "    end",
+              "  end"]
+
+    # run it with the physical sign, then widen or narrow the bracket
+    lines += [f"  let s_x = {sign} * s_x"] + ["  " + line for line in trial] + [f"  let s_x = {sign} * s_x",
+              "  let s_count = s_count + 1",
+              "  if s_mode = 1",
+              "    if s_ok", "      let s_lo_known = 1",
+              "    else", "      let s_hi = s_lo", "      let s_hi_known = 1", "      let s_lo = s_lo - s_width",
+              "      let s_width = 2 * s_width",
+              "    end",
+              "  end",
+              "  if s_mode = 2",
+              "    if s_ok", "      let s_lo = s_hi", "      let s_hi = s_hi + s_width", "      let s_width = 2 * s_width",
+              "    else", "      let s_hi_known = 1",
+              "    end",
+              "  end",
+              "  if s_mode = 3",
+              "    if s_ok", "      let s_lo = s_x", "    else", "      let s_hi = s_x", "    end",
+              "  end",
+              "end"]
+
+    # print the limit, or stop the run
+    lines += [f"if s_lo_known & s_hi_known & (s_hi - s_lo le {seconds(resolution * 1.001)})",
+              f"  let {result(key)} = s_lo", f"  let s_x = {sign} * s_lo",
+              f'  echo "@value {key} limit $&s_x"', f'  echo "@value {key} count $&s_count"',
+              "else",
+              f'  echo "@unresolved {key} after $&s_count transients between $&s_lo and $&s_hi"',
+              "  quit",
+              "end"]
+    return lines
