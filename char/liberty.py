@@ -24,6 +24,8 @@ class CellFigures:
     leakage: dict  # when: pW
     capacitance: dict  # pin: {"rise": pF, "fall": pF}
     tables: dict  # (arc name, output edge): {"cell", "transition", "power": rows over slew, columns over load}
+    constraints: dict = dataclasses.field(default_factory=dict)  # (pin, timing_type): {"rise", "fall": rows}
+    pulse_widths: dict = dataclasses.field(default_factory=dict)  # pin: {"high", "low": ns over the clock slews}
 
 
 def number(value):
@@ -36,13 +38,51 @@ def index(values):
     return '("' + ", ".join(number(value) for value in values) + '")'
 
 
-def table_lines(kind, template, cell, rows, indent):
+def table_lines(kind, template, first, second, rows, indent):
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 {index(cell.slews)};", f"{pad}  index_2 {index(cell.loads)};",
+    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 {index(first)};", f"{pad}  index_2 {index(second)};",
              f'{pad}  values ( \\']
     rows = ['"' + ", ".join(number(value) for value in row) + '"' for row in rows]
     lines += [f"{pad}    {row}, \\" for row in rows[:-1]] + [f"{pad}    {rows[-1]} \\", f"{pad}  );", f"{pad}}}"]
     return lines
+
+
+def check_rows(cell, what, rows, first, second):
+    if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
+        raise LibertyError(f"{cell.name} {what} table is not {len(first)} by {len(second)}")
+
+
+def constraint_lines(figures, pin):
+    """The setup and hold groups of an input against the clock."""
+    cell = figures.cell
+    lines = []
+    for (owner, kind), tables in figures.constraints.items():
+        if owner != pin.name:
+            continue
+        if set(tables) != {"rise", "fall"}:
+            raise LibertyError(f"{cell.name} {pin.name} {kind} needs rise and fall tables")
+        lines += ["      timing () {", f'        related_pin : "{cell.clock}";', f"        timing_type : {kind};"]
+        for edge in ("rise", "fall"):
+            check_rows(cell, f"{pin.name} {kind} {edge}", tables[edge], cell.constrained_slews, cell.clock_slews)
+            lines += table_lines(f"{edge}_constraint", f"constraint_{cell.name}", cell.constrained_slews,
+                                 cell.clock_slews, tables[edge], 8)
+        lines.append("      }")
+    return lines
+
+
+def width_lines(figures, pin):
+    """The minimum pulse widths of a clock pin, by its own slew; rise_constraint is the high phase."""
+    cell = figures.cell
+    widths = figures.pulse_widths.get(pin.name)
+    if not widths:
+        return []
+    if set(widths) != {"high", "low"} or any(len(widths[phase]) != len(cell.clock_slews) for phase in widths):
+        raise LibertyError(f"{cell.name} {pin.name} needs a high and a low pulse width for each of {len(cell.clock_slews)} slews")
+    lines = ["      timing () {", f'        related_pin : "{pin.name}";', "        timing_type : min_pulse_width;"]
+    for edge, phase in (("rise", "high"), ("fall", "low")):
+        lines += [f"        {edge}_constraint (width_{cell.name}) {{", f"          index_1 {index(cell.clock_slews)};",
+                  f'          values ("{", ".join(number(value) for value in widths[phase])}");', "        }"]
+    return lines + ["      }"]
 
 
 def cell_lines(figures):
@@ -50,10 +90,13 @@ def cell_lines(figures):
     delay, energy = f"delay_{cell.name}", f"energy_{cell.name}"
     for (arc, edge), tables in figures.tables.items():
         for name, rows in tables.items():
-            if len(rows) != len(cell.slews) or any(len(row) != len(cell.loads) for row in rows):
-                raise LibertyError(f"{cell.name} {arc} {edge}: the {name} table is not {len(cell.slews)} by {len(cell.loads)}")
+            check_rows(cell, f"{arc} {edge}: the {name}", rows, cell.slews, cell.loads)
     if not figures.leakage:
         raise LibertyError(f"{cell.name} has no leakage figures")
+    names = {pin.name for pin in cell.inputs}
+    strangers = {owner for owner, _ in figures.constraints} | set(figures.pulse_widths)
+    if strangers - names:
+        raise LibertyError(f"{cell.name}: constraints name {', '.join(sorted(strangers - names))}, which are no inputs")
 
     # write the cell and its leakage
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(figures.area)};",
@@ -64,27 +107,37 @@ def cell_lines(figures):
     # write the inputs
     for pin in cell.inputs:
         rise, fall = (figures.capacitance[pin.name][edge] for edge in ("rise", "fall"))
-        lines += [f"    pin ({pin.name}) {{", "      direction : input;", f"      capacitance : {number(max(rise, fall))};",
+        lines += [f"    pin ({pin.name}) {{", "      direction : input;"] + ["      clock : true;"] * pin.clock
+        lines += [f"      capacitance : {number(max(rise, fall))};",
                   f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};",
-                  f"      max_transition : {number(pin.max_transition)};", "    }"]
+                  f"      max_transition : {number(pin.max_transition)};"]
+        lines += width_lines(figures, pin) + constraint_lines(figures, pin) + ["    }"]
 
     # write the outputs, each arc with its energy
     for pin in cell.outputs:
         lines += [f"    pin ({pin.name}) {{", "      direction : output;", f'      function : "{pin.function}";',
                   f"      max_capacitance : {number(pin.max_capacitance)};"]
         for arc in (arc for arc in cell.arcs if arc.pin == pin.name):
-            found = {edge: figures.tables.get((arc.name, edge)) for edge in ("rise", "fall")}
+            found = {edge: figures.tables.get((arc.name, edge)) for edge in arc.edges}
             if None in found.values():
                 raise LibertyError(f"{cell.name} {arc.name} lacks the tables of an edge")
             lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
                       f"        timing_type : {arc.timing_type};"] + [f'        when : "{arc.when}";'] * bool(arc.when)
-            for edge in ("rise", "fall"):
-                lines += table_lines(f"cell_{edge}", delay, cell, found[edge]["cell"], 8)
-                lines += table_lines(f"{edge}_transition", delay, cell, found[edge]["transition"], 8)
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";']
+            for edge in arc.edges:
+                lines += table_lines(f"cell_{edge}", delay, cell.slews, cell.loads, found[edge]["cell"], 8)
+                lines += table_lines(f"{edge}_transition", delay, cell.slews, cell.loads, found[edge]["transition"], 8)
+            lines.append("      }")
+
+            # give energy only where the arc's runs measured it
+            powered = ["power" in tables for tables in found.values()]
+            if not any(powered):
+                continue
+            if not all(powered):
+                raise LibertyError(f"{cell.name} {arc.name} has the energy of only some edges")
+            lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
             lines += [f'        when : "{arc.when}";'] * bool(arc.when)
-            for edge in ("rise", "fall"):
-                lines += table_lines(f"{edge}_power", energy, cell, found[edge]["power"], 8)
+            for edge in arc.edges:
+                lines += table_lines(f"{edge}_power", energy, cell.slews, cell.loads, found[edge]["power"], 8)
             lines.append("      }")
         lines.append("    }")
     return lines + ["  }"]
@@ -107,6 +160,13 @@ def library_text(corner, every):
                                      ("power_lut_template", f"energy_{cell.name}", "input_transition_time")):
             lines += [f"  {kind} ({name}) {{", f"    variable_1 : {variable};", "    variable_2 : total_output_net_capacitance;",
                       f"    index_1 {index(cell.slews)};", f"    index_2 {index(cell.loads)};", "  }"]
+        if figures.constraints:
+            lines += [f"  lu_table_template (constraint_{cell.name}) {{", "    variable_1 : constrained_pin_transition;",
+                      "    variable_2 : related_pin_transition;", f"    index_1 {index(cell.constrained_slews)};",
+                      f"    index_2 {index(cell.clock_slews)};", "  }"]
+        if figures.pulse_widths:
+            lines += [f"  lu_table_template (width_{cell.name}) {{", "    variable_1 : constrained_pin_transition;",
+                      f"    index_1 {index(cell.clock_slews)};", "  }"]
     for figures in every:
         lines += cell_lines(figures)
     return "\n".join(lines + ["}"]) + "\n"
@@ -227,6 +287,18 @@ def values(group, attribute):
     if not numbers or not all(map(math.isfinite, numbers)):
         raise LibertyError(f"{group.kind} {attribute} is empty or not finite")
     return numbers
+
+
+def row(library, group):
+    """(index_1, values) of a one-dimensional table, its index taken from its template where it has none."""
+    template = next((other for other in library.groups if other.kind.endswith("_template") and group.names[:1] == other.names), None)
+    if template is None:
+        raise LibertyError(f"{group.kind} uses the template {' '.join(group.names)}, which the library lacks")
+    first = values(group if "index_1" in group.attributes else template, "index_1")
+    flat = values(group, "values")
+    if len(flat) != len(first):
+        raise LibertyError(f"{group.kind} has {len(flat)} values for an index of {len(first)}")
+    return first, flat
 
 
 def table(library, group):
