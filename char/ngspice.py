@@ -15,6 +15,7 @@ FATAL = re.compile(r"(?i)\berror\b|\bfailed\b|\baborted\b|timestep too small|no 
                    r"singular matrix|could not|unable to|cannot|unknown subckt|\bfatal\b|not found")
 VALUE = re.compile(r"@value (\S+) (\S+) (\S+)")
 ARC_VALUES = ("delay", "lower", "upper", "charge", "current", "final")
+OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15 seed=1"
 
 
 class SimulationError(RuntimeError):
@@ -33,14 +34,14 @@ def subckt_ports(path, name):
     return [word for word in match[1].split() if "=" not in word]
 
 
-def header(title, corner, netlist, cell):
+def header(title, corner, netlist, cell, options=OPTIONS):
     """Title, models, temperature, the cell and its supplies."""
     ports = " ".join(port.lower() for port in cell.ports)
     return [f"* {title}",
             f".lib cornerMOSlv.lib {corner.models}",
             f'.include "{Path(netlist).resolve()}"',
             f".temp {corner.temp:g}",
-            ".option method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15 seed=1",
+            f".option {options}",
             f"vvdd vdd 0 {corner.vdd:g}",
             "vvss vss 0 0",
             f"xdut {ports} {cell.name}"]
@@ -193,6 +194,8 @@ def read_values(text, keys, names):
     for line in text.splitlines():
         if FATAL.search(line):
             raise SimulationError(f"ngspice reported: {line.strip()}")
+        if line.startswith("@unresolved"):
+            raise SimulationError(f"a search did not resolve its limit: {line[len('@unresolved'):].strip()}")
     found = {}
     for line in text.splitlines():
         if not line.startswith("@value"):
