@@ -1,0 +1,74 @@
+"""Tests of the bisection in the ngspice control language, on a source and a resistor"""
+
+import pytest
+
+from char import ngspice, search
+from char.ngspice import SimulationError
+
+# A ramp of 100 ps starts at s_x and is read at 1 ns, so it is above half its swing there while s_x < 0.95 ns.
+LIMIT = 0.95  # ns
+ROUNDING = 1e-9  # ns, of the six digits that ngspice prints
+TRIAL = ["let s_t1 = s_x + 100e-12",
+         "alter @va[pwl] = [ 0 0 $&s_x 0 $&s_t1 1 3e-9 1 ]",
+         "tran 10p 1.2n",
+         "meas tran m_v find v(a) at=1n",
+         "let s_ok = m_v gt 0.5",
+         "destroy all"]
+
+
+def deck(points):
+    """A deck of one search for each (key, guess, width, iterations, sign)."""
+    keys = [key for key, *_ in points]
+    lines = ["* search test", "va a 0 pwl(0 0 1 0)", "r1 a 0 1k", ".control"] + search.declarations(keys, ["s_t1"])
+    for key, guess, width, iterations, sign in points:
+        trial = TRIAL if sign == 1 else [line.replace("gt 0.5", "lt 0.5") for line in TRIAL]
+        lines += search.limit(key, trial, 0.0005, iterations, guess, width, sign)
+    return "\n".join(lines + ['echo "@done"', "quit", ".endc", ".end"]) + "\n"
+
+
+def found(tmp_path, points):
+    text, _ = ngspice.run(deck(points), tmp_path / "run")
+    print(text[-2000:])
+    return ngspice.read_values(text, [key for key, *_ in points], ("limit", "count"))
+
+
+def test_finds_the_latest_passing_point_within_the_resolution(tmp_path):
+    values = found(tmp_path, [("p0", 0.5, 0.004, 24, 1), ("p1", search.result("p0"), 0.004, 24, 1)])
+    for key in ("p0", "p1"):
+        limit = values[key]["limit"] * 1e9
+        print(f"{key}: {limit * 1000:.2f} ps after {values[key]['count']:g} transients")
+        assert LIMIT - 0.0005 - ROUNDING <= limit <= LIMIT + ROUNDING
+
+    # a search that starts from its neighbour's result needs only the bracket and the bisection
+    assert values["p0"]["count"] > values["p1"]["count"]
+    assert values["p1"]["count"] <= 6
+
+
+def test_finds_the_earliest_passing_point_when_it_passes_above(tmp_path):
+    values = found(tmp_path, [("p0", 0.5, 0.004, 24, -1)])
+    limit = values["p0"]["limit"] * 1e9
+    print(f"earliest passing point {limit * 1000:.2f} ps")
+    assert LIMIT - ROUNDING <= limit <= LIMIT + 0.0005 + ROUNDING
+
+
+@pytest.mark.parametrize("iterations", [5, 12])
+def test_a_search_that_cannot_resolve_within_its_count_fails(tmp_path, iterations):
+    # from 0.5 ns with a 4 ps bracket, 12 transients widen the bracket but leave no room to halve it
+    text, _ = ngspice.run(deck([("p0", 0.5, 0.004, iterations, 1)]), tmp_path / "run")
+    print(text[-1000:])
+    assert f"@unresolved p0 after {iterations} transients" in text
+    with pytest.raises(SimulationError, match="did not resolve"):
+        ngspice.read_values(text, ["p0"], ("limit", "count"))
+
+
+@pytest.mark.parametrize("arguments", [(2, 0.004, 1), (24, 0.0, 1), (24, -0.004, 1), (24, 0.004, 0)])
+def test_refuses_a_search_without_a_count_bracket_or_sign(arguments):
+    iterations, width, sign = arguments
+    with pytest.raises(ValueError, match="needs a count"):
+        search.limit("p0", TRIAL, 0.0005, iterations, 0.5, width, sign)
+
+
+@pytest.mark.parametrize("name", ["s-x", "9s", "S_X", ""])
+def test_refuses_a_garbled_vector_name(name):
+    with pytest.raises(ValueError, match="no vector name"):
+        search.declarations(["p0"], [name])
