@@ -1,5 +1,6 @@
 """Tests of the characteriser's failures, which must leave no Liberty"""
 
+import json
 import os
 import subprocess
 import sys
@@ -12,7 +13,7 @@ CASES = ROOT / "tests/cases/char"
 
 
 def characterise(tmp_path, netlists=CASES, ngspice="ngspice", fault=None, corners=("tt",), timeout=None, at="",
-                 workers=None):
+                 workers=None, cells=("npg_dly_1",)):
     out = tmp_path / "lib"
 
     # plant an old library where the new one goes
@@ -20,7 +21,7 @@ def characterise(tmp_path, netlists=CASES, ngspice="ngspice", fault=None, corner
     old.parent.mkdir(parents=True)
     old.write_text("library (old) {\n}\n")
 
-    command = [sys.executable, "-m", "char.characterise", "--cells", "npg_dly_1", "--corners", *corners,
+    command = [sys.executable, "-m", "char.characterise", "--cells", *cells, "--corners", *corners,
                "--netlists", str(netlists), "--lef", str(CASES), "--work", str(tmp_path / "work"),
                "--out", str(out), "--ngspice", str(ngspice)]
     command += ["--timeout", str(timeout)] * bool(timeout) + ["--workers", str(workers)] * bool(workers)
@@ -28,7 +29,7 @@ def characterise(tmp_path, netlists=CASES, ngspice="ngspice", fault=None, corner
     print("running", " ".join(command[1:]), f"with fault {fault}" * bool(fault))
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     print(result.stdout, result.stderr)
-    return result, sorted(out.rglob("*.lib*"))
+    return result, sorted(out.rglob("*.lib*")) + sorted(out.rglob("*.json"))
 
 
 @pytest.fixture
@@ -111,3 +112,32 @@ def test_failed_measure_leaves_no_liberty(tmp_path):
     assert result.returncode != 0
     assert "Error: measure  delay" in result.stdout
     assert written == []
+
+
+def test_fake_ngspice_gives_domino_liberty_and_limits(tmp_path, fake):
+    result, written = characterise(tmp_path, ngspice=fake, cells=("npg_dly_1", "npg_or8_1"))
+    assert result.returncode == 0
+    assert [path.name for path in written] == ["feedforward_domino_tt.lib", "npg_or8_1.limits.json"]
+    text = written[0].read_text()
+    assert "cell (npg_dly_1)" in text and "cell (npg_or8_1)" in text
+    assert "timing_type : setup_rising;" in text and "timing_type : min_pulse_width;" in text
+    assert json.loads(written[1].read_text())["hold_limit"] == pytest.approx(0.12)
+
+    # the counts come from the searches' own output, seven transients a point
+    assert "tt npg_or8_1: 320 grid points, 112 searches in 784 transients, 12 other transients" in result.stdout
+    assert "tt npg_or8_1 A0_Z_rise: 20 grid points" in result.stdout
+
+
+def test_unresolved_search_leaves_no_liberty_and_no_limits(tmp_path, fake):
+    result, written = characterise(tmp_path, ngspice=fake, fault="unresolved", cells=("npg_dly_1", "npg_or8_1"))
+    assert result.returncode != 0
+    assert "did not resolve its limit: p1_1 after 24 transients" in result.stdout + result.stderr
+    assert written == []
+
+
+def test_data_arcs_wait_for_their_setup(tmp_path, fake):
+    result, _ = characterise(tmp_path, ngspice=fake, cells=("npg_or8_1",), workers=1)
+    assert result.returncode == 0
+    done = [line.split(":")[0].split()[-1] for line in result.stdout.splitlines() if line.startswith("[")]
+    assert done.index("setup_rise_A3") < done.index("A3_Z_rise")
+    assert max(done.index(f"CLK_Z_A{number}") for number in range(8)) < done.index("hold")
