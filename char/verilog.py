@@ -30,7 +30,7 @@ def path_delays(library, cell):
         for edge in arc.edges:
             slews, loads, rows = liberty.table(library, timing[0].one(f"cell_{edge}"))
             pair.append(rows[nearest(slews, cell.specify_slew)][nearest(loads, cell.specify_load)])
-        delays[arc.related, arc.pin] = (pair * 2)[:2]
+        delays[arc.related, arc.pin] = tuple(pair * 2)[:2]
     return delays
 
 
