@@ -59,6 +59,14 @@ def echo(key, names):
     return [f'echo "@value {key} {name} $&{name}"' for name in names]
 
 
+def entry(values, key, names, where):
+    """values[key], after checking that it holds every name."""
+    point = values.get(key) if isinstance(values, dict) else None
+    if not isinstance(point, dict) or any(name not in point for name in names):
+        raise SimulationError(f"{where}: no {', '.join(names)} for {key}")
+    return point
+
+
 def order(cell):
     """(i, j) of every constraint point, row by row of clock slew and back and forth along the data slews, so that
     each point follows a neighbour."""
@@ -134,10 +142,11 @@ def clock_deck(cell, corner, netlist, side):
     return finish(lines), keys
 
 
-def clock_point(cell, corner, side, key, point, slew, load):
+def clock_point(cell, corner, side, key, values, slew, load):
     """{edge: (delay, transition, energy)} in ns and pJ of one clock run, after checking that it settled."""
     vdd = corner.vdd
     where = f"{corner.name} {cell.name} {cell.clock} with {side} high {key}"
+    point = entry(values, key, CLOCK_VALUES, where)
     falls, stop = clock_window(cell, slew, load)
     found = {}
     for edge, target, window in (("rise", vdd, falls - START), ("fall", 0.0, stop - falls)):
@@ -159,7 +168,7 @@ def clock_values(cell, corner, side, values):
     """The values of one side's clock runs, after checking every grid point."""
     for i, slew in enumerate(cell.slews):
         for j, load in enumerate(cell.loads):
-            clock_point(cell, corner, side, f"p{i}_{j}", values[f"p{i}_{j}"], slew, load)
+            clock_point(cell, corner, side, f"p{i}_{j}", values, slew, load)
     return values
 
 
@@ -179,7 +188,7 @@ def clock_tables(cell, corner, runs):
             table.append([])
         for j, load in enumerate(cell.loads):
             key = f"p{i}_{j}"
-            measured = {side: clock_point(cell, corner, side, key, values[key], slew, load) for side, values in runs.items()}
+            measured = {side: clock_point(cell, corner, side, key, values, slew, load) for side, values in runs.items()}
             for edge, table in tables.items():
                 side = max(sorted(measured), key=lambda name: measured[name][edge][0])
                 chosen[key, edge] = side
@@ -212,6 +221,8 @@ def data_deck(cell, corner, netlist, pin, setups):
     into, clock, out = pin.lower(), cell.clock.lower(), cell.output.name.lower()
     vdd, middle = corner.vdd, corner.vdd / 2
     lines = deck(cell, corner, netlist, f"{pin} rise at setup", {}, (pin, cell.clock), cell.loads[0])
+    if sorted(setups) != sorted(cell.slews):
+        raise SimulationError(f"{cell.name} {pin}: the data arcs need a setup at each of the slews {cell.slews}")
     keys = []
     for i, slew in enumerate(cell.slews):
         setup = setups[slew]
@@ -251,8 +262,8 @@ def data_tables(cell, corner, pin, values):
             table.append([])
         for j, _ in enumerate(cell.loads):
             key = f"p{i}_{j}"
-            point = values[key]
             where = f"{corner.name} {cell.name} {pin} to {cell.output.name} {key}"
+            point = entry(values, key, DATA_VALUES, where)
             if abs(point["final"] - vdd) > 0.02 * vdd:
                 raise SimulationError(f"{where}: {cell.output.name} ends at {point['final']:.4g} V, not settled at {vdd:g} V")
             transition = point["upper"] - point["lower"]
@@ -382,7 +393,7 @@ def limits(cell, corner, values, keys, what):
     """{key: limit in ns} of a search run, each checked to be finite and counted."""
     found = {}
     for key in keys:
-        point = values[key]
+        point = entry(values, key, SEARCH_VALUES, f"{corner.name} {cell.name} {what}")
         if point["count"] < 1 or point["count"] > cell.iterations:
             raise SimulationError(f"{corner.name} {cell.name} {what} {key}: {point['count']:g} transients is no count")
         found[key] = point["limit"] * 1e9
@@ -451,7 +462,7 @@ def leakage_figures(cell, corner, values):
     """{when: pW} of every held state, after checking that the output holds the level of its function."""
     figures = {}
     for number, state in enumerate(cell.leakage_states()):
-        point = values[f"s{number}"]
+        point = entry(values, f"s{number}", leakage_names(cell), f"{corner.name} {cell.name} leakage")
         wanted = corner.vdd * evaluate(cell.output.function, state)
         if abs(point["out"] - wanted) > 0.1 * corner.vdd:
             raise SimulationError(f"{corner.name} {cell.name} state {condition(state)}: {cell.output.name} is at "
@@ -495,7 +506,7 @@ def capacitance_figures(cell, corner, values):
     falls, stop = capacitance_window(cell)
     figures = {}
     for pin in cell.inputs:
-        point = values[pin.name]
+        point = entry(values, pin.name, CAPACITANCE_VALUES, f"{corner.name} {cell.name} capacitance")
         figures[pin.name] = {}
         for edge, window in (("rise", falls - START), ("fall", stop - falls)):
             charge = abs(point[f"{edge}_charge"] - point[f"{edge}_current"] * window * 1e-9)

@@ -300,3 +300,25 @@ def test_capacitance_is_charge_over_swing_by_edge():
 def test_refuses_a_cell_with_the_figures_of_a_job_missing():
     with pytest.raises(SimulationError, match="no figures from .*setup_fall"):
         domino.cell_figures(CELL, TT, {"leakage": {}}, 47.0)
+
+
+@pytest.mark.parametrize("read, values", [
+    (lambda values: domino.clock_values(CELL, TT, "A0", values), {"p0_0": {"rise_delay": 1.0e-10}}),
+    (lambda values: domino.data_tables(CELL, TT, "A0", values), {}),
+    (lambda values: domino.limits(CELL, TT, values, ["p0_0"], "setup"), {"p0_0": {"limit": 1.0e-11}}),
+    (lambda values: domino.leakage_figures(CELL, TT, values), {"s0": {"supply": -4.0e-10, "out": 0.0}}),
+    (lambda values: domino.capacitance_figures(CELL, TT, values), {"CLK": None}),
+])
+def test_refuses_missing_values(read, values):
+    with pytest.raises(SimulationError, match="no "):
+        read(values)
+
+
+def test_data_deck_refuses_a_setup_missing_for_a_slew():
+    with pytest.raises(SimulationError, match="setup at each of the slews"):
+        domino.data_deck(CELL, TT, NETLIST, "A2", dict(zip(CELL.slews[:3], (0.01, -0.02, 0.05))))
+
+
+def test_pulse_widths_refuse_a_missing_clock_slew():
+    with pytest.raises(SimulationError, match="missing for some clock slews"):
+        domino.pulse_widths(CELL, TT, dict.fromkeys(CELL.clock_slews[:2], 0.7), dict.fromkeys(CELL.clock_slews, 0.3), 0.1)

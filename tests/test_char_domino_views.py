@@ -187,3 +187,10 @@ def test_model_refuses_a_liberty_without_a_hold(tmp_path):
     library = liberty.read(written(tmp_path, [broken]).read_text())
     with pytest.raises(LibertyError, match="0 hold_falling groups of A3"):
         verilog.timing_checks(library, CELL)
+
+
+def test_reader_refuses_a_width_table_of_the_wrong_length(tmp_path):
+    text = written(tmp_path).read_text().replace('values ("0.71, 0.72, 0.75");', 'values ("0.71, 0.72");')
+    library = liberty.read(text)
+    with pytest.raises(LibertyError, match="2 values for an index of 3"):
+        verilog.timing_checks(library, CELL)
