@@ -318,6 +318,9 @@ def setup_deck(cell, corner, netlist, pin=None):
     vdd = corner.vdd
     data = [pin] if pin else [other.name for other in cell.data]
     title = f"{pin} setup rise" if pin else "setup fall"
+
+    # judge at the lightest load, where a late input glitches Z high and back; at 15 fF and 100 fF on the schematic
+    # the same input still evaluated 2 ps later
     visited = order(cell)
     keys = [f"p{i}_{j}" for i, j in visited]
     lines = deck(cell, corner, netlist, title, {}, data + [cell.clock], cell.loads[0]) + search.declarations(keys, SCRATCH)
@@ -350,11 +353,9 @@ def hold_deck(cell, corner, netlist, pin):
 
 
 def low_deck(cell, corner, netlist, pin):
-    """A deck that finds, at each clock slew, the shortest low phase that precharges the gate after an evaluation
-    with pin high, pin falling as the clock falls.
-
-    The low phase is s_x from the clock at 50% falling to the clock at 50% rising, and a phase shorter than the
-    clock's own edge fails without a transient."""
+    """A deck that finds, at each clock slew, the shortest low phase (50% to 50%) that precharges the gate after an
+    evaluation with pin high, pin falling as the clock falls. A phase shorter than the clock's own edge never
+    reaches the rail, so it fails without a transient."""
     vdd, clock, out = corner.vdd, cell.clock.lower(), cell.output.name.lower()
     keys = [f"p{j}" for j, _ in enumerate(cell.clock_slews)]
     lines = deck(cell, corner, netlist, f"{cell.clock} low phase after {pin}", {}, (pin, cell.clock), cell.loads[0])

@@ -7,10 +7,10 @@ NAME = re.compile(r"[a-z]\w*")
 
 
 def declarations(keys, scratch=()):
-    """Lines that create every search variable, and the result r_KEY of every point, before the first transient.
+    """Lines that make every search variable and point result r_KEY before the first transient.
 
-    ngspice keeps a vector made before any analysis in its const plot, where destroy all leaves it, and let then
-    updates that vector from any later plot. A vector first made after a transient is lost with its plot."""
+    A vector made before any analysis lives in the const plot, which destroy all keeps, and let updates it from any
+    later plot. A vector first made after a transient is lost with that transient's plot."""
     names = STATE + tuple(scratch) + tuple(result(key) for key in keys)
     for name in names:
         if not NAME.fullmatch(name):
@@ -27,14 +27,12 @@ def seconds(value):
 
 
 def limit(key, trial, resolution, iterations, guess, width, sign=1):
-    """Lines that bracket and bisect one limit, and print it as '@value KEY limit' with '@value KEY count'.
+    """Lines that find one limit and print it as '@value KEY limit' and '@value KEY count', or print '@unresolved KEY'
+    and stop the run when iterations transients have not resolved it.
 
-    The trial lines run one transient at s_x (seconds) and set s_ok. With sign 1 the trial passes below the limit
-    and the latest passing s_x is printed; with sign -1 it passes above, and the earliest passing s_x is printed.
-    The search starts from guess, a time in ns or an expression of the results r_KEY of points found before (in
-    seconds, times sign). Its bracket of half-width width (ns) doubles on the failing side until it holds the
-    limit, and then halves until it is no wider than resolution (ns). Every transient counts, and a point that has
-    not resolved after iterations prints '@unresolved KEY' and stops the run."""
+    The trial lines run one transient at s_x (seconds) and set s_ok; with sign 1 they pass below the limit, with -1
+    above it. guess is a time in ns, or an expression of earlier results r_KEY (seconds, times sign). The bracket
+    of half-width width (ns) doubles on its failing side until it holds the limit, then halves down to resolution."""
     if iterations < 3 or resolution <= 0 or width <= 0 or sign not in (1, -1):
         raise ValueError(f"{key}: a search needs a count of at least 3, a resolution and a bracket")
     lines = [f"* search {key}", f"let s_guess = {guess if isinstance(guess, str) else seconds(sign * guess)}"]
