@@ -165,6 +165,7 @@ class Domino(Cell):
     resolution: float = 0.0005  # ns
     iterations: int = 0  # transients that one search point may take
     bracket: float = 0.004  # ns, half-width of the bracket around a neighbour's result
+    reach: float = 1.5  # ns from the clock edge beyond which no search looks
     first_bracket: float = 0.032  # ns, half-width of the bracket around a table's first guess
     guesses: tuple = ()  # (search, ns) where the first point of each search starts
     held: tuple = ()  # leakage states, each (input, level) pairs with every other input low
@@ -227,6 +228,8 @@ class Domino(Cell):
             raise CellError(f"{self.name}: searches need a resolution of 0.5 ps or finer and a count of iterations")
         if not 0 < self.bracket <= self.first_bracket or self.bracket < 2 * self.resolution:
             raise CellError(f"{self.name}: brackets {self.bracket} and {self.first_bracket} ns do not fit the resolution")
+        if not self.first_bracket < self.reach <= self.evaluation:
+            raise CellError(f"{self.name}: searches must reach beyond their first bracket and stay inside the evaluation")
         if not 0 < self.judged < self.evaluation:
             raise CellError(f"{self.name}: the judged part of the evaluation must lie inside it")
         for search in ("rise", "fall", "hold", "low"):

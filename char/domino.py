@@ -336,7 +336,7 @@ def setup_deck(cell, corner, netlist, pin=None):
         first = number == 0
         guess = cell.guess("rise" if pin else "fall") if first else prediction(cell, visited[:number + 1])
         lines += search.limit(key, trial, cell.resolution, cell.iterations, guess,
-                              cell.first_bracket if first else cell.bracket)
+                              cell.first_bracket if first else cell.bracket, (-cell.reach, cell.reach))
     return finish(lines), keys
 
 
@@ -348,7 +348,8 @@ def hold_deck(cell, corner, netlist, pin):
     trial = trial_edges(cell, cell.specify_slew, cell.data_clock_slew)
     trial += [alter(pin, vdd, 0), clock_rise(cell, vdd), f"tran {seconds(STEP)} $&s_stop"] + judge_high(cell, vdd)
     trial.append("destroy all")
-    lines += search.limit("hold", trial, cell.resolution, cell.iterations, cell.guess("hold"), cell.first_bracket, -1)
+    lines += search.limit("hold", trial, cell.resolution, cell.iterations, cell.guess("hold"), cell.first_bracket,
+                          (-cell.reach, cell.reach), -1)
     return finish(lines), ["hold"]
 
 
@@ -386,7 +387,7 @@ def low_deck(cell, corner, netlist, pin):
                  "end"]
         lines += search.limit(key, trial, cell.resolution, cell.iterations,
                               search.result(keys[j - 1]) if j else cell.guess("low"),
-                              cell.bracket if j else cell.first_bracket, -1)
+                              cell.bracket if j else cell.first_bracket, (0, cell.reach), -1)
     return finish(lines), keys
 
 

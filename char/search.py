@@ -26,15 +26,17 @@ def seconds(value):
     return f"{value * 1e-9:.9g}"
 
 
-def limit(key, trial, resolution, iterations, guess, width, sign=1):
+def limit(key, trial, resolution, iterations, guess, width, bounds, sign=1):
     """Lines that find one limit and print it as '@value KEY limit' and '@value KEY count', or print '@unresolved KEY'
     and stop the run when iterations transients have not resolved it.
 
     The trial lines run one transient at s_x (seconds) and set s_ok; with sign 1 they pass below the limit, with -1
     above it. guess is a time in ns, or an expression of earlier results r_KEY (seconds, times sign). The bracket
-    of half-width width (ns) doubles on its failing side until it holds the limit, then halves down to resolution."""
-    if iterations < 3 or resolution <= 0 or width <= 0 or sign not in (1, -1):
-        raise ValueError(f"{key}: a search needs a count of at least 3, a resolution and a bracket")
+    of half-width width (ns) doubles on its failing side until it holds the limit, then halves down to resolution.
+    A trial outside bounds (ns) stops the run too, because each doubling would also lengthen the transient."""
+    if iterations < 3 or resolution <= 0 or width <= 0 or sign not in (1, -1) or not bounds[0] < bounds[1]:
+        raise ValueError(f"{key}: a search needs a count of at least 3, a resolution, a bracket and bounds")
+    low, high = sorted(sign * bound for bound in bounds)
     lines = [f"* search {key}", f"let s_guess = {guess if isinstance(guess, str) else seconds(sign * guess)}"]
     lines += [f"let s_width = {seconds(width)}", "let s_lo = s_guess - s_width", "let s_hi = s_guess + s_width",
               "let s_lo_known = 0", "let s_hi_known = 0", "let s_count = 0"]
@@ -50,8 +52,12 @@ def limit(key, trial, resolution, iterations, guess, width, sign=1):
               "    end",
               "  end"]
 
-    # run it with the physical sign, then widen or narrow the bracket
-    lines += [f"  let s_x = {sign} * s_x"] + ["  " + line for line in trial] + [f"  let s_x = {sign} * s_x",
+    # stop at the bounds, then run the trial with the physical sign and widen or narrow the bracket
+    lines += [f"  if (s_x lt {seconds(low)}) | (s_x gt {seconds(high)})",
+              f'    echo "@unresolved {key} after $&s_count transients: it left {bounds[0]:g} to {bounds[1]:g} ns"',
+              "    quit",
+              "  end",
+              f"  let s_x = {sign} * s_x"] + ["  " + line for line in trial] + [f"  let s_x = {sign} * s_x",
               "  let s_count = s_count + 1",
               "  if s_mode = 1",
               "    if s_ok", "      let s_lo_known = 1",

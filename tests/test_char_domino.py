@@ -45,6 +45,8 @@ def test_npg_or8_1_grids_end_at_its_limits():
     ({"iterations": 3}, "count of iterations"),
     ({"bracket": 0.0009}, "brackets"),
     ({"judged": 1.5}, "judged"),
+    ({"reach": 0.03}, "reach beyond"),
+    ({"reach": 1.6}, "inside the evaluation"),
     ({"guesses": (("rise", 0.02), ("fall", 0.07), ("hold", 0.13))}, "low search"),
     ({"held": ((("CLK", 1), ("Z", 1)),)}, "no inputs"),
     ({"held": ()}, "no leakage states"),

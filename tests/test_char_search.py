@@ -22,7 +22,7 @@ def deck(points):
     lines = ["* search test", "va a 0 pwl(0 0 1 0)", "r1 a 0 1k", ".control"] + search.declarations(keys, ["s_t1"])
     for key, guess, width, iterations, sign in points:
         trial = TRIAL if sign == 1 else [line.replace("gt 0.5", "lt 0.5") for line in TRIAL]
-        lines += search.limit(key, trial, 0.0005, iterations, guess, width, sign)
+        lines += search.limit(key, trial, 0.0005, iterations, guess, width, (0, 1.5), sign)
     return "\n".join(lines + ['echo "@done"', "quit", ".endc", ".end"]) + "\n"
 
 
@@ -61,11 +61,20 @@ def test_a_search_that_cannot_resolve_within_its_count_fails(tmp_path, iteration
         ngspice.read_values(text, ["p0"], ("limit", "count"))
 
 
-@pytest.mark.parametrize("arguments", [(2, 0.004, 1), (24, 0.0, 1), (24, -0.004, 1), (24, 0.004, 0)])
-def test_refuses_a_search_without_a_count_bracket_or_sign(arguments):
-    iterations, width, sign = arguments
+def test_a_search_that_leaves_its_bounds_fails_at_once(tmp_path):
+    # with the trial turned round, nothing passes below the limit, so the bracket runs away downwards
+    points = [("p0", 0.5, 0.004, 24, 1)]
+    text, _ = ngspice.run(deck(points).replace("m_v gt 0.5", "m_v gt 2"), tmp_path / "run")
+    print(text[-1000:])
+    assert "@unresolved p0 after 7 transients: it left 0 to 1.5 ns" in text
+
+
+@pytest.mark.parametrize("arguments", [(2, 0.004, 1, (0, 1)), (24, 0.0, 1, (0, 1)), (24, -0.004, 1, (0, 1)),
+                                       (24, 0.004, 0, (0, 1)), (24, 0.004, 1, (1, 0))])
+def test_refuses_a_search_without_a_count_bracket_bounds_or_sign(arguments):
+    iterations, width, sign, bounds = arguments
     with pytest.raises(ValueError, match="needs a count"):
-        search.limit("p0", TRIAL, 0.0005, iterations, 0.5, width, sign)
+        search.limit("p0", TRIAL, 0.0005, iterations, 0.5, width, bounds, sign)
 
 
 @pytest.mark.parametrize("name", ["s-x", "9s", "S_X", ""])

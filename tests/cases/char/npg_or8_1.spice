@@ -30,21 +30,21 @@ X26 K F VSS VSS sg13_lv_nmos ad=0.051p pd=0.98u as=0.051p ps=0.98u w=0.15u l=0.1
 X27 K F VDD VDD sg13_lv_pmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
 X28 Z F VSS VSS sg13_lv_nmos ad=0.306p pd=2.48u as=0.306p ps=2.48u w=0.9u l=0.13u pre_layout=0
 X29 Z F VDD VDD sg13_lv_pmos ad=0.4624p pd=3.4u as=0.4624p ps=3.4u w=1.36u l=0.13u pre_layout=0
-Cw0 G VSS 1.8e-15
-Cw1 G VDD 6e-16
-Cw2 FOOT VSS 9e-16
-Cw3 n1 VSS 4e-16
-Cw4 n2 VSS 3e-16
-Cw5 n3 VSS 3e-16
-Cw6 P VSS 8e-16
-Cw7 C VDD 3e-16
-Cw8 U VSS 5e-16
-Cw9 F VSS 6e-16
-Cw10 K VSS 2e-16
-Cw11 Z VSS 5e-16
-Cw12 CLK VSS 7e-16
-Cw13 G6 VSS 2e-16
-Cw14 G7 VSS 3e-16
+Cw0 G VSS 3.5e-16
+Cw1 G VDD 1.5e-16
+Cw2 FOOT VSS 3e-16
+Cw3 n1 VSS 2e-16
+Cw4 n2 VSS 1.5e-16
+Cw5 n3 VSS 1.5e-16
+Cw6 P VSS 3e-16
+Cw7 C VDD 1e-16
+Cw8 U VSS 1.5e-16
+Cw9 F VSS 2e-16
+Cw10 K VSS 1e-16
+Cw11 Z VSS 3e-16
+Cw12 CLK VSS 4e-16
+Cw13 G6 VSS 5e-17
+Cw14 G7 VSS 5e-17
 Cw15 A0 VSS 1.2e-16
 Cw16 A1 VSS 1.3e-16
 Cw17 A2 VSS 1.4e-16
