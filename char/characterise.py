@@ -6,6 +6,7 @@ import dataclasses
 import json
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -280,6 +281,8 @@ def report(jobs, costs, elapsed):
     print(f"characterise: {swept / points:.3f} s per grid point, {total / len(jobs):.2f} s per process on average")
     if transients:
         print(f"characterise: {transients} transients, {total / transients:.3f} s per transient with the processes' start")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"characterise: {used.ru_utime + used.ru_stime:.1f} CPU seconds in child processes")
 
 
 if __name__ == "__main__":
