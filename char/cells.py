@@ -214,7 +214,7 @@ class Domino(Cell):
             raise CellError(f"{self.name}: the clock slew index ends at {self.clock_slews[-1]} ns and "
                             f"max_transition of {self.clock} is {clock.max_transition} ns")
 
-        # the data arcs and pulse widths read their setup and clock edge from table entries, never interpolated
+        # check that the data arcs and pulse widths find their setup and clock slew as table entries
         if not all(among(slew, self.constrained_slews) for slew in self.slews):
             raise CellError(f"{self.name}: every arc slew must be a constrained slew")
         if not all(among(slew, self.slews) for slew in self.clock_slews):

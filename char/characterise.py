@@ -75,7 +75,7 @@ def plan_domino(cell, corner, netlist):
     points = len(cell.constrained_slews) * len(cell.clock_slews)
     jobs = []
 
-    # setup searches, one table each
+    # search each setup table
     for pin in data:
         deck, keys = domino.setup_deck(cell, corner, netlist, pin)
         jobs.append(Job(corner, cell, f"setup_rise_{pin}", deck, keys, domino.SEARCH_VALUES,
@@ -85,13 +85,13 @@ def plan_domino(cell, corner, netlist):
     jobs.append(Job(corner, cell, "setup_fall", deck, keys, domino.SEARCH_VALUES,
                     lambda values, keys=keys: domino.limits(cell, corner, values, keys, "setup fall"), searches=points))
 
-    # clock arcs, one side state each
+    # sweep the clock arc at each side state
     for pin, name in zip(data, clock_jobs):
         deck, keys = domino.clock_deck(cell, corner, netlist, pin)
         jobs.append(Job(corner, cell, name, deck, keys, domino.CLOCK_VALUES,
                         lambda values, pin=pin: domino.clock_values(cell, corner, pin, values), len(keys), len(keys)))
 
-    # data arcs at their own setup
+    # sweep each data arc at its own setup
     for pin in data:
         def make(found, pin=pin):
             setups = domino.setup_row(cell, domino.constraint_rows(cell, found[f"setup_rise_{pin}"]))
@@ -101,7 +101,7 @@ def plan_domino(cell, corner, netlist):
                         len(cell.slews) * len(cell.loads), len(cell.slews) * len(cell.loads),
                         needs=(f"setup_rise_{pin}",), make=make))
 
-    # hold and low phase with the slowest input
+    # search hold and low phase with the slowest input
     def slowest(found):
         return domino.clock_tables(cell, corner, {pin: found[name] for pin, name in zip(data, clock_jobs)})[1]
     jobs.append(Job(corner, cell, "hold", None, [], domino.SEARCH_VALUES,

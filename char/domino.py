@@ -200,7 +200,7 @@ def clock_tables(cell, corner, runs):
     at = next(i for i, slew in enumerate(cell.slews) if abs(slew - cell.data_clock_slew) < 1e-9)
     slowest = chosen[f"p{at}_{heavy}", "rise"]
 
-    # time from the clock at 50% to the output at 90% at the heaviest load, every side
+    # measure the high phase from the clock at 50% to the output at 90%, heaviest load, every side
     high = {}
     for slew in cell.clock_slews:
         i = next(i for i, step in enumerate(cell.slews) if abs(step - slew) < 1e-9)
@@ -208,7 +208,7 @@ def clock_tables(cell, corner, runs):
         if min(reached) <= 0:
             raise SimulationError(f"{corner.name} {cell.name}: {cell.output.name} reaches 90% before {cell.clock} rises")
 
-        # a phase shorter than the clock's own edge never reaches the rail
+        # keep each phase as long as the clock's own edge, which it needs to reach the rail
         high[slew] = max(max(reached), ramp(slew))
     return tables, slowest, high
 
@@ -531,7 +531,7 @@ def cell_figures(cell, corner, found, area):
     tables = {(f"{clock}_{out}", edge): clock_arc[edge] for edge in ("rise", "fall")}
     tables |= {(f"{pin}_{out}", "rise"): found[f"{pin}_{out}_rise"] for pin in data}
 
-    # setup from the searches, and hold as the contract gives it
+    # take setup from the searches and hold from the contract
     fall = constraint_rows(cell, found["setup_fall"])
     zeros = [[0.0] * len(cell.clock_slews) for _ in cell.constrained_slews]
     constraints = {}
