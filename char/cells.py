@@ -159,6 +159,7 @@ class Domino(Cell):
     clock_slews: tuple = ()  # ns, index_2 of the setup and hold tables, and the slews of the pulse widths
     data_clock_slew: float = 0.0  # ns, the clock's slew in the data-to-output arcs
     margin: float = 0.0  # ns, added to every measured limit
+    allowance: float = 0.0  # ns more, for the bench that measures each limit again with a search of its own
     evaluation: float = 1.5  # ns of clock high, after which a search judges the output
     judged: float = 0.5  # ns at the end of the evaluation over which the output must stay high
     first_evaluation: float = 1.0  # ns of clock high before the low phase of the pulse width search
@@ -224,6 +225,8 @@ class Domino(Cell):
 
         if not 0 < self.margin < 0.1:
             raise CellError(f"{self.name}: margin {self.margin} ns is not a few picoseconds")
+        if not 0 <= self.allowance < self.margin:
+            raise CellError(f"{self.name}: allowance {self.allowance} ns must be less than the margin")
         if not 0 < self.resolution <= 0.0005 or not isinstance(self.iterations, int) or self.iterations < 4:
             raise CellError(f"{self.name}: searches need a resolution of 0.5 ps or finer and a count of iterations")
         if not 0 < self.bracket <= self.first_bracket or self.bracket < 2 * self.resolution:
@@ -311,6 +314,7 @@ NPG_OR8_1 = Domino(
     clock_slews=(0.02, 0.08, 0.4),
     data_clock_slew=0.08,
     margin=0.02,
+    allowance=0.002,
     resolution=0.0005,
     iterations=24,
     guesses=(("rise", 0.02), ("fall", 0.07), ("hold", 0.13), ("low", 0.28)),

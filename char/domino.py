@@ -1,5 +1,7 @@
 """Decks and figures of clocked domino gates"""
 
+import math
+
 from . import search
 from .cells import condition, evaluate
 from .liberty import CellFigures
@@ -402,9 +404,14 @@ def limits(cell, corner, values, keys, what):
     return found
 
 
+def stated(cell, value):
+    """A measured limit in ns with the margin and the allowance added, rounded up to a whole picosecond."""
+    return math.ceil(round((value + cell.margin + cell.allowance) * 1000, 6)) / 1000
+
+
 def constraint_rows(cell, found):
-    """Rows over constrained slews, columns over clock slews, of -(limit) plus the margin, in ns."""
-    return [[-found[f"p{i}_{j}"] + cell.margin for j, _ in enumerate(cell.clock_slews)]
+    """Rows over constrained slews, columns over clock slews, of the stated setup from -(limit), in ns."""
+    return [[stated(cell, -found[f"p{i}_{j}"]) for j, _ in enumerate(cell.clock_slews)]
             for i, _ in enumerate(cell.constrained_slews)]
 
 
@@ -420,8 +427,8 @@ def pulse_widths(cell, corner, high, low, hold):
     limit lies before the clock falls at the shortest high phase."""
     if set(high) != set(cell.clock_slews) or set(low) != set(cell.clock_slews):
         raise SimulationError(f"{corner.name} {cell.name}: pulse widths are missing for some clock slews")
-    widths = {"high": [high[slew] + cell.margin for slew in cell.clock_slews],
-              "low": [low[slew] + cell.margin for slew in cell.clock_slews]}
+    widths = {"high": [stated(cell, high[slew]) for slew in cell.clock_slews],
+              "low": [stated(cell, low[slew]) for slew in cell.clock_slews]}
     if not 0 < hold < min(widths["high"]):
         raise SimulationError(f"{corner.name} {cell.name}: the hold limit {1000 * hold:.1f} ps lies outside the high "
                               f"phase of {1000 * min(widths['high']):.1f} ps, so the input contract does not cover it")
@@ -532,16 +539,20 @@ def cell_figures(cell, corner, found, area):
     tables |= {(f"{pin}_{out}", "rise"): found[f"{pin}_{out}_rise"] for pin in data}
 
     # take setup from the searches and hold from the contract
+    low = {slew: found["low_width"][f"p{j}"] for j, slew in enumerate(cell.clock_slews)}
+    hold = found["hold"]["hold"]
+    widths = pulse_widths(cell, corner, high, low, hold)
     fall = constraint_rows(cell, found["setup_fall"])
     zeros = [[0.0] * len(cell.clock_slews) for _ in cell.constrained_slews]
+
+    # A same-edge launch meets setup_rising and hold_falling in static timing, so a hold against the rising clock,
+    # as long as the shortest legal high phase, is what reports it
+    held = [list(widths["high"]) for _ in cell.constrained_slews]
     constraints = {}
     for pin in data:
         constraints[pin, "setup_rising"] = {"rise": constraint_rows(cell, found[f"setup_rise_{pin}"]), "fall": fall}
         constraints[pin, "hold_falling"] = {"rise": zeros, "fall": zeros}
-
-    low = {slew: found["low_width"][f"p{j}"] for j, slew in enumerate(cell.clock_slews)}
-    hold = found["hold"]["hold"]
-    widths = pulse_widths(cell, corner, high, low, hold)
+        constraints[pin, "hold_rising"] = {"rise": held, "fall": held}
     figures = CellFigures(cell, area, found["leakage"], found["capacitance"], tables, constraints, {clock: widths})
 
     # keep the limits themselves, in ns from the clock at 50%

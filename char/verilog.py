@@ -35,12 +35,12 @@ def path_delays(library, cell):
 
 
 def timing_checks(library, cell):
-    """({(pin, edge): setup ns}, {pin: hold ns}, {"high", "low": width ns}) of a domino gate, each the entry of its
+    """({(pin, edge): setup ns}, {(pin, kind): hold ns}, {"high", "low": width ns}) of a domino gate, each the entry of its
     table nearest to the specify slew on both pins. The hold is the larger of its edges, because $hold takes both."""
     group = library.one("cell", cell.name)
     setups, holds = {}, {}
     for pin in cell.data:
-        for kind in ("setup_rising", "hold_falling"):
+        for kind in ("setup_rising", "hold_falling", "hold_rising"):
             timing = [found for found in group.one("pin", pin.name).all("timing")
                       if found.attributes.get("timing_type") == kind and found.attributes.get("related_pin") == cell.clock]
             if len(timing) != 1:
@@ -52,7 +52,7 @@ def timing_checks(library, cell):
             if kind == "setup_rising":
                 setups |= {(pin.name, edge): value for edge, value in entries.items()}
             else:
-                holds[pin.name] = max(entries.values())
+                holds[pin.name, kind] = max(entries.values())
 
     # take the widths from the clock's own table
     timing = [found for found in group.one("pin", cell.clock).all("timing")
@@ -87,11 +87,13 @@ def model(cell, delays, corner_name, checks=None):
     if checks:
         setups, holds, widths = checks
         clock = cell.clock
-        lines += ["", f"    // setup_rising, hold_falling and min_pulse_width entries nearest to {cell.specify_slew:g} ns on every pin"]
+        lines += ["", f"    // setup_rising, hold_falling, hold_rising and min_pulse_width entries nearest to "
+                  f"{cell.specify_slew:g} ns on every pin"]
         for pin in cell.data:
             lines += [f"    $setup (posedge {pin.name}, posedge {clock}, {setups[pin.name, 'rise']:.3f}, notifier);",
                       f"    $setup (negedge {pin.name}, posedge {clock}, {setups[pin.name, 'fall']:.3f}, notifier);",
-                      f"    $hold (negedge {clock}, {pin.name}, {holds[pin.name]:.3f}, notifier);"]
+                      f"    $hold (negedge {clock}, {pin.name}, {holds[pin.name, 'hold_falling']:.3f}, notifier);",
+                      f"    $hold (posedge {clock}, {pin.name}, {holds[pin.name, 'hold_rising']:.3f}, notifier);"]
         lines += [f"    $width (posedge {clock}, {widths['high']:.3f}, 0, notifier);",
                   f"    $width (negedge {clock}, {widths['low']:.3f}, 0, notifier);"]
     lines += ["  endspecify", "endmodule", "`endcelldefine"]

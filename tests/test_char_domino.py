@@ -234,13 +234,20 @@ def test_refuses_a_search_count_outside_its_limit(count):
 
 
 def test_setup_is_the_limit_turned_round_plus_the_margin():
-    limits = {f"p{i}_{j}": 0.01 * i - 0.003 * j for i in range(4) for j in range(3)}
+    limits = {f"p{i}_{j}": 0.01 * i - 0.003 * j + 0.0002 for i in range(4) for j in range(3)}
     rows = domino.constraint_rows(CELL, domino.limits(CELL, TT, search_values(limits), list(limits), "setup"))
-    assert rows[2][1] == pytest.approx(-(0.02 - 0.003) + 0.02)
-    assert rows[3][0] == pytest.approx(-0.03 + 0.02)
+
+    # 20 ps of margin and 2 ps of allowance, then up to the next whole picosecond
+    assert rows[2][1] == pytest.approx(0.005)
+    assert rows[3][0] == pytest.approx(-0.008)
 
     # the data arcs read the row of the data arcs' clock slew
     assert domino.setup_row(CELL, rows) == {slew: pytest.approx(rows[i][1]) for i, slew in enumerate(CELL.slews)}
+
+
+@pytest.mark.parametrize("value, stated", [(0.0100, 0.032), (0.01000001, 0.033), (0.0099999, 0.032), (-0.0104, 0.012)])
+def test_stated_figures_round_up_just_past_a_picosecond(value, stated):
+    assert domino.stated(CELL, value) == pytest.approx(stated)
 
 
 def widths(hold, high=0.7):
@@ -250,11 +257,11 @@ def widths(hold, high=0.7):
 
 def test_pulse_widths_carry_the_margin():
     found = widths(0.12)
-    assert found["high"] == pytest.approx([0.72] * 3)
-    assert found["low"] == pytest.approx([0.22, 0.27, 0.687])
+    assert found["high"] == pytest.approx([0.722] * 3)
+    assert found["low"] == pytest.approx([0.222, 0.272, 0.689])
 
 
-@pytest.mark.parametrize("hold, fails", [(0.7199, False), (0.7201, True), (-0.001, True)])
+@pytest.mark.parametrize("hold, fails", [(0.7219, False), (0.7221, True), (-0.001, True)])
 def test_hold_limit_must_lie_inside_the_high_phase(hold, fails):
     if fails:
         with pytest.raises(SimulationError, match="hold limit"):

@@ -35,6 +35,7 @@ def figures(**changes):
         fall = [[-0.01 * i - 0.001 * j for j in range(shape[1])] for i in range(shape[0])]
         constraints[pin, "setup_rising"] = {"rise": rise, "fall": fall}
         constraints[pin, "hold_falling"] = {"rise": [[0.0] * shape[1]] * shape[0], "fall": [[0.0] * shape[1]] * shape[0]}
+        constraints[pin, "hold_rising"] = {"rise": [[0.71, 0.72, 0.75]] * shape[0], "fall": [[0.71, 0.72, 0.75]] * shape[0]}
     found = dict(cell=CELL, area=47.1744, leakage={"!A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!CLK": 480.0},
                  capacitance={pin.name: {"rise": 0.0008, "fall": 0.0009} for pin in CELL.inputs}, tables=tables,
                  constraints=constraints, pulse_widths={"CLK": {"high": [0.71, 0.72, 0.75], "low": [0.21, 0.25, 0.67]}})
@@ -148,7 +149,7 @@ def test_model_takes_its_checks_from_the_specify_entries(tmp_path):
     # 0.08 ns is entry 1 of the data slews and of the clock slews
     assert setups["A2", "rise"] == pytest.approx(0.002 + 0.01 + 0.001)
     assert setups["A2", "fall"] == pytest.approx(-0.011)
-    assert holds == dict.fromkeys(DATA, 0.0)
+    assert holds == {**{(pin, "hold_falling"): 0.0 for pin in DATA}, **{(pin, "hold_rising"): 0.72 for pin in DATA}}
     assert widths == {"high": 0.72, "low": 0.25}
     assert verilog.path_delays(library, CELL)["A5", "Z"] == (pytest.approx(3.11), pytest.approx(3.11))
     assert verilog.path_delays(library, CELL)["CLK", "Z"] == (pytest.approx(1.11), pytest.approx(2.11))
@@ -165,6 +166,7 @@ def test_writes_the_domino_model(tmp_path):
     assert "$setup (posedge A7, posedge CLK, 0.018, notifier);" in text
     assert "$setup (negedge A7, posedge CLK, -0.011, notifier);" in text
     assert "$hold (negedge CLK, A7, 0.000, notifier);" in text
+    assert "$hold (posedge CLK, A7, 0.720, notifier);" in text
     assert "$width (posedge CLK, 0.720, 0, notifier);" in text and "$width (negedge CLK, 0.250, 0, notifier);" in text
 
     # the negative fall setup must still compile

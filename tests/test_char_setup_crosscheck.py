@@ -23,13 +23,14 @@ DATA = [pin.name for pin in CELL.data]
 
 
 def searched(folder, pin):
-    """The constraint rows of one rise setup search of pin, or of the fall setup with no pin."""
+    """(limit ns, constraint rows) of one rise setup search of pin, or of the fall setup with no pin."""
     deck, keys = domino.setup_deck(CELL, TT, NETLIST, pin)
     text, seconds = ngspice.run(deck, folder)
     values = ngspice.read_values(text, keys, domino.SEARCH_VALUES)
     print(f"{pin or 'fall'}: limit {values['p0_0']['limit'] * 1e12:.2f} ps after {values['p0_0']['count']:g} "
           f"transients, {seconds:.1f} s")
-    return domino.constraint_rows(CELL, domino.limits(CELL, TT, values, keys, "setup"))
+    limits = domino.limits(CELL, TT, values, keys, "setup")
+    return limits["p0_0"], domino.constraint_rows(CELL, limits)
 
 
 @pytest.fixture(scope="module")
@@ -37,7 +38,7 @@ def library(tmp_path_factory):
     """A typical Liberty of the reduced cell whose setup tables hold the searched figures."""
     folder = tmp_path_factory.mktemp("setup")
     print(f"searching on {NETLIST.relative_to(ROOT)}")
-    rise, fall = searched(folder / "rise", "A0"), searched(folder / "fall", None)
+    (rise_limit, rise), (fall_limit, fall) = searched(folder / "rise", "A0"), searched(folder / "fall", None)
     grid = [[0.1] * len(CELL.loads) for _ in CELL.slews]
     tables = {("CLK_Z", edge): {"cell": grid, "transition": grid, "power": grid} for edge in ("rise", "fall")}
     zeros = [[0.0]]
@@ -45,10 +46,11 @@ def library(tmp_path_factory):
     constraints |= {(pin, "hold_falling"): {"rise": zeros, "fall": zeros} for pin in DATA}
     figures = liberty.CellFigures(CELL, 47.0, {"!CLK": 480.0}, {pin.name: {"rise": 0.001, "fall": 0.001} for pin in CELL.inputs},
                                   tables, constraints, {"CLK": {"high": [0.7], "low": [0.3]}})
-    return liberty.read(liberty.library_text(TT, [figures]))
+    return liberty.read(liberty.library_text(TT, [figures])), {"rise": rise_limit, "fall": fall_limit}
 
 
 def setup(library, edge):
+    library = library[0]
     timing = next(group for group in library.one("cell", "npg_or8_1").one("pin", "A0").all("timing")
                   if group.attributes["timing_type"] == "setup_rising")
     return liberty.table(library, timing.one(f"{edge}_constraint"))[2][0][0]
@@ -81,8 +83,16 @@ def transient(folder, edge, offset):
     return tuple(float(match[1]) for match in found)
 
 
+def test_liberty_states_each_limit_with_margin_and_allowance(library):
+    for edge in ("rise", "fall"):
+        limit = library[1][edge]
+        print(f"{edge}: limit {limit * 1000:.2f} ps, setup {setup(library, edge) * 1000:.1f} ps")
+        assert setup(library, edge) == pytest.approx(domino.stated(CELL, -limit))
+        assert CELL.margin + CELL.allowance <= setup(library, edge) + limit < CELL.margin + CELL.allowance + 0.001
+
+
 def test_rise_setup_limit_lies_between_two_plain_transients(library, tmp_path):
-    limit = CELL.margin - setup(library, "rise")
+    limit = library[1]["rise"]
     early, late = (transient(tmp_path / name, "rise", limit + shift) for name, shift in (("early", -0.001), ("late", 0.001)))
     print(f"rise limit {limit * 1000:.2f} ps; Z at the end {early[0]:.3f} V 1 ps before it and {late[0]:.3f} V 1 ps after")
     assert early[0] > 0.9 * TT.vdd
@@ -90,7 +100,7 @@ def test_rise_setup_limit_lies_between_two_plain_transients(library, tmp_path):
 
 
 def test_fall_setup_limit_lies_between_two_plain_transients(library, tmp_path):
-    limit = CELL.margin - setup(library, "fall")
+    limit = library[1]["fall"]
     early, late = (transient(tmp_path / name, "fall", limit + shift) for name, shift in (("early", -0.001), ("late", 0.001)))
     print(f"fall limit {limit * 1000:.2f} ps; highest Z {early[1]:.3f} V 1 ps before it and {late[1]:.3f} V 1 ps after")
     assert early[1] < 0.1 * TT.vdd
@@ -99,7 +109,7 @@ def test_fall_setup_limit_lies_between_two_plain_transients(library, tmp_path):
 
 def test_fall_setup_is_told_apart_from_the_rise(library):
     # a swapped pair, or a limit doubled or halved, must move by more than the 1 ps of the transients above
-    rise, fall = (CELL.margin - setup(library, edge) for edge in ("rise", "fall"))
+    rise, fall = (library[1][edge] for edge in ("rise", "fall"))
     print(f"rise limit {rise * 1000:.2f} ps, fall limit {fall * 1000:.2f} ps")
     assert abs(fall - rise) > 0.005
     assert min(abs(rise), abs(fall)) > 0.0025
