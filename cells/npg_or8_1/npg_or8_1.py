@@ -6,7 +6,7 @@ from layout.access import END, SIDE, TRACK_X, TRACK_Y, VIA
 from layout.devices import Mos, Strip, draw_gate, poly_contact, via1
 from layout.template import RowCell, TemplateError
 
-SITES = 33
+SITES = 31
 
 # Mc grows upward from a fixed bottom edge, so a wider Mc moves nothing else
 MC_WIDTH = 1200
@@ -23,7 +23,7 @@ PITCH = 510
 def place(row):
     x = {}
 
-    # Draw the input strip: footer fingers at both ends, inputs between
+    # Draw the input strip with the first delay stage at its right end
     strip = Strip(row, "n", S1_LEFT)
     nets = ["VSS", "FOOT", "G", "FOOT", "G", "FOOT", "G", "FOOT", "G", "FOOT", "VSS"]
     gates = ["MFa"] + [f"MA{index}" for index in range(8)] + ["MFb"]
@@ -31,6 +31,7 @@ def place(row):
         strip.column(f"s{index}", [1050] if net == "G" else [550])
         if index < len(gates):
             strip.gate(gates[index], Mos(800))
+    strip.gate("MDN1", Mos(420)).column("n1", [550])
     x.update(strip.draw())
 
     # Draw the precharge device over the left footer finger
@@ -38,42 +39,32 @@ def place(row):
     strip.column("mpg_g", [2900]).gate("MPG", Mos(600)).column("mpg_vdd", [2900])
     x.update(strip.draw())
 
-    # Draw the delay chain, last stage first
-    c10 = x["s10"]
-    strip = Strip(row, "n", c10 + PITCH)
-    strip.column("inv4_p", [550, 890]).gate("MDN4", Mos(740)).column("inv4_vss", [550, 890])
-    x.update(strip.draw())
-    strip = Strip(row, "p", c10)
-    strip.column("mdp4_vdd_a", [2940]).gate("MDP4b", Mos(560)).column("inv4_pp", [2940])
-    strip.gate("MDP4a", Mos(560)).column("mdp4_vdd_b", [2940])
+    # Draw the first stage pull-up over its pull-down
+    strip = Strip(row, "p", x["s10"])
+    strip.column("mdp1_vdd", [3070]).gate("MDP1", Mos(640), before=140).column("n1p", [2730, 3070])
     x.update(strip.draw())
 
-    strip = Strip(row, "n", x["inv4_vss"] + PITCH)
-    strip.column("inv3_n3", [550]).gate("MDN3", Mos(420)).column("inv3_vss", [550])
+    # Draw the second and third stages around a shared supply column
+    strip = Strip(row, "n", x["n1"] + PITCH)
+    strip.column("n2", [550]).gate("MDN2", Mos(420)).column("inv23_vss", [550])
+    strip.gate("MDN3", Mos(420)).column("n3", [550])
     x.update(strip.draw())
-    strip = Strip(row, "p", x["inv3_n3"])
-    strip.column("inv3_n3p", [2730, 3070]).gate("MDP3", Mos(640)).column("inv3_vdd", [2730, 3070])
-    x.update(strip.draw())
-
-    strip = Strip(row, "n", x["inv3_vss"] + PITCH)
-    strip.column("inv2_n2", [550]).gate("MDN2", Mos(420)).column("inv21_vss", [550])
-    strip.gate("MDN1", Mos(420), before=130).column("inv1_n1", [550])
-    x.update(strip.draw())
-    strip = Strip(row, "p", x["inv2_n2"])
-    strip.column("inv2_n2p", [2730, 3070]).gate("MDP2", Mos(640)).column("inv21_vdd", [2730, 3070])
-    strip.gate("MDP1", Mos(640), before=130).column("inv1_n1p", [2730, 3070])
+    strip = Strip(row, "p", x["n2"])
+    strip.column("n2p", [2730, 3070]).gate("MDP2", Mos(640)).column("inv23_vdd", [2730, 3070])
+    strip.gate("MDP3", Mos(640)).column("n3p", [2730, 3070])
     x.update(strip.draw())
 
-    # Draw the pulse generator, the evaluation pull-down of F and the keeper inverter
-    strip = Strip(row, "n", x["inv1_n1"] + PITCH)
-    strip.column("npg_vss", [550]).gate("MR", Mos(300)).column("npg_u", [550])
-    strip.gate("MN", MN, drawn=False).column("npg_vss2", [430]).gate("MN2a", Mos(600)).column("mn2_f", [700])
+    # Draw the last stage, the pulse generator, the evaluation pull-down of F and the keeper inverter
+    strip = Strip(row, "n", x["n3"] + PITCH)
+    strip.column("p_n", [550, 890]).gate("MDN4", Mos(740)).column("inv4_vss", [550])
+    strip.gate("MN", MN, drawn=False).column("npg_u", [550]).gate("MR", Mos(300))
+    strip.column("npg_vss2", [430]).gate("MN2a", Mos(600)).column("mn2_f", [700])
     strip.gate("MN2b", Mos(600)).column("mn2_vss", [700]).gate("MKN", Mos(150)).column("mkn_k", [515])
     x.update(strip.draw())
-    strip = Strip(row, "p", x["npg_vss"])
-    strip.column("mc_u", [2130]).gate("MC", Mos(MC_WIDTH, edge=MC_BOTTOM + MC_WIDTH))
-    strip.column("npg_c", [], low=MC_BOTTOM, high=3260)
-    strip.gate("MPC", Mos(1200, edge=3260)).column("mpc_vdd", [2670, 3010])
+    strip = Strip(row, "p", x["p_n"])
+    strip.column("p_p", [2290, 2630, 2970]).gate("MDP4", Mos(1120)).column("mdp4_vdd", [2730, 3070])
+    strip.gate("MPC", Mos(1200, edge=3300)).column("npg_c", [], low=2100, high=3260)
+    strip.gate("MC", Mos(MC_WIDTH, edge=MC_BOTTOM + MC_WIDTH)).column("mc_u", [2170])
     x.update(strip.draw())
     strip = Strip(row, "p", x["mn2_f"])
     strip.column("mp2_f", [3070]).gate("MP2", Mos(300)).column("mp2_vdd", [3070])
@@ -104,18 +95,17 @@ FOOT_BUS = (440, 600)
 G_BUS = (1050, 1210)
 A_CONTACT = 1600
 A_PAD = (1535, 1965)
-G_VIA = 1250
+CLK_CONTACT = 2350
 CLK_VIA = 2520
-CLK_CONTACT = 2380
-N3_LOW = 1360
-N3_HIGH = 2040
-P_HIGH = 1700
-P_LOW = 1380
+MP2_CONTACT = 2380
 CHAIN_LOW = 1040
+CHAIN_MID = 1600
 CHAIN_HIGH = 2230
+N1_VIA = 1300
 GATE_VIA = 1825
+MR_CONTACT = 1220
 U_LOW = 770
-U_HIGH = 2130
+U_HIGH = 2170
 U_CONTACT = 1250
 F_TRACK = 1600
 K_LOW = 860
@@ -140,13 +130,6 @@ def rail_strap(row, x, contact, down):
         metal(row, x - 130, contact, x + 130, 3780)
 
 
-def gate_contact(row, gate, bottom, offset=150):
-    """Contact a gate beside it, away from the drain strap on the other side."""
-    poly(row, gate - 65, bottom - 70, gate + 65, bottom + 230)
-    poly_contact(row, gate + offset, bottom)
-    return gate + offset
-
-
 def input_pad(gate):
     """Metal1 pad over a gate contact that holds a Via1 site on the nearest track."""
     track = round(gate / TRACK_X) * TRACK_X
@@ -157,15 +140,14 @@ def input_pad(gate):
 
 def wire(row, x):
     # Supply straps
-    for name in ("s0", "s10", "inv4_vss", "inv3_vss", "inv21_vss", "npg_vss"):
-        rail_strap(row, x[name], 550 if name != "inv4_vss" else 890, True)
+    for name in ("s0", "s10", "inv23_vss", "inv4_vss"):
+        rail_strap(row, x[name], 550, True)
     rail_strap(row, x["mnk_vss"], 515, True)
     rail_strap(row, x["npg_vss2"], 430, True)
     rail_strap(row, x["mn2_vss"], 700, True)
     rail_strap(row, x["mzn_vss"], 890, True)
-    for name, contact in (("mpg_vdd", 2900), ("mdp4_vdd_a", 2940), ("mdp4_vdd_b", 2940), ("inv3_vdd", 2730),
-                          ("inv21_vdd", 2730), ("mpc_vdd", 2670), ("mp2_vdd", 3070), ("mzp_vdd_a", 2900),
-                          ("mzp_vdd_b", 2900)):
+    for name, contact in (("mpg_vdd", 2900), ("mdp1_vdd", 3070), ("inv23_vdd", 2730), ("mdp4_vdd", 2730),
+                          ("mp2_vdd", 3070), ("mzp_vdd_a", 2900), ("mzp_vdd_b", 2900)):
         rail_strap(row, x[name], contact, False)
 
     # Tie the footer fingers and the input sources together below the strip
@@ -188,84 +170,81 @@ def wire(row, x):
         left, right = input_pad(gate)
         row.pin(f"A{index}", left, A_PAD[0], right, A_PAD[1], "input")
 
-    # Join the left footer finger to the precharge gate and contact it at the clock via
+    # Join the left footer finger to the precharge gate and contact it beside them
     mfa, s1 = x["MFa"], x["s1"]
     poly(row, mfa - 65, 1460, mfa + 65, 2520)
     poly(row, mfa - 65, CLK_CONTACT - 70, s1 + 150, CLK_CONTACT + 230)
     row.box("Cont", s1 - 80, CLK_CONTACT, s1 + 80, CLK_CONTACT + 160)
-    metal(row, s1 - 145, CLK_CONTACT, s1 + 145, CLK_VIA + 105)
-    via1(row, s1, CLK_VIA)
 
-    # Contact the right footer finger at the clock via
-    mfb = x["MFb"]
+    # Join the right footer finger to the first delay stage and contact it
+    mfb, mdn1 = x["MFb"], x["MDN1"]
     poly(row, mfb - 65, 1460, mfb + 65, CLK_CONTACT)
+    poly(row, mdn1 - 65, 1080, mdn1 + 65, 2480)
+    poly(row, mfb - 150, CLK_CONTACT - 70, mdn1 + 65, CLK_CONTACT + 230)
     row.box("Cont", mfb - 80, CLK_CONTACT, mfb + 80, CLK_CONTACT + 160)
-    poly(row, mfb - 150, CLK_CONTACT - 70, mfb + 150, CLK_CONTACT + 230)
-    metal(row, mfb - 145, CLK_CONTACT - 90, mfb + 145, CLK_VIA + 105)
-    via1(row, mfb, CLK_VIA)
 
-    # Join each delay stage gate across the channel
-    for name, bottom, top in (("MDN4", 1400, 2560), ("MDN3", 1080, 2480), ("MDN2", 1080, 2480), ("MDN1", 1080, 2480)):
-        poly(row, x[name] - 65, bottom, x[name] + 65, top)
-    poly(row, x["MDP4b"] - 65, 2470, x["MDP4a"] + 65, 2600)
+    # Run the clock over the empty pull-up band between both contacts
+    metal(row, s1 - 130, CLK_CONTACT, mfb + 130, CLK_CONTACT + TRACK)
+    track = 3 * TRACK_X
+    row.pin("CLK", track - HALF_BOX[0], CLK_VIA - HALF_BOX[1], track + HALF_BOX[0], CLK_VIA + HALF_BOX[1], "input")
+    clk_start = 10 * TRACK_X
+    via1(row, clk_start, CLK_VIA)
 
-    # Strap P at the last stage and run it back to the pulse generator
-    p_column = x["inv4_p"]
-    metal(row, p_column - 80, 500, p_column + 80, 3150)
-    metal(row, p_column - 80, P_HIGH, x["inv3_vss"] + 80, P_HIGH + TRACK)
-    metal(row, x["inv3_vss"] - 80, P_LOW, x["inv3_vss"] + 80, P_HIGH + TRACK)
-    metal(row, x["inv3_vss"] - 80, P_LOW, x["MN"] - 100, P_LOW + TRACK)
-    gate_contact(row, x["MN"], P_LOW, -100)
-    poly(row, x["MN"] - 65, P_LOW + 230, x["MN"] + 65, 1880)
-    row.label("P", p_column, P_HIGH + TRACK // 2)
+    # Strap n1 and feed it to the second stage
+    n1, mdn2 = x["n1"], x["MDN2"]
+    metal(row, n1 - 80, 500, n1 + 80, 3280)
+    poly(row, mdn2 - 65, 1080, mdn2 + 65, 2480)
+    poly_contact(row, mdn2 - 150, CHAIN_MID)
+    metal(row, n1 - 80, CHAIN_MID, mdn2 - 150, CHAIN_MID + TRACK)
+    via1(row, n1, N1_VIA)
 
-    # Feed n3 to the last stage, low side and high side
-    n3, mdn4 = x["inv3_n3"], x["MDN4"]
-    metal(row, n3 - 80, 500, n3 + 80, N3_LOW + TRACK)
-    contact = gate_contact(row, mdn4, N3_LOW)
-    metal(row, contact - 130, N3_LOW, n3 + 80, N3_LOW + TRACK)
-    metal(row, n3 - 80, N3_HIGH, n3 + 80, 3280)
-    contact = gate_contact(row, mdn4, N3_HIGH)
-    metal(row, contact - 130, N3_HIGH, n3 + 80, N3_HIGH + TRACK)
+    # Feed n2 to the third stage below and above n1, which passes between
+    n2, mdn3 = x["n2"], x["MDN3"]
+    metal(row, n2 - 80, 500, n2 + 80, CHAIN_LOW + TRACK)
+    metal(row, n2 - 80, CHAIN_HIGH, n2 + 80, 3280)
+    poly(row, mdn3 - 65, 1080, mdn3 + 65, 2480)
+    for bottom in (CHAIN_LOW, CHAIN_HIGH):
+        poly_contact(row, mdn3 - 115, bottom, "along")
+        metal(row, n2 - 80, bottom, mdn3 - 115, bottom + TRACK)
 
-    # Feed n2 to the third stage and n1 to the second stage
-    for drain, gate, offset in (("inv2_n2", "MDN3", 150), ("inv1_n1", "MDN2", 135)):
-        column, target = x[drain], x[gate]
-        metal(row, column - 80, 500, column + 80, CHAIN_LOW + TRACK)
-        contact = gate_contact(row, target, CHAIN_LOW, offset)
-        metal(row, contact - 130, CHAIN_LOW, column + 80, CHAIN_LOW + TRACK)
-        metal(row, column - 80, CHAIN_HIGH, column + 80, 3280)
-        contact = gate_contact(row, target, CHAIN_HIGH, offset)
-        metal(row, contact - 130, CHAIN_HIGH, column + 80, CHAIN_HIGH + TRACK)
+    # Strap n3 and feed it to the last stage through the gap in P
+    n3, mdn4 = x["n3"], x["MDN4"]
+    metal(row, n3 - 80, 500, n3 + 80, 3280)
+    poly(row, mdn4 - 65, 1400, mdn4 + 65, 2000)
+    poly_contact(row, mdn4 - 150, CHAIN_MID)
+    metal(row, n3 - 80, CHAIN_MID, mdn4 - 150, CHAIN_MID + TRACK)
 
-    # Carry n1 on to the reset device
-    metal(row, x["inv1_n1"] - 80, CHAIN_LOW, x["MR"] - 150, CHAIN_LOW + TRACK)
-    gate_contact(row, x["MR"], CHAIN_LOW, -150)
-    poly(row, x["MR"] - 65, 960, x["MR"] + 65, CHAIN_LOW)
+    # Loop P around the n3 contact and onto the shared gate of Mn and Mpc
+    p_column, p_gate = x["p_n"], x["MN"] - 85
+    metal(row, p_column - 80, 500, p_column + 80, CHAIN_LOW + TRACK)
+    metal(row, p_column - 80, CHAIN_HIGH, p_column + 80, 3280)
+    metal(row, p_column - 80, CHAIN_LOW, p_gate + 80, CHAIN_LOW + TRACK)
+    metal(row, p_column - 80, CHAIN_HIGH, p_gate + 80, CHAIN_HIGH + TRACK)
+    metal(row, p_gate - 80, CHAIN_LOW, p_gate + 80, CHAIN_HIGH + TRACK)
+    poly_contact(row, p_gate, GATE_VIA - 80, "along")
+    row.label("P", p_column, 800)
 
-    # Contact the first stage gate between its tracks and drop the clock to it
-    mdn1 = x["MDN1"]
-    row.box("Cont", mdn1 - 80, GATE_VIA - 80, mdn1 + 80, GATE_VIA + 80)
-    poly(row, mdn1 - 150, GATE_VIA - 150, mdn1 + 150, GATE_VIA + 150)
-    via1(row, mdn1, GATE_VIA)
-    metal(row, mdn1 - 285, GATE_VIA - 105, mdn1 + 145, GATE_VIA + 105)
-    row.box("Metal2", mdn1 - 100, GATE_VIA - 100, mdn1 + 100, CLK_VIA + 100)
+    # Contact Mr above U's strap and bring n1 to it on Metal2
+    mr = x["MR"] - 85
+    poly(row, x["MR"] - 65, 960, x["MR"] + 65, MR_CONTACT)
+    poly_contact(row, mr, MR_CONTACT)
+    via1(row, mr, N1_VIA)
+    metal(row, mr - 145, N1_VIA - 105, mr + 145, N1_VIA + 215)
+    row.box("Metal2", n1 - 145, N1_VIA - 100, mr + 145, N1_VIA + 100)
 
-    # Contact Mc's gate below its channel and bring G to it on Metal2. Metal1 cannot
-    # cross the delay chain, because the P strap of its last stage spans the band.
+    # Contact Mc's gate below its channel and bring G to it on Metal2
     mc = x["MC"] - 100
     row.box("Cont", mc - 80, GATE_VIA - 80, mc + 80, GATE_VIA + 80)
     poly(row, mc - 150, GATE_VIA - 150, mc + 150, GATE_VIA + 150)
-    poly(row, x["MC"] - 65, GATE_VIA - 150, x["MC"] + 65, 2060)
+    poly(row, x["MC"] - 65, GATE_VIA - 150, x["MC"] + 65, MC_BOTTOM)
     via1(row, mc, GATE_VIA)
-    metal(row, mc - 285, GATE_VIA - 105, mc + 145, GATE_VIA + 105)
-    via1(row, x["s8"], G_VIA)
-    row.box("Metal2", x["s8"] - 145, G_VIA - 100, mc + 100, G_VIA + 100)
-    row.box("Metal2", mc - 100, G_VIA - 100, mc + 100, GATE_VIA + 100)
+    metal(row, mc - 235, GATE_VIA - 105, mc + 145, GATE_VIA + 135)
+    via1(row, x["s0"], GATE_VIA)
+    row.box("Metal2", x["s0"] - 145, GATE_VIA - 100, mc + 145, GATE_VIA + 100)
 
-    # Draw Mn, the evaluate device of the pulse generator, from U to VSS under P
-    draw_gate(row, "n", x["npg_u"], x["MN"], x["npg_vss2"], MN)
-    poly(row, x["MN"] - 65, 960, x["MN"] + 65, P_LOW - 70)
+    # Draw Mn, the evaluate device of the pulse generator, from U to VSS under Mpc
+    draw_gate(row, "n", x["inv4_vss"], x["MN"], x["npg_u"], MN)
+    poly(row, x["MN"] - 65, 960, x["MN"] + 65, GATE_VIA - 150)
 
     # Join U from the reset and evaluate drains and the Mc drain at one strap
     u_strap = x["npg_vss2"] + 105
@@ -311,28 +290,22 @@ def wire(row, x):
     # Strap PK's own VDD contact to the rail
     rail_strap(row, x["mpk_vdd"], 3080, False)
 
-    # Contact Mp2 beside its drain strap and run the clock on Metal2 from the strip to
-    # here, over the delay chain that Metal1 cannot cross
+    # Contact Mp2 beside its drain strap and bring the clock to it on Metal2
     mp2 = x["MP2"]
     clk_contact = x["mp2_f"] + 400
-    poly(row, mp2 - 65, CLK_CONTACT - 70, mp2 + 65, 2820)
-    poly(row, clk_contact - 150, CLK_CONTACT - 70, clk_contact + 150, CLK_CONTACT + 230)
-    row.box("Cont", clk_contact - 80, CLK_CONTACT, clk_contact + 80, CLK_CONTACT + 160)
+    poly(row, mp2 - 65, MP2_CONTACT - 70, mp2 + 65, 2820)
+    poly(row, clk_contact - 150, MP2_CONTACT - 70, clk_contact + 150, MP2_CONTACT + 230)
+    row.box("Cont", clk_contact - 80, MP2_CONTACT, clk_contact + 80, MP2_CONTACT + 160)
     clk_via = x["mp2_f"] + 405
-    metal(row, clk_via - 145, CLK_CONTACT - 90, clk_via + 145, CLK_VIA + 105)
+    metal(row, clk_via - 145, MP2_CONTACT - 90, clk_via + 145, CLK_VIA + 105)
     via1(row, clk_via, CLK_VIA)
-    row.box("Metal2", s1 - 145, CLK_VIA - 100, clk_via + 145, CLK_VIA + 100)
+    row.box("Metal2", clk_start - 145, CLK_VIA - 100, clk_via + 145, CLK_VIA + 100)
 
     # Strap Z and widen it into the output pin
     z = x["z_n"]
     metal(row, z - 80, 500, z + 80, 3110)
     track = round(z / TRACK_X) * TRACK_X
     row.pin("Z", track - HALF_BOX[0], 3 * TRACK_Y - HALF_BOX[1], track + HALF_BOX[0], 3 * TRACK_Y + HALF_BOX[1], "output")
-
-    # Widen the clock line into its pin left of the first footer finger
-    track = round((s1 - 120) / TRACK_X) * TRACK_X
-    row.pin("CLK", track - HALF_BOX[0], 5 * TRACK_Y - HALF_BOX[1], track + HALF_BOX[0], 5 * TRACK_Y + HALF_BOX[1], "input")
-    metal(row, track + HALF_BOX[0] - 160, 5 * TRACK_Y, track + HALF_BOX[0], CLK_VIA + 105)
 
 
 def build():
