@@ -6,7 +6,7 @@ from layout.access import END, SIDE, TRACK_X, TRACK_Y, VIA
 from layout.devices import Mos, Strip, draw_gate, poly_contact, via1
 from layout.template import RowCell, TemplateError
 
-SITES = 31
+SITES = 30
 
 # Mc grows upward from a fixed bottom edge, so a wider Mc moves nothing else
 MC_WIDTH = 1200
@@ -76,14 +76,14 @@ def place(row):
     strip.column("mnk_vss", [515]).gate("MNK", Mos(150, 500)).column("mnk_f", [515])
     x.update(strip.draw())
     strip = Strip(row, "p", x["mnk_vss"])
-    strip.column("mpk_vdd", [3080]).gate("MPK", Mos(150), before=325, after=325).column("mpk_f", [3080])
+    strip.column("mpk_vdd", [3080]).gate("MPK", Mos(150)).column("mpk_f", [3080])
     x.update(strip.draw())
 
-    # Draw the output inverter
+    # Draw the output inverter, its pull-up left of its pull-down
     strip = Strip(row, "n", x["mnk_f"] + PITCH)
     strip.column("mzn_vss", [550, 890]).gate("MZN", Mos(900)).column("z_n", [550, 890])
     x.update(strip.draw())
-    strip = Strip(row, "p", x["mzn_vss"])
+    strip = Strip(row, "p", x["mpk_f"] + PITCH)
     strip.column("mzp_vdd_a", [2900]).gate("MZPa", Mos(680)).column("z_p", [2900])
     strip.gate("MZPb", Mos(680)).column("mzp_vdd_b", [2900])
     x.update(strip.draw())
@@ -110,6 +110,8 @@ U_CONTACT = 1250
 F_TRACK = 1600
 K_LOW = 860
 K_HIGH = 2700
+K_JOG = 1870
+Z_JOG = 2050
 TRACK = 160
 HALF_BOX = (VIA // 2 + SIDE, VIA // 2 + END)
 
@@ -264,7 +266,8 @@ def wire(row, x):
     # Strap F at the evaluation drain and run it to the keeper and output gates
     f_column, f_keep = x["mn2_f"], x["mnk_f"]
     metal(row, f_column - 80, 650, f_column + 80, 3280)
-    metal(row, f_keep - 80, 465, f_keep + 80, 3290)
+    metal(row, f_keep - 80, 465, f_keep + 80, F_TRACK + TRACK)
+    metal(row, x["mpk_f"] - 80, F_TRACK, x["mpk_f"] + 80, 3290)
     f_output = x["mzn_vss"] + 70
     metal(row, f_column - 80, F_TRACK, f_output + 130, F_TRACK + TRACK)
     row.label("F", f_column, F_TRACK + TRACK // 2)
@@ -274,18 +277,20 @@ def wire(row, x):
     poly_contact(row, f_output, F_TRACK)
     mzn, mzpb = x["MZN"], x["MZPb"]
     poly(row, mzn - 65, 1560, mzn + 65, 2440)
-    poly(row, mzn - 65, 2310, mzpb + 65, 2440)
+    poly(row, x["MZPa"] - 65, 2310, mzpb + 65, 2440)
 
-    # Feed K to the keeper gate, low side and high side
-    k_column, mnk = x["mkn_k"], x["MNK"]
+    # Feed K to both keeper gates, which share one jogged poly line
+    k_column, mnk, mpk = x["mkn_k"], x["MNK"], x["MPK"]
     metal(row, k_column - 80, 465, k_column + 80, K_LOW + TRACK)
     metal(row, k_column - 80, K_LOW, mnk + 130, K_LOW + TRACK)
     poly_contact(row, mnk, K_LOW)
     metal(row, k_column - 80, K_HIGH, k_column + 80, 3280)
-    metal(row, k_column - 80, K_HIGH, mnk + 130, K_HIGH + TRACK)
-    poly_contact(row, mnk, K_HIGH)
+    metal(row, k_column - 80, K_HIGH, mpk - 110 + 130, K_HIGH + TRACK)
+    poly_contact(row, mpk - 110, K_HIGH)
     poly(row, mnk - 250, 810, mnk + 250, 1100)
-    poly(row, mnk - 65, 1100, mnk + 65, 2970)
+    poly(row, mnk - 65, 1100, mnk + 65, K_JOG + 130)
+    poly(row, mpk - 65, K_JOG, mnk + 65, K_JOG + 130)
+    poly(row, mpk - 65, K_JOG, mpk + 65, 2970)
 
     # Strap PK's own VDD contact to the rail
     rail_strap(row, x["mpk_vdd"], 3080, False)
@@ -302,8 +307,10 @@ def wire(row, x):
     row.box("Metal2", clk_start - 145, CLK_VIA - 100, clk_via + 145, CLK_VIA + 100)
 
     # Strap Z and widen it into the output pin
-    z = x["z_n"]
-    metal(row, z - 80, 500, z + 80, 3110)
+    z, z_top = x["z_n"], x["z_p"]
+    metal(row, z - 80, 500, z + 80, Z_JOG + TRACK)
+    metal(row, z_top - 80, Z_JOG, z + 80, Z_JOG + TRACK)
+    metal(row, z_top - 80, Z_JOG, z_top + 80, 3110)
     track = round(z / TRACK_X) * TRACK_X
     row.pin("Z", track - HALF_BOX[0], 3 * TRACK_Y - HALF_BOX[1], track + HALF_BOX[0], 3 * TRACK_Y + HALF_BOX[1], "output")
 
