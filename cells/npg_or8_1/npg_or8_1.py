@@ -6,9 +6,10 @@ from layout.access import END, SIDE, TRACK_X, TRACK_Y, VIA
 from layout.devices import Mos, Strip, draw_gate, poly_contact, via1
 from layout.template import RowCell, TemplateError
 
-SITES = 30
+SITES = 29
 
-# Mc grows upward from a fixed bottom edge, so a wider Mc moves nothing else
+# Mc grows upward from a fixed bottom edge, so a wider Mc moves nothing else. Its top
+# must stay below 3.3 um to keep the pSD enclosure of its gate.
 MC_WIDTH = 1200
 MC_BOTTOM = 2060
 
@@ -66,24 +67,22 @@ def place(row):
     strip.gate("MPC", Mos(1200, edge=3300)).column("npg_c", [], low=2100, high=3260)
     strip.gate("MC", Mos(MC_WIDTH, edge=MC_BOTTOM + MC_WIDTH)).column("mc_u", [2170])
     x.update(strip.draw())
-    strip = Strip(row, "p", x["mn2_f"])
-    strip.column("mp2_f", [3070]).gate("MP2", Mos(300)).column("mp2_vdd", [3070])
-    strip.gate("MKP", Mos(300), before=140, after=140).column("mkp_k", [3070])
-    x.update(strip.draw())
 
-    # Draw the output keeper; mpk_vdd is the VDD-side contact of PK and serves PK alone
+    # Draw the output keeper and the output pull-down in one strip
     strip = Strip(row, "n", x["mkn_k"] + PITCH)
-    strip.column("mnk_vss", [515]).gate("MNK", Mos(150, 500)).column("mnk_f", [515])
-    x.update(strip.draw())
-    strip = Strip(row, "p", x["mnk_vss"])
-    strip.column("mpk_vdd", [3080]).gate("MPK", Mos(150)).column("mpk_f", [3080])
+    strip.column("mnk_f", [515]).gate("MNK", Mos(150, 500)).column("mnk_vss", [550, 890])
+    strip.gate("MZN", Mos(900)).column("z_n", [550, 890])
     x.update(strip.draw())
 
-    # Draw the output inverter, its pull-up left of its pull-down
-    strip = Strip(row, "n", x["mnk_f"] + PITCH)
-    strip.column("mzn_vss", [550, 890]).gate("MZN", Mos(900)).column("z_n", [550, 890])
+    # Draw PK, Mp2 and the keeper pull-up; mpk_vdd is the VDD-side contact of PK and serves PK alone.
+    # PK's spacing is given explicitly, so that its contact does not decide where the strip's devices sit.
+    strip = Strip(row, "p", x["mc_u"] + PITCH)
+    strip.column("mpk_vdd", [3080]).gate("MPK", Mos(150), before=140, after=140).column("mp2_f", [3070])
+    strip.gate("MP2", Mos(300)).column("mp2_vdd", [3070]).gate("MKP", Mos(300)).column("mkp_k", [3070])
     x.update(strip.draw())
-    strip = Strip(row, "p", x["mpk_f"] + PITCH)
+
+    # Draw the output pull-up
+    strip = Strip(row, "p", x["mkp_k"] + PITCH)
     strip.column("mzp_vdd_a", [2900]).gate("MZPa", Mos(680)).column("z_p", [2900])
     strip.gate("MZPb", Mos(680)).column("mzp_vdd_b", [2900])
     x.update(strip.draw())
@@ -108,9 +107,8 @@ U_LOW = 770
 U_HIGH = 2170
 U_CONTACT = 1250
 F_TRACK = 1600
-K_LOW = 860
-K_HIGH = 2700
-K_JOG = 1870
+K_LOW = 1020
+K_VIA = 2100
 Z_JOG = 2050
 TRACK = 160
 HALF_BOX = (VIA // 2 + SIDE, VIA // 2 + END)
@@ -144,10 +142,9 @@ def wire(row, x):
     # Supply straps
     for name in ("s0", "s10", "inv23_vss", "inv4_vss"):
         rail_strap(row, x[name], 550, True)
-    rail_strap(row, x["mnk_vss"], 515, True)
     rail_strap(row, x["npg_vss2"], 430, True)
     rail_strap(row, x["mn2_vss"], 700, True)
-    rail_strap(row, x["mzn_vss"], 890, True)
+    rail_strap(row, x["mnk_vss"], 890, True)
     for name, contact in (("mpg_vdd", 2900), ("mdp1_vdd", 3070), ("inv23_vdd", 2730), ("mdp4_vdd", 2730),
                           ("mp2_vdd", 3070), ("mzp_vdd_a", 2900), ("mzp_vdd_b", 2900)):
         rail_strap(row, x[name], contact, False)
@@ -263,47 +260,53 @@ def wire(row, x):
     poly_contact(row, mn2a - 150, U_CONTACT, "along")
     poly(row, mn2a - 65, 1260, mn2b + 65, 1390)
 
-    # Strap F at the evaluation drain and run it to the keeper and output gates
-    f_column, f_keep = x["mn2_f"], x["mnk_f"]
-    metal(row, f_column - 80, 650, f_column + 80, 3280)
+    # Strap F at both pull-down drains and the pull-up drain, and run it to the keeper and output gates
+    f_column, f_keep, f_top = x["mn2_f"], x["mnk_f"], x["mp2_f"]
+    metal(row, f_column - 80, 650, f_column + 80, F_TRACK + TRACK)
     metal(row, f_keep - 80, 465, f_keep + 80, F_TRACK + TRACK)
-    metal(row, x["mpk_f"] - 80, F_TRACK, x["mpk_f"] + 80, 3290)
-    f_output = x["mzn_vss"] + 70
+    metal(row, f_top - 80, F_TRACK, f_top + 80, 3280)
+    f_output = x["mnk_vss"] + 70
     metal(row, f_column - 80, F_TRACK, f_output + 130, F_TRACK + TRACK)
     row.label("F", f_column, F_TRACK + TRACK // 2)
-    mkn = x["MKN"]
+    mkn, mkp = x["MKN"], x["MKP"]
     poly_contact(row, mkn, F_TRACK)
-    poly(row, mkn - 65, 810, mkn + 65, 2820)
+    poly(row, mkn - 65, 810, mkn + 65, F_TRACK)
+    poly_contact(row, mkp, F_TRACK)
+    poly(row, mkp - 65, F_TRACK, mkp + 65, 2820)
     poly_contact(row, f_output, F_TRACK)
-    mzn, mzpb = x["MZN"], x["MZPb"]
+    mzn = x["MZN"]
     poly(row, mzn - 65, 1560, mzn + 65, 2440)
-    poly(row, x["MZPa"] - 65, 2310, mzpb + 65, 2440)
-
-    # Feed K to both keeper gates, which share one jogged poly line
-    k_column, mnk, mpk = x["mkn_k"], x["MNK"], x["MPK"]
-    metal(row, k_column - 80, 465, k_column + 80, K_LOW + TRACK)
-    metal(row, k_column - 80, K_LOW, mnk + 130, K_LOW + TRACK)
-    poly_contact(row, mnk, K_LOW)
-    metal(row, k_column - 80, K_HIGH, k_column + 80, 3280)
-    metal(row, k_column - 80, K_HIGH, mpk - 110 + 130, K_HIGH + TRACK)
-    poly_contact(row, mpk - 110, K_HIGH)
-    poly(row, mnk - 250, 810, mnk + 250, 1100)
-    poly(row, mnk - 65, 1100, mnk + 65, K_JOG + 130)
-    poly(row, mpk - 65, K_JOG, mnk + 65, K_JOG + 130)
-    poly(row, mpk - 65, K_JOG, mpk + 65, 2970)
+    poly(row, x["MZPa"] - 65, 2310, x["MZPb"] + 65, 2440)
 
     # Strap PK's own VDD contact to the rail
     rail_strap(row, x["mpk_vdd"], 3080, False)
 
+    # Join K from both keeper drains to both keeper gates on Metal2, across F
+    k_low, k_high, mnk = x["mkn_k"], x["mkp_k"], x["MNK"]
+    mpk = x["MPK"] - 120
+    metal(row, k_low - 80, 465, k_low + 80, K_LOW + 160)
+    via1(row, k_low, K_LOW + 80)
+    metal(row, k_high - 80, K_VIA - 105, k_high + 80, 3280)
+    via1(row, k_high, K_VIA)
+    poly_contact(row, mnk, K_LOW)
+    via1(row, mnk, K_LOW + 80)
+    metal(row, mnk - 145, K_LOW, mnk + 145, K_LOW + 310)
+    poly(row, mnk - 250, 810, mnk + 250, 1100)
+    poly(row, x["MPK"] - 65, K_VIA - 80, x["MPK"] + 65, 2970)
+    poly_contact(row, mpk, K_VIA - 80)
+    via1(row, mpk, K_VIA)
+    metal(row, mpk - 145, K_VIA - 105, mpk + 145, K_VIA + 215)
+    row.box("Metal2", mpk - 145, K_VIA - 100, k_high + 145, K_VIA + 100)
+    row.box("Metal2", k_low - 100, K_LOW + 80 - 100, k_low + 100, K_VIA + 100)
+    row.box("Metal2", k_low - 145, K_LOW + 80 - 100, mnk + 145, K_LOW + 80 + 100)
+
     # Contact Mp2 beside its drain strap and bring the clock to it on Metal2
     mp2 = x["MP2"]
-    clk_contact = x["mp2_f"] + 400
+    clk_via = mp2 + 115
     poly(row, mp2 - 65, MP2_CONTACT - 70, mp2 + 65, 2820)
-    poly(row, clk_contact - 150, MP2_CONTACT - 70, clk_contact + 150, MP2_CONTACT + 230)
-    row.box("Cont", clk_contact - 80, MP2_CONTACT, clk_contact + 80, MP2_CONTACT + 160)
-    clk_via = x["mp2_f"] + 405
-    metal(row, clk_via - 145, MP2_CONTACT - 90, clk_via + 145, CLK_VIA + 105)
-    via1(row, clk_via, CLK_VIA)
+    poly_contact(row, clk_via, MP2_CONTACT, "along")
+    via1(row, clk_via, CLK_VIA, "along")
+    metal(row, clk_via - 105, MP2_CONTACT - 150, clk_via + 105, CLK_VIA + 145)
     row.box("Metal2", clk_start - 145, CLK_VIA - 100, clk_via + 145, CLK_VIA + 100)
 
     # Strap Z and widen it into the output pin
