@@ -9,7 +9,7 @@ The specification is in SPEC.md, and what is not met or not built yet is in sign
 | cell | function | state | nearest kit cell |
 |---|---|---|---|
 | npg_dly_1 | X = A, delayed by tau | built | sg13g2_dlygate4sd1_1 |
-| npg_or8_1 | Z = CLK & (A0 \| ... \| A7), NPG and keeper | pending | sg13g2_or4_1 tree |
+| npg_or8_1 | Z = CLK & (A0 \| ... \| A7), NPG and keeper | built | two sg13g2_or4_1 into sg13g2_or2_1 |
 | fk_or8_1 | Z = CLK & (A0 \| ... \| A7), feedback keeper | pending | sg13g2_or4_1 tree |
 | dlyhf4_1 | X = A, four stages | pending | sg13g2_dlygate4sd3_1 |
 | ck_or8_1, npg_or16_1 | release 0.2 | pending | |
@@ -46,6 +46,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the library is 
 | cell | generator | reason |
 |---|---|---|
 | npg_dly_1 | klayout.db on layout/template.py | PDKMaster could not hold the kit's row geometry |
+| npg_or8_1 | klayout.db on layout/template.py | PDKMaster could not hold the kit's row geometry |
 
 The requirements name PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2 as the layout generator, and all three install from the registry (PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3). Flexcell's own IHP canvas is 5.31 um high on a 0.80 um grid, and its inverter is clean there. On a canvas with the kit's row values (3.78 um height, 0.48 um grid, 0.44 um rails centred on the cell edges) flexcell puts its tie contacts against the source contacts under the rails. In the run recorded in doc/flexcell_probe.md its inverter, nand2, nor4 and and4 then failed the kit's DRC (among others Cnt.b, Cnt.f, the CntB rules, LU.a, M1.b and M1.c1), and the inverter had VDD shorted to VSS. No in-cell rail width from 0.22 um to 1.12 um gave a cell without DRC markers. So every cell is drawn by a klayout.db generator on the project's row template (layout/template.py).
 
