@@ -80,7 +80,7 @@ MACRO npg_or8_1
       LAYER Metal1 ;
         RECT 0.95 2.35 5.545 2.51 ;
         RECT 1.335 2.51 1.545 2.665 ;
-        RECT 4.655 2.51 4.945 2.625 ;
+        RECT 5.135 2.51 5.425 2.625 ;
     END
   END CLK
   PIN Z
@@ -151,20 +151,20 @@ MACRO npg_or8_1
       RECT 12.295 0.995 12.585 1.33 ;
       RECT 6.64 1.04 7.29 1.2 ;
       RECT 8.33 1.04 9.04 1.2 ;
-      RECT 0.49 1.05 0.65 1.72 ;
-      RECT 0.65 1.05 4.78 1.21 ;
+      RECT 0.49 1.05 5.675 1.21 ;
+      RECT 5.675 1.05 5.835 1.72 ;
       RECT 6.065 1.195 6.355 1.405 ;
       RECT 9.325 1.195 9.615 1.515 ;
       RECT 8.88 1.2 9.04 2.39 ;
       RECT 10.025 1.2 10.055 1.46 ;
+      RECT 0.49 1.21 0.65 3.11 ;
       RECT 6.13 1.405 6.29 3.28 ;
       RECT 6.29 1.6 6.955 1.76 ;
       RECT 7.82 1.6 8.485 1.76 ;
       RECT 10.3 1.6 13.11 1.76 ;
-      RECT 0.425 1.72 0.715 1.93 ;
+      RECT 5.61 1.72 5.9 1.93 ;
       RECT 9.22 1.72 9.6 1.96 ;
       RECT 10.81 1.76 10.97 3.28 ;
-      RECT 0.49 1.93 0.65 3.11 ;
       RECT 10.34 1.995 10.63 2.315 ;
       RECT 11.765 1.995 12.055 2.205 ;
       RECT 9.68 2.17 10.025 2.33 ;
@@ -179,9 +179,9 @@ MACRO npg_or8_1
       RECT 11.315 1 12.585 1.2 ;
       RECT 6.065 1.2 9.615 1.4 ;
       RECT 11.36 1.2 11.56 2 ;
-      RECT 0.425 1.725 9.6 1.925 ;
+      RECT 5.61 1.725 9.6 1.925 ;
       RECT 10.34 2 12.055 2.2 ;
-      RECT 4.655 2.42 11.405 2.62 ;
+      RECT 5.135 2.42 11.405 2.62 ;
   END
 END npg_or8_1
 

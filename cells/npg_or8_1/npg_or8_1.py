@@ -102,6 +102,7 @@ CHAIN_MID = 1600
 CHAIN_HIGH = 2230
 N1_VIA = 1300
 GATE_VIA = 1825
+G_RISE_GAP = 455
 MR_CONTACT = 1220
 U_LOW = 770
 U_HIGH = 2170
@@ -160,6 +161,12 @@ def wire(row, x):
     metal(row, x["s0"] - 80, G_BUS[0], x["s0"] + 80, 3110)
     row.label("G", x["s4"], (G_BUS[0] + G_BUS[1]) // 2)
 
+    # Carry G under the last input and rise beside the VSS column to its via. Metal2 must stay
+    # right of the input pins, so that a router can land a Via1 on every one of them.
+    g_rise = x["n1"] - G_RISE_GAP
+    metal(row, x["s8"], G_BUS[0], g_rise + 80, G_BUS[1])
+    metal(row, g_rise - 80, G_BUS[0], g_rise + 80, GATE_VIA)
+
     # Bring the input gates up to their pins
     for index in range(8):
         gate = x[f"MA{index}"]
@@ -186,7 +193,7 @@ def wire(row, x):
     metal(row, s1 - 130, CLK_CONTACT, mfb + 130, CLK_CONTACT + TRACK)
     track = 3 * TRACK_X
     row.pin("CLK", track - HALF_BOX[0], CLK_VIA - HALF_BOX[1], track + HALF_BOX[0], CLK_VIA + HALF_BOX[1], "input")
-    clk_start = 10 * TRACK_X
+    clk_start = 11 * TRACK_X
     via1(row, clk_start, CLK_VIA)
 
     # Strap n1 and feed it to the second stage
@@ -238,8 +245,8 @@ def wire(row, x):
     poly(row, x["MC"] - 65, GATE_VIA - 150, x["MC"] + 65, MC_BOTTOM)
     via1(row, mc, GATE_VIA)
     metal(row, mc - 235, GATE_VIA - 105, mc + 145, GATE_VIA + 135)
-    via1(row, x["s0"], GATE_VIA)
-    row.box("Metal2", x["s0"] - 145, GATE_VIA - 100, mc + 145, GATE_VIA + 100)
+    via1(row, g_rise, GATE_VIA)
+    row.box("Metal2", g_rise - 145, GATE_VIA - 100, mc + 145, GATE_VIA + 100)
 
     # Draw Mn, the evaluate device of the pulse generator, from U to VSS under Mpc
     draw_gate(row, "n", x["inv4_vss"], x["MN"], x["npg_u"], MN)
