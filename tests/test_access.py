@@ -68,3 +68,34 @@ def test_garbled_input_refused():
     with pytest.raises(AccessError, match="not a box"):
         via_sites([(335, 1575, 625, 1785)])
 
+
+
+def blocked_probe(left, bottom, right, top):
+    row = probe(335, 1575, 625, 1785)
+    row.box("Metal2", left, bottom, right, top)
+    return row
+
+
+@pytest.mark.parametrize("box", [(0, 1985, 1440, 2185), (785, 1000, 985, 2400)])
+def test_metal2_within_space_of_both_landings_refused(box):
+    with pytest.raises(AccessError, match="clear of Metal2"):
+        check_pin_access(blocked_probe(*box))
+
+
+@pytest.mark.parametrize("box", [(0, 1990, 1440, 2190), (790, 1000, 990, 2400)])
+def test_metal2_at_space_of_one_landing_accepted(box):
+    assert check_pin_access(blocked_probe(*box)) == {"A": [(480, 1680)]}
+
+
+def test_metal2_over_the_landing_refused():
+    with pytest.raises(AccessError, match="clear of Metal2"):
+        check_pin_access(blocked_probe(380, 1580, 580, 1780))
+
+
+def test_garbled_metal2_refused():
+    with pytest.raises(AccessError, match="Metal2 shape"):
+        via_sites([db.Box(335, 1575, 625, 1785)], [(0, 1985, 1440, 2185)])
+    row = probe(335, 1575, 625, 1785)
+    row.cell.shapes(row.layers["Metal2"]).insert(db.Polygon(db.Box(0, 1985, 1440, 2185)))
+    with pytest.raises(AccessError, match="Metal2 shape"):
+        check_pin_access(row)
