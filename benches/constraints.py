@@ -77,7 +77,8 @@ def deck(search, header, netlist, vdd):
 
     # Widen the bracket until both ends behave, then halve it. A search whose high end passes stops at its floor,
     # where it reports the floor itself as the limit.
-    lines += ["let at_floor = 0", f"let floor = {search.floor:.6g}", f"while ends_ok eq 0 and count lt {ITERATIONS}"]
+    lines += ["let ends_ok = 0", "let at_floor = 0", f"let floor = {search.floor:.6g}",
+              f"while ends_ok eq 0 and count lt {ITERATIONS}"]
     lines += ["  " + line for line in case("good")]
     lines += [f"  let good_ok = {search.passes}"]
     lines += ["  " + line for line in case("bad")]
@@ -153,7 +154,7 @@ def run(search, header, netlist, vdd, folder, ngspice="ngspice"):
                                 stderr=subprocess.STDOUT, timeout=1800, check=False)
     text = (folder / "ngspice.log").read_text(errors="replace")
     for line in text.splitlines():
-        if re.search(r"(?i)\berror\b|no such vector|singular matrix|timestep too small", line):
+        if re.search(r"(?i)\berror\b|no such vector|not available|singular matrix|timestep too small", line):
             raise BenchError(f"{search.name}: ngspice said {line.strip()!r}")
     try:
         found = read_search(text)

@@ -11,7 +11,7 @@ from pathlib import Path
 from .cells import condition, evaluate
 
 START = 0.1  # ns, where every input edge begins
-FATAL = re.compile(r"(?i)\berror\b|\bfailed\b|\baborted\b|timestep too small|no such (vector|variable|command)|"
+FATAL = re.compile(r"(?i)\berror\b|\bfailed\b|\baborted\b|timestep too small|no such (vector|variable|command)|not available|"
                    r"singular matrix|could not|unable to|cannot|unknown subckt|\bfatal\b|not found")
 VALUE = re.compile(r"@value (\S+) (\S+) (\S+)")
 ARC_VALUES = ("delay", "lower", "upper", "charge", "current", "final")

@@ -144,3 +144,28 @@ def test_a_check_skipped_at_the_floor_gives_no_short_figure():
     assert names == ["low_margin_ps", "low_at_liberty_pct"]
     text = constraints.deck(constraints.low_width(4e-10, 7e-10, VDD), "header.spice", "cells.spice", VDD)
     assert f"let floor = {4e-10 / 0.6:.6g}" in text and "if check lt floor + 5e-12" in text
+
+
+@pytest.mark.parametrize("search", [constraints.rise_setup("A0", 2e-11, 4e-10, 1e-11, VDD),
+                                    constraints.low_width(4e-10, 7e-10, VDD)], ids=["rise", "low_width"])
+def test_every_control_vector_is_made_before_it_is_read(search):
+    control = constraints.deck(search, "header.spice", "cells.spice", VDD).split(".control")[1].splitlines()
+    made = {"result", "score", "again"}
+    for line in control:
+        words = line.split()
+        if words[:1] in (["while"], ["if"]):
+            names = [word for word in words[1:] if word.isidentifier() and word not in ("eq", "lt", "gt", "le", "ge", "ne",
+                                                                                         "and", "or", "not", "abs")]
+            assert set(names) <= made, f"{line.strip()!r} reads {set(names) - made} before it is made"
+        if words[:1] == ["let"]:
+            made.add(words[1])
+
+
+def test_a_vector_that_ngspice_cannot_find_fails_the_search(tmp_path):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Warning from checkvalid: vector ends_ok is not available or has zero length.'\n"
+                    "echo '@limit 1e-11 1.1e-11 9'\necho '@done'\n")
+    fake.chmod(0o755)
+    search = constraints.rise_setup("A0", 1e-10, 1e-10, 2e-11, VDD)
+    with pytest.raises(BenchError, match="not available"):
+        constraints.run(search, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path / "runs", str(fake))
