@@ -20,9 +20,10 @@ def bench_widths():
     print(result.stdout[-2000:], result.stderr[-2000:])
     line = re.search(r"(?m)^evaluate tt: (.*)$", result.stdout)
     assert line, "the evaluate bench did not run at tt"
-    found = re.search(r"\bu_width_ps=([-\d.e+]+)(?:\.\.([-\d.e+]+))?", line[1])
+    found = re.search(r"\bu_width_ps=([^,\s]+)", line[1])
     assert found, f"no u_width_ps in {line[1]!r}"
-    return float(found[1]), float(found[2] or found[1])
+    values = [float(value) for value in found[1].split("..")]
+    return min(values), max(values)
 
 
 def tau_ps():
