@@ -6,7 +6,7 @@ from pathlib import Path
 
 REPORTS = Path("build/block-flow/reports/ihp-sg13g2/feedforward_block/base")
 REPORT = REPORTS / "6_finish.rpt"
-ANTENNAS = REPORTS / "drt_antennas.log"
+ANTENNAS = Path("build/block-flow/logs/ihp-sg13g2/feedforward_block/base/5_2_route.log")
 COUNTS = ("setup", "hold", "max slew", "max fanout", "max cap")
 
 
@@ -28,20 +28,26 @@ def violation_counts(text):
 
 
 def antenna_count(text):
-    """Antenna violations that the flow's check after routing found; a missing or doubled line fails."""
-    found = re.findall(r"(?m)Found (\d+) antenna violations\.", text)
-    if len(found) != 1:
-        raise ReportError(f"the antenna report has {len(found)} counts")
-    return int(found[0])
+    """Nets and pins that the last antenna check of the routing log found; a log without both counts fails."""
+    total = 0
+    for code, kind in (("ANT-0002", "net"), ("ANT-0001", "pin")):
+        found = re.findall(rf"(?m)^\[INFO {code}\] Found (\S+) {kind} violations\.$", text)
+        if not found:
+            raise ReportError(f"the routing log has no {kind} antenna count")
+        if not re.fullmatch(r"\d+", found[-1]):
+            raise ReportError(f"cannot read the {kind} antenna count {found[-1]!r}")
+        total += int(found[-1])
+    return total
 
 
 def main(argv=None):
-    path = Path((argv or sys.argv[1:] or [str(REPORT)])[0])
+    argv = sys.argv[1:] if argv is None else argv
+    path = Path(argv[0]) if argv else REPORT
     try:
         if not path.is_file():
             raise ReportError(f"no timing report at {path}")
         counts = violation_counts(path.read_text())
-        antennas = path.with_name(ANTENNAS.name)
+        antennas = Path(argv[1]) if argv and len(argv) > 1 else ANTENNAS
         if not antennas.is_file():
             raise ReportError(f"no antenna report at {antennas}")
         counts["antenna"] = antenna_count(antennas.read_text())

@@ -36,23 +36,28 @@ def test_a_missing_doubled_or_garbled_count_fails(text):
         timing.violation_counts(text)
 
 
-@pytest.mark.parametrize("text, count", [("[INFO GRT-0012] Found 0 antenna violations.\n", 0),
-                                         ("[INFO GRT-0012] Found 2 antenna violations.\n", 2)])
-def test_antenna_count_is_read(text, count):
+def routing_log(nets="0", pins="0"):
+    return (f"[INFO ANT-0002] Found 3 net violations.\n[INFO ANT-0001] Found 1 pin violations.\n"
+            f"[INFO ANT-0002] Found {nets} net violations.\n[INFO ANT-0001] Found {pins} pin violations.\n")
+
+
+@pytest.mark.parametrize("text, count", [(routing_log(), 0), (routing_log(nets="2"), 2), (routing_log(pins="1"), 1)])
+def test_the_last_antenna_counts_are_read(text, count):
     assert timing.antenna_count(text) == count
 
 
-@pytest.mark.parametrize("text", ["", "Found O antenna violations.\n", "Found 0 antenna violations.\n" * 2])
+@pytest.mark.parametrize("text", ["", routing_log(nets="O"), "[INFO ANT-0002] Found 0 net violations.\n"])
 def test_a_missing_or_garbled_antenna_count_fails(text):
     with pytest.raises(ReportError):
         timing.antenna_count(text)
 
 
 def test_the_command_fails_on_a_violation_or_no_report(tmp_path):
-    (tmp_path / "6_finish.rpt").write_text(report())
-    assert timing.main([str(tmp_path / "6_finish.rpt")]) == 1
-    (tmp_path / "drt_antennas.log").write_text("Found 0 antenna violations.\n")
-    assert timing.main([str(tmp_path / "6_finish.rpt")]) == 0
-    (tmp_path / "6_finish.rpt").write_text(report(hold="2"))
-    assert timing.main([str(tmp_path / "6_finish.rpt")]) == 1
-    assert timing.main([str(tmp_path / "none.rpt")]) == 1
+    finish, route = tmp_path / "6_finish.rpt", tmp_path / "5_2_route.log"
+    finish.write_text(report())
+    assert timing.main([str(finish), str(route)]) == 1
+    route.write_text(routing_log())
+    assert timing.main([str(finish), str(route)]) == 0
+    finish.write_text(report(hold="2"))
+    assert timing.main([str(finish), str(route)]) == 1
+    assert timing.main([str(tmp_path / "none.rpt"), str(route)]) == 1
