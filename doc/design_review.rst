@@ -240,7 +240,7 @@ changed before filing. npg_or8_1 is the first cell that these findings touch.
        falling inside the window) is measured and shown to lie inside the contract. One setup limit is checked
        by plain transients 1 ps either side of it.
      - Rows window_*, setup_fall_*, clk_low_width_*, clk_high_width_* and hold_* of benches/constraints.py, and
-       the setup cross-check of the characteriser (tests/test_char_domino_crosscheck.py).
+       the setup cross-check of the characteriser (tests/test_char_setup_crosscheck.py).
    * - IR-2
      - high
      - Under the function CLK & OR(A) both orders of an A edge and a CLK edge give the same final Z, so `signoff`
@@ -250,7 +250,8 @@ changed before filing. npg_or8_1 is the first cell that these findings touch.
      - Both domino gates get the constraint rows of the project. Each note in report.json is mapped below to the
        row that covers it, one A-to-Z entry is compared with a second simulation, and `vectors` and `precharge`
        stand in each gate's own [[cell]] entry.
-     - The constraint rows of npg_or8_1 and the table of notes below. fk_or8_1 is pending (cell:fk_or8_1).
+     - The constraint rows of npg_or8_1, tests/test_data_arc_crosscheck.py and the table of notes below. fk_or8_1
+       is pending (cell:fk_or8_1).
    * - IR-3
      - high
      - The constraint searches were not counted. Per corner, eight rise-setup tables, one fall-setup table and
@@ -288,7 +289,117 @@ changed before filing. npg_or8_1 is the first cell that these findings touch.
      - The Via1 rule for pins was written for the block's own 0.48 um y-tracks, while the platform's Metal2
        tracks lie on a 0.42 um grid in y.
      - Every pin holds a whole Via1 at a crossing of the platform's own Metal1 and Metal2 tracks.
-     - The pin test of the layout generators, and the routed block.
+     - tests/test_access.py on both generators, and the routed block on the platform's Metal2 tracks.
+
+Found while building npg_or8_1
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - B-1
+     - high
+     - DR-2 asked OpenSTA to report a same-edge launch as a setup violation. With only setup_rising and
+       hold_falling on each input, OpenSTA paired the rising launch with the next rising edge for setup and with
+       the previous falling edge for hold, and a rising-edge launch into npg_or8_1 met both (a run of sta on a
+       two-flop netlist with a made-up domino cell).
+     - Each input also has a hold_rising check as long as the shortest legal CLK high phase. OpenSTA reports the
+       same-edge launch as a violation of that check, a hold and not a setup.
+     - tests/test_dr2_same_edge.py at ss and ff: the copy in tests/cases/dr2_same_edge violates the rising-edge
+       check, and the block does not.
+   * - B-2
+     - high
+     - The first layout ran an inner Metal2 wire over the Via1 crossings of the eight inputs. The detailed router
+       kept two Metal2 spacing violations through its stubborn iterations, and global routing then stopped with
+       no access point for A0.
+     - The inner Metal2 keeps clear of every input column, and the pin check refuses a Via1 site whose Metal2 pad
+       comes within the kit's Metal2 spacing of in-cell Metal2.
+     - tests/test_access.py, and the routed block, which routes with no violation.
+   * - B-3
+     - medium
+     - The constraint bench declared its bracket flag after the loop that read it. ngspice only warned, the
+       bracket was never widened, and a search at ss reported a limit 35 ps too early, so window_margin failed at
+       -12 ps against a characterised setup that was right.
+     - The flag is made first, and both the bench and the characteriser now fail a run in which ngspice reports a
+       vector as not available.
+     - tests/test_constraints_bench.py (every control vector is made before it is read, and the warning fails a
+       search).
+
+Notes of `signoff`
+------------------
+
+`signoff run` prints what it left out or did not judge. Each note of the run in the README budget table is listed
+here with the row or test of the project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - check
+     - note
+     - covered by
+   * - pex
+     - wire resistance is extracted only where parasitics = "rc"
+     - study/parasitics.md, which found CLK to Z and the latest evaluating input of npg_or8_1 within 1.5% between
+       "c" and "rc", and the parasitics statement of SPEC.md.
+   * - drc
+     - density rules run only on cells with density = true; antenna rules are not run
+     - Density applies to a filled die, and no cell is one. Antennas are checked on the routed block
+       (block/timing.py, tests/test_block_timing.py).
+   * - abutment
+     - above and below, a cell meets itself and a sample of the others
+     - Every pair and flip side by side is checked. The vertical sample is what `signoff` runs, and no row of the
+       project adds to it.
+   * - routed
+     - the block's timing, antennas and density are not checked here
+     - tests/test_block_timing.py reads the flow's final OpenSTA report (setup, hold, slew, fanout and capacitance
+       violation counts, at the slow and the fast corner) and the routing log's antenna counts. Density as above.
+   * - logic
+     - run with the configured precharge and on the configured vectors only: npg_or8_1
+     - The vectors walk each input alone and two groups of inputs through the contract. Rows evaluate_* cover
+       every single input and all eight on the extracted netlist.
+   * - arcs
+     - constraints were not simulated: npg_or8_1
+     - Rows window_*, setup_fall_*, clk_low_width_*, clk_high_width_* and hold_* of benches/constraints.py, and
+       tests/test_char_setup_crosscheck.py.
+   * - arcs
+     - not simulated, since no allowed input sequence shows them: npg_or8_1 A0-Z/rise to A7-Z/rise
+     - tests/test_data_arc_crosscheck.py, which times the case that the table defines for A0 and A7 at tt.
+   * - spec
+     - the project's own commands, whose figures are taken as printed: constraints
+     - tests/test_constraints_bench.py, and the setup cross-check above, which compares the same kind of limit
+       with plain transients.
+   * - spec
+     - tau_* and evaluate_delay_*, evaluate_pulse_* are measured only at their own corner
+     - Each has a row at every corner.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - fault
+     - what it must fail
+     - result
+   * - mn_deleted
+     - spec row evaluate_pulse_tt
+     - Caught in the run of the README budget table. U stayed above half VDD for 1,246 to 1,257 ps of each 1.5 ns
+       evaluation at tt (a `signoff sim` run on the patched copy), while Z still evaluated.
+   * - mc_width_lvs
+     - lvs
+     - Caught in the run of the README budget table. In a copy with the patch applied and the GDS rebuilt,
+       `signoff run --only drc,abutment,lvs,pex,lef,original,routed,rebuilt` failed lvs alone among the checks of
+       the cell ("MC is sg13_lv_pmos W=1.2 L=0.13 in the schematic and W=1.215 L=0.13 in the layout"). routed
+       failed too, because the copy's block was not routed again with the changed cell. logic, liberty, arcs and
+       spec were not run on that copy.
 
 Rough schematic of the second review
 ------------------------------------
