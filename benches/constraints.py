@@ -154,7 +154,7 @@ def run(search, header, netlist, vdd, folder, ngspice="ngspice"):
                                 stderr=subprocess.STDOUT, timeout=1800, check=False)
     text = (folder / "ngspice.log").read_text(errors="replace")
     for line in text.splitlines():
-        if re.search(r"(?i)\berror\b|no such vector|not available|singular matrix|timestep too small", line):
+        if re.search(r"(?i)\berror\b|no such vector|not available|non-increasing|singular matrix|timestep too small", line):
             raise BenchError(f"{search.name}: ngspice said {line.strip()!r}")
     try:
         found = read_search(text)

@@ -161,11 +161,12 @@ def test_every_control_vector_is_made_before_it_is_read(search):
             made.add(words[1])
 
 
-def test_a_vector_that_ngspice_cannot_find_fails_the_search(tmp_path):
+@pytest.mark.parametrize("warning", ["Warning from checkvalid: vector ends_ok is not available or has zero length.",
+                                     "Warning : voltage source va0 has non-increasing PWL time points."])
+def test_a_warning_that_voids_the_run_fails_the_search(tmp_path, warning):
     fake = tmp_path / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'Warning from checkvalid: vector ends_ok is not available or has zero length.'\n"
-                    "echo '@limit 1e-11 1.1e-11 9'\necho '@done'\n")
+    fake.write_text(f"#!/bin/sh\necho '{warning}'\necho '@limit 1e-11 1.1e-11 9'\necho '@done'\n")
     fake.chmod(0o755)
     search = constraints.rise_setup("A0", 1e-10, 1e-10, 2e-11, VDD)
-    with pytest.raises(BenchError, match="not available"):
+    with pytest.raises(BenchError, match=warning.split(":")[-1].strip()[:20]):
         constraints.run(search, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path / "runs", str(fake))
