@@ -29,8 +29,8 @@ Findings on the plan
        turn PK off in time, and PK refilled F (Z reached 0.54 V and fell back). With 300 fF even a weak PK won.
      - PK is driven by a small inverter of its own on F, and Z has a max_capacitance. The revised schematic of
        the plan evaluated into 50 fF at every corner, with CLK to Z of 289 ps (tt), 463 ps (ss) and 187 ps (ff).
-     - Spec row evaluate at the max_capacitance load at every corner. Pending until npg_or8_1 is built
-       (spec:evaluate).
+     - Spec rows evaluate_delay_tt, _ss and _ff and evaluate_level, at the max_capacitance load of 0.1 pF at
+       every corner. fk_or8_1 is pending (cell:fk_or8_1).
    * - DR-2
      - high
      - With A launched on the rising edge of CLK, the old 1 was still on A when the footed gate evaluated, so Z
@@ -38,9 +38,9 @@ Findings on the plan
      - The gates have an input contract. Inputs change only while CLK is low, are set up before CLK rises and
        never fall during evaluation. Liberty carries setup, hold, a minimum CLK high pulse, max_transition and
        max_capacitance, and the block launches into the domino gates and captures from them on the falling edge.
-     - Spec row window, OpenSTA on the routed block, and a copy of the block with a same-edge launch in
-       tests/cases, which OpenSTA must flag. The routed block holds only npg_dly_1 today, so all three are
-       pending until npg_or8_1 and fk_or8_1 (spec:window, review:DR-2).
+     - Spec rows window_*, the timing report of the routed block (tests/test_block_timing.py), and the copy of
+       the block in tests/cases/dr2_same_edge, which OpenSTA flags through hold_rising (tests/test_dr2_same_edge.py,
+       finding B-1 below). fk_or8_1 joins the block when it is built (cell:fk_or8_1).
    * - DR-3
      - high
      - P was taken from G through an inverting delay. A 0.55 V, 300 ps noise pulse on all inputs left G at
@@ -50,16 +50,15 @@ Findings on the plan
      - P is CLK through the delay element, as in section 2 of the paper, so the window is tau wide from the CLK
        edge whatever G does. The revised schematic evaluated at every corner, and the latest input that still
        evaluated arrived 11 to 23 ps after CLK.
-     - Spec rows tau_tt, tau_ss and tau_ff hold the tau of the delay element today (benches/tau.sp on
-       npg_dly_1). Rows evaluate, window and reject are pending until npg_or8_1 (spec:evaluate, spec:window,
-       spec:reject).
+     - Spec rows tau_tt, tau_ss and tau_ff (benches/tau.sp on npg_dly_1), evaluate_* and window_* on npg_or8_1.
+       The reject row is pending (spec:reject).
    * - DR-4
      - high
      - Once Z = 1, only leakage held F low. With the clock stopped high, Z fell after 1.1 us at ff, 125 C in an
        estimate and after 440 ns in the revised schematic, and no row looked at it.
      - Row z_hold asks for 10 us at the leakage corner (ff, 125 C). A weak NMOS keeper NK on F, gated by the
        inverter of PK, is planned to meet it.
-     - Spec row z_hold. Pending until npg_or8_1 and fk_or8_1 (spec:z_hold).
+     - Spec row z_hold. Pending: the bench is not built (spec:z_hold).
    * - DR-5
      - high
      - The PK fault can only show through a leakage balance. The PMOS of the kit leak more than its NMOS (15
@@ -69,7 +68,7 @@ Findings on the plan
        the pulse. The bench runs for 10 us at ff, 125 C. With Mn2 at 1.0 um, Mp2 at 0.3 um and no PK, the
        revised schematic let F cross the trip after 1.4 us at ff, 125 C, and never at ss, 125 C. If the sized cell
        does not show the decay, the fault is listed as a miss and the design is left as it is.
-     - Spec row f_hold and the fault that removes the contact of PK. Pending until npg_or8_1 (spec:f_hold,
+     - Spec row f_hold and the fault that removes the contact of PK. Pending: the bench is not built (spec:f_hold,
        fault:pk_contact_removed).
    * - DR-6
      - high
@@ -80,9 +79,8 @@ Findings on the plan
        delay element, holds U low through precharge and is off in evaluation. Inputs and CLK have a
        max_transition, and the characterisation grid ends there. In the revised schematic U stayed at or below
        45 uV through 10 us of precharge at ff, 125 C.
-     - Spec rows precharge_hold, and evaluate at max_transition. Today the first-stage node of npg_dly_1 (n1) is
-       in its schematic, and its grid ends at the max_transition of A. The rows are pending until npg_or8_1
-       (spec:precharge_hold, spec:evaluate).
+     - Spec rows evaluate_*, whose inputs ramp with the 0.4 ns max_transition of A, and precharge_hold, which is
+       pending (spec:precharge_hold).
    * - DR-7
      - medium
      - Release 0.1 had no ff corner, although hold on dlyhf4_1 binds at ff (sg13g2_dlygate4sd3_1 is 240 ps at ff
@@ -90,7 +88,7 @@ Findings on the plan
        at tt, 125 C.
      - tt, ss and ff are all in release 0.1, and the leakage rows run at 125 C through the `at` key.
      - The sign-off configuration has the three corners today, with Liberty and a tau row at each. Spec row dly
-       with its lower bound at ff is pending until dlyhf4_1 (spec:dly), and the leakage rows until npg_or8_1
+       with its lower bound at ff is pending until dlyhf4_1 (spec:dly), and the leakage rows until their benches
        (spec:precharge_hold, spec:f_hold, spec:z_hold).
    * - DR-8
      - medium
@@ -117,9 +115,9 @@ Findings on the plan
      - Each release has a budget row of its own. A job sweeps its grid inside one ngspice process per arc, a
        grid point may take at most 0.5 s as measured on an extracted OR8, and the run time of an extracted
        npg_or16_1 is measured before release 0.2.
-     - The CI log and the run-time table of the README, from the run that produced them. Today they hold the
-       npg_dly_1 grid, swept inside one ngspice process for each arc. The OR8 figure waits for npg_or8_1 and the
-       npg_or16_1 time for release 0.2 (review:DR-10).
+     - The CI log and the run-time table of the README, from the run named there: 0.40 s of ngspice for each
+       grid point of the extracted npg_or8_1 and npg_dly_1. The npg_or16_1 time is measured with that cell in
+       release 0.2 (cell:npg_or16_1).
    * - DR-11
      - high
      - On the revised gate, noise on all inputs that started at the CLK edge with 100 ps edges did not lift Z at
@@ -134,7 +132,7 @@ Findings on the plan
      - The revised gate needed Mpc and Mc at 1.2 um. At 0.6 um, U peaked at 0.82 V (tt) and 0.75 V (ss) for 30
        to 45 ps, and Z never rose at any corner.
      - The sizes are fixed in the plan, and the evaluate row at ss with the max_capacitance load guards them.
-     - Spec row evaluate. Pending until npg_or8_1 (spec:evaluate).
+     - Spec rows evaluate_delay_ss and evaluate_level at ss with 0.1 pF on Z.
    * - DR-13
      - medium
      - The logic check of sign-off raises inputs while CLK is high, and its arcs check raises an input about 2 ns
@@ -142,14 +140,14 @@ Findings on the plan
      - npg_or8_1 gives the logic check its legal sequences through `vectors`. Arcs that sign-off cannot place
        inside the window stand in signoff/pending with a reason that starts with 'tool:', and the window bench
        takes their place. The window is never widened to suit the check.
-     - Sign-off logic with `vectors`, and spec row window. Pending until npg_or8_1 (cell:npg_or8_1,
-       spec:window).
+     - Sign-off logic with `vectors`, and spec rows window_*. The arcs check of `signoff` runs no A-to-Z arc of
+       npg_or8_1 and notes them as not simulated (table of notes below), so no 'tool:' row was needed.
 
 Second review
 -------------
 
-A second review of the changed plan filed four cases against npg_or8_1. None of the cells concerned is built, so
-no case could be run on the real cell. R2-1, R2-3 and R2-4 were shown, and R2-2 was checked, on a rough schematic
+A second review of the changed plan filed four cases against npg_or8_1. When they were filed no cell concerned was
+built, so no case could be run on the real cell. R2-1, R2-3 and R2-4 were shown, and R2-2 was checked, on a rough schematic
 of the gate described below. R2-4 rests first on arithmetic with the limits of the plan. Three cases hold, and
 R2-2 does not.
 
@@ -173,8 +171,8 @@ R2-2 does not.
      - The reject bench sweeps the start of the noise, in steps of at most 25 ps, from one pulse duration before
        CLK rises to the end of evaluation. It judges the highest Z over the whole evaluation phase, and the
        stated amplitude must hold at the worst start. The Monte Carlo reject fraction uses the same sweep.
-     - Spec row reject on npg_or8_1 and fk_or8_1, and the Monte Carlo study. Pending until npg_or8_1
-       (spec:reject) and release 0.3 (study:monte_carlo).
+     - Spec row reject on npg_or8_1 and fk_or8_1, and the Monte Carlo study. Pending (spec:reject,
+       study:monte_carlo).
    * - R2-2
      - not held
      - The case said that all eight inputs falling with 200 ps edges and crossing 50% at the CLK edge would
@@ -185,7 +183,7 @@ R2-2 does not.
        as it ignores noise.
      - No change to the plan. The fall setup of each A is a Liberty figure of its own all the same, so spec row
        setup_fall measures it with all eight inputs falling together.
-     - Spec row setup_fall. Pending until npg_or8_1 (spec:setup_fall).
+     - Spec rows setup_fall_margin, setup_fall_at_setup and setup_fall_past_limit.
    * - R2-3
      - high
      - Liberty bounded only the high pulse of CLK. After an evaluation with Z = 1, a short low phase can end
@@ -197,8 +195,8 @@ R2-2 does not.
      - Every domino gate has a minimum low pulse width on CLK in Liberty, measured at each corner from an
        evaluation with Z high to a precharge that leaves Z low through the next evaluation. The constraint bench
        runs it.
-     - Spec row clk_low_width and the constraint bench. Pending until npg_or8_1 (spec:clk_low_width). fk_or8_1
-       and ck_or8_1 take the same row when they are built.
+     - Spec rows clk_low_width_* of the constraint bench on npg_or8_1. fk_or8_1 and ck_or8_1 take the same rows
+       when they are built (spec:clk_low_width).
    * - R2-4
      - medium
      - The window row asked for a clean evaluation at the stated setup and a visible failure 30% later. The
@@ -210,7 +208,7 @@ R2-2 does not.
      - The window bench measures the latest arrival that still evaluates at each corner and at each input and
        CLK slew of the grid. The stated setup must precede it by a margin stated in ps, and the failing case is
        placed beyond the measured limit instead of 30% after the setup.
-     - Spec row window. Pending until npg_or8_1 (spec:window).
+     - Spec rows window_margin, window_at_setup and window_past_limit.
 
 Review of the release 0.1 issues
 --------------------------------

@@ -54,14 +54,28 @@ You can rerun the reason with `make probe`, which builds the same cells in a vir
 
 ## Measured run times
 
-These figures come from one run of `.ci/run`, and one of `make` and `signoff run`, on a clean clone made on 2026-12-19 on the build machine of this project (8 cores, `nproc` = 8), while other jobs kept the load average at about 12.
+These figures come from one run of `.ci/run` on a clean clone with an empty HOME (commit "CI checks that OpenSTA is on PATH"), and one run of `make` on another clean clone of a later commit, both made on 2026-12-20 on the build machine of this project (8 cores, `nproc` = 8).
 
 | step | figure |
 |---|---|
-| `make` from a clean clone | 86 s, of which the routed block took about 70 s |
-| `signoff run signoff/feedforward-domino.toml` | 31 s |
-| `.ci/run` on a clean clone with an empty HOME | 2 min 58 s |
-| characterisation grid points, release 0.1 so far | 150 (2 arcs, 25 points, 3 corners) in 12 ngspice processes |
-| seconds per grid point, one thread each | 0.18 s with 8 jobs at a time, 0.10 s with one job at a time |
+| `.ci/run`, wall time | 10 min 27 s |
+| `.ci/run`, CPU time of the whole run (user and system) | 50.1 min |
+| `make` from a clean clone, wall time | MAKE_WALL |
+| `signoff run`, slowest checks | arcs 165 s, spec 166 s, faults 22 s |
+| unit tests (`pytest`) | 312 passed in 121 s |
 
-The plan allows at most 0.5 s a grid point with one thread. The characteriser prints both figures at the end of every run, so you can compare your machine with these.
+On a 2-core machine the run takes about its CPU time over two, 25 min, plus the serial steps (routing and the unit tests, about 4 min), so it stays within the 60 minutes that CI allows.
+
+### Characterisation and benches
+
+The characteriser runs one ngspice process per arc, search table and corner, with one thread each, 8 at a time. The constraint bench of the specification runs 4 searches at a time at each corner.
+
+| work | count over three corners | ngspice time |
+|---|---|---|
+| arc grid points (npg_dly_1 150, npg_or8_1 960) | 1,110 | 445 s |
+| characteriser searches (per corner 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 336 searches in 2,709 transients | 942 s |
+| leakage and capacitance runs | 42 transients | 14 s |
+| constraint bench searches (per corner 30 rise, 12 fall, 3 low width, 3 high width, 1 hold) | 147 searches in 2,017 transients | 1,680 s |
+| evaluate and tau benches | 6 transients (three of 27 ns, three of 5 ns) | 225 s |
+
+The characterisation took 0.40 s of ngspice for each arc grid point, against the 0.5 s that the plan allows (review case DR-10), and 0.36 s for each transient with the start of its process. The figures of the benches are the wall times of their processes while `signoff` ran its own simulations beside them, so they are higher for each transient than the characteriser's.
