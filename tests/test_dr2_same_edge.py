@@ -87,3 +87,13 @@ def test_sta_flags_the_same_edge_launch_only(corner, tmp_path):
             assert not rising, f"the block's falling-edge launch violates npg_or8_1's rising-edge checks: {rising}"
         else:
             assert rising, "OpenSTA did not flag the rising-edge launch into npg_or8_1"
+
+
+@pytest.mark.xfail(reason="listed in tests/cases/MISSES.md: hold against CLK falling at ff before clock tree synthesis",
+                   strict=False)
+def test_block_meets_the_falling_edge_hold_before_the_clock_tree(tmp_path):
+    # Ideal clocks carry the SDC's 0.1 ns uncertainty into the hold check, against the clock-to-Q of the launching
+    # register alone; the routed block meets the same check (tests/test_block_timing.py)
+    found = violations(synthesise(BLOCK, tmp_path, KIT_LIB / CORNERS["ff"]), tmp_path, "ff")
+    print(f"block at ff: violations at npg_or8_1 {found}")
+    assert not found
