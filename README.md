@@ -60,7 +60,7 @@ These figures come from one run of `.ci/run` on a clean clone with an empty HOME
 |---|---|
 | `.ci/run`, wall time | 10 min 27 s |
 | `.ci/run`, CPU time of the whole run (user and system) | 50.1 min |
-| `make` from a clean clone, wall time | MAKE_WALL |
+| `make` from a clean clone, wall time | 5 min 21 s (24.5 min of CPU time), of which the characterisation took 181 s |
 | `signoff run`, slowest checks | arcs 165 s, spec 166 s, faults 22 s |
 | unit tests (`pytest`) | 312 passed in 121 s |
 
