@@ -344,7 +344,7 @@ here with the row or test of the project that covers it.
      - covered by
    * - pex
      - wire resistance is extracted only where parasitics = "rc"
-     - study/parasitics.md, which found CLK to Z and the latest evaluating input of npg_or8_1 within 1.5% between
+     - study/parasitics.md, which found CLK to Z and the latest evaluating input of npg_or8_1 within 1.4% between
        "c" and "rc", and the parasitics statement of SPEC.md.
    * - drc
      - density rules run only on cells with density = true; antenna rules are not run
@@ -389,7 +389,7 @@ Planted faults
      - result
    * - mn_deleted
      - spec row evaluate_pulse_tt
-     - Caught in the run of the README budget table. U stayed above half VDD for 1,246 to 1,257 ps of each 1.5 ns
+     - Caught in the run of the README budget table. U stayed above half VDD for 1,248 to 1,258 ps of each 1.5 ns
        evaluation at tt (a `signoff sim` run on the patched copy), while Z still evaluated.
    * - mc_width_lvs
      - lvs

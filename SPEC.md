@@ -33,7 +33,7 @@ The characterisation grid ends at these limits, and Liberty states them so that 
 
 ## npg_or8_1
 
-npg_or8_1 is the footed domino OR8 with the narrow pulse generator, Z = CLK & (A0 | ... | A7). Its rows run on the netlist that `signoff extract` writes with parasitics "c". Every domino gate of the library is characterised and benched with that one setting, so that the gates compare like for like. It was chosen from study/parasitics.md, where CLK to Z and the latest evaluating input moved by at most 1.5% between "c" and "rc" at any corner, which is below the 2% that would have called for "rc".
+npg_or8_1 is the footed domino OR8 with the narrow pulse generator, Z = CLK & (A0 | ... | A7). Its rows run on the netlist that `signoff extract` writes with parasitics "c". Every domino gate of the library is characterised and benched with that one setting, so that the gates compare like for like. It was chosen from study/parasitics.md, where CLK to Z and the latest evaluating input moved by at most 1.4% between "c" and "rc" at any corner, which is below the 2% that would have called for "rc".
 
 ### Input contract
 

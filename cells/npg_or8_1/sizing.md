@@ -8,7 +8,7 @@ Every width below was chosen from ngspice runs of the schematic with the kit's m
 | MF (footer) | 1.60 / 0.13 | Twice one input, so that a single input sees the footer as a small series resistance. Drawn as two fingers. |
 | MPG (precharge of G) | 0.60 / 0.13 | The size of the rough schematic of the design review. The CLK low width that Liberty states is set by F, not by G, in the constraint bench. |
 | delay element | as npg_dly_1 | P is CLK delayed by the tau of npg_dly_1, so the tau rows of npg_dly_1 also set the window of this cell. |
-| Mpc, Mc | 1.20 / 0.13 | At 1.0 um the pulse at U fell to 0.91 V at ss and CLK to Z slowed by 15 to 37 ps. |
+| Mpc, Mc | 1.20 / 0.13 | At 1.0 um the pulse at U fell to 0.91 V at ss and CLK to Z into 0.1 pF slowed by 7 to 37 ps. |
 | Mn | 0.30 / 0.13 | Ends the pulse at U once P has risen. |
 | Mr | 0.30 / 0.13 | Holds U low through precharge. It is gated by n1, the inverted clock, and is off in evaluation. |
 | Mn2 | 1.20 / 0.13 | Four times Mp2. Going from 0.9 um to 1.2 um (with the larger output inverter) took 49 ps off CLK to Z at tt. |
