@@ -62,7 +62,7 @@ def deck(search, header, netlist, vdd):
     """A deck that brackets and bisects one search inside a single ngspice process."""
     lo, hi = (search.low, search.high) if search.passing_low else (search.high, search.low)
     lines = [f"* {CELL} constraint search {search.name}", f".include {header}", f".include {netlist}",
-             ".param shift=0", f"Xdut {PORTS} {CELL}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
+             f".param shift={lo:.6g}", f"Xdut {PORTS} {CELL}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     lines += list(search.sources)
     lines += [".control", "set num_threads=1", f"let good = {lo:.6g}", f"let bad = {hi:.6g}",
               f"let span = {abs(hi - lo):.6g}", "let count = 0"]
@@ -207,13 +207,14 @@ def low_width(clk_slew, width, vdd):
     a0 = f"VA0 A0 0 pwl(0 {vdd:g} {ramp(f'{fall + 20e-12 / 0.6 / 2:.6g}', 20e-12, False, vdd)} 10 0)"
     others = [f"V{name} {name} 0 0" for name in INPUTS[1:]]
 
-    # CLK must reach VSS between its edges, so the narrowest low phase tried is one full ramp
+    # CLK must reach VSS between its edges, so the narrowest low phase tried is one full ramp and a picosecond
+    floor = full_ramp + 1e-12
     return Search(
         name=f"low_width_{clk_slew * 1e12:g}",
         sources=(clk, a0, *others, f"Cz Z 0 {LIGHT_LOAD:g}"), stop=end,
         measure=f"meas tran again when v(clk)={vdd / 2:.6g} rise=2\nmeas tran score max v(z) from=$&again to={end:.6g}",
-        passes=f"result lt {0.1 * vdd:.6g}", passing_low=False, low=full_ramp + 1e-12, high=800e-12,
-        checks=(("at_liberty", f"{width:.6g}"), ("short", "limit - 1e-12")), floor=full_ramp)
+        passes=f"result lt {0.1 * vdd:.6g}", passing_low=False, low=floor, high=800e-12,
+        checks=(("at_liberty", f"{width:.6g}"), ("short", "limit - 1e-12")), floor=floor)
 
 
 def high_width(pin, clk_slew, width, vdd):

@@ -1,6 +1,7 @@
 """Constraint testbench of npg_or8_1: searches, records and Liberty reading"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -143,7 +144,8 @@ def test_a_check_skipped_at_the_floor_gives_no_short_figure():
     names = [name for name, _ in constraints.figures("clk_low_width", 6.9e-10, limit, checks, VDD)]
     assert names == ["low_margin_ps", "low_at_liberty_pct"]
     text = constraints.deck(constraints.low_width(4e-10, 7e-10, VDD), "header.spice", "cells.spice", VDD)
-    assert f"let floor = {4e-10 / 0.6:.6g}" in text and "if check lt floor + 5e-12" in text
+    assert f"let floor = {4e-10 / 0.6 + 1e-12:.6g}" in text and "if check lt floor + 5e-12" in text
+    assert ".param shift=8e-10" in text
 
 
 @pytest.mark.parametrize("search", [constraints.rise_setup("A0", 2e-11, 4e-10, 1e-11, VDD),
@@ -170,3 +172,25 @@ def test_a_warning_that_voids_the_run_fails_the_search(tmp_path, warning):
     search = constraints.rise_setup("A0", 1e-10, 1e-10, 2e-11, VDD)
     with pytest.raises(BenchError, match=warning.split(":")[-1].strip()[:20]):
         constraints.run(search, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path / "runs", str(fake))
+
+
+def pwl_times(line, shift):
+    """Time points of a PWL source with shift put in, in s."""
+    body = re.search(r"pwl\((.*)\)", line)[1]
+    words = re.findall(r"\{[^}]*\}|\S+", body)
+    return [eval(word.strip("{}").replace("shift", repr(shift)), {"__builtins__": {}}) for word in words[::2]]
+
+
+@pytest.mark.parametrize("search", [
+    constraints.rise_setup("A0", 2e-11, 4e-10, 2e-10, VDD), constraints.fall_setup(4e-10, 2e-11, 1e-10, VDD),
+    constraints.low_width(2e-11, 3e-10, VDD), constraints.low_width(4e-10, 7e-10, VDD),
+    constraints.high_width("A0", 4e-10, 7e-10, VDD), constraints.physical_hold("A0", 2e-11, 4e-10, 0.0, VDD)],
+    ids=["rise", "fall", "low_fast", "low_slow", "high", "hold"])
+def test_every_edge_is_in_order_at_the_first_shift_and_at_the_floor(search):
+    text = constraints.deck(search, "header.spice", "cells.spice", VDD)
+    first = float(re.search(r"(?m)^\.param shift=(\S+)$", text)[1])
+    shifts = [first] + ([search.floor] if search.floor > 0 else [])
+    for line in (line for line in text.splitlines() if "pwl(" in line):
+        for shift in shifts:
+            times = pwl_times(line, shift)
+            assert all(later > earlier for earlier, later in zip(times, times[1:])), (line, shift, times)
