@@ -222,12 +222,15 @@ def high_width(pin, clk_slew, width, vdd):
     others = [f"V{name} {name} 0 0" for name in INPUTS if name != pin]
     end = CLK_EDGE + 3e-9
     clk = f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(f'{CLK_EDGE:.6g}+shift', clk_slew, False, vdd)} 10 0)"
+
+    # CLK must reach VDD between its edges, as in the low width search
+    floor = clk_slew / 0.6 + 1e-12
     return Search(
         name=f"high_width_{pin}_{clk_slew * 1e12:g}",
         sources=(clk, f"V{pin} {pin} 0 {vdd:g}", *others, f"Cz Z 0 {HEAVY_LOAD:g}"), stop=end,
         measure=f"meas tran score max v(z) from={CLK_EDGE:.6g} to={end:.6g}", passes=f"result gt {0.9 * vdd:.6g}",
-        passing_low=False, low=50e-12, high=2.5e-9,
-        checks=(("at_liberty", f"{width:.6g}"), ("short", "limit - 1e-12")))
+        passing_low=False, low=floor, high=2.5e-9,
+        checks=(("at_liberty", f"{width:.6g}"), ("short", "limit - 1e-12")), floor=floor)
 
 
 def physical_hold(pin, a_slew, clk_slew, hold, vdd):
@@ -240,7 +243,7 @@ def physical_hold(pin, a_slew, clk_slew, hold, vdd):
                  *others, f"Cz Z 0 {LIGHT_LOAD:g}"),
         stop=end, measure=f"meas tran score min v(z) from={end - JUDGED:.6g} to={end:.6g}",
         passes=f"result gt {0.9 * vdd:.6g}", passing_low=False, low=-50e-12, high=HIGH_PHASE - JUDGED - 100e-12,
-        checks=(("at_contract", f"{HIGH_PHASE + hold:.6g}"),))
+        checks=(("at_contract", f"{HIGH_PHASE + hold:.6g}"),), floor=-CLK_EDGE + a_slew / 0.6 / 2 + 1e-12)
 
 
 # Liberty figures
@@ -344,8 +347,10 @@ def figures(row, stated, limit, checks, vdd):
             found.append(("low_short_pct", checks["short"] * percent))
         return found
     if row == "clk_high_width":
-        return [("high_margin_ps", (stated - limit) * ps), ("high_at_liberty_pct", checks["at_liberty"] * percent),
-                ("high_short_pct", checks["short"] * percent)]
+        found = [("high_margin_ps", (stated - limit) * ps), ("high_at_liberty_pct", checks["at_liberty"] * percent)]
+        if checks["short"] is not None:
+            found.append(("high_short_pct", checks["short"] * percent))
+        return found
     if row == "hold":
         return [("hold_physical_ps", limit * ps), ("hold_inside_contract_ps", (stated - limit) * ps),
                 ("hold_at_contract_pct", checks["at_contract"] * percent)]

@@ -184,12 +184,16 @@ def pwl_times(line, shift):
 @pytest.mark.parametrize("search", [
     constraints.rise_setup("A0", 2e-11, 4e-10, 2e-10, VDD), constraints.fall_setup(4e-10, 2e-11, 1e-10, VDD),
     constraints.low_width(2e-11, 3e-10, VDD), constraints.low_width(4e-10, 7e-10, VDD),
-    constraints.high_width("A0", 4e-10, 7e-10, VDD), constraints.physical_hold("A0", 2e-11, 4e-10, 0.0, VDD)],
-    ids=["rise", "fall", "low_fast", "low_slow", "high", "hold"])
+    constraints.high_width("A0", 2e-11, 7e-10, VDD), constraints.high_width("A0", 4e-10, 7e-10, VDD),
+    constraints.physical_hold("A0", 2e-11, 4e-10, 0.0, VDD)],
+    ids=["rise", "fall", "low_fast", "low_slow", "high_fast", "high_slow", "hold"])
 def test_every_edge_is_in_order_at_the_first_shift_and_at_the_floor(search):
     text = constraints.deck(search, "header.spice", "cells.spice", VDD)
     first = float(re.search(r"(?m)^\.param shift=(\S+)$", text)[1])
-    shifts = [first] + ([search.floor] if search.floor > 0 else [])
+
+    # a search whose failing end moves down is held at its floor, so that floor must be a legal waveform too
+    assert search.passing_low or search.floor > -constraints.CLK_EDGE
+    shifts = [first] + ([] if search.passing_low else [search.floor])
     for line in (line for line in text.splitlines() if "pwl(" in line):
         for shift in shifts:
             times = pwl_times(line, shift)
