@@ -323,11 +323,14 @@ Found while building npg_or8_1
      - medium
      - The constraint bench declared its bracket flag after the loop that read it. ngspice only warned, the
        bracket was never widened, and a search at ss reported a limit 35 ps too early, so window_margin failed at
-       -12 ps against a characterised setup that was right.
-     - The flag is made first, and both the bench and the characteriser now fail a run in which ngspice reports a
-       vector as not available.
-     - tests/test_constraints_bench.py (every control vector is made before it is read, and the warning fails a
-       search).
+       -12 ps against a characterised setup that was right. Its pulse width searches also tried CLK phases
+       shorter than the clock's own edge, and started from a shift of zero, which put the points of the CLK
+       waveform out of order, and ngspice again only warned.
+     - Every control vector is made first, each search starts at its passing end and is held above a floor at
+       which the waveform is still legal, and the bench fails a run in which ngspice reports a vector as not
+       available or PWL points out of order. The characteriser fails on the first of these warnings too.
+     - tests/test_constraints_bench.py (every control vector is made before it is read, every edge is in order
+       at the first shift and at the floor, and both warnings fail a search).
 
 Notes of `signoff`
 ------------------
