@@ -54,17 +54,17 @@ You can rerun the reason with `make probe`, which builds the same cells in a vir
 
 ## Measured run times
 
-These figures come from one run of `.ci/run` on a clean clone with an empty HOME (commit "CI checks that OpenSTA is on PATH"), and one run of `make` on another clean clone of a later commit, both made on 2026-12-20 on the build machine of this project (8 cores, `nproc` = 8).
+These figures come from one run of `.ci/run` on a clean clone with an empty HOME (commit "Review row B-3 covers the out-of-order waveforms of the width searches"), and one run of `make` on another clean clone of an earlier commit of this issue, both made on 2026-12-20 on the build machine of this project (8 cores, `nproc` = 8).
 
 | step | figure |
 |---|---|
-| `.ci/run`, wall time | 10 min 27 s |
-| `.ci/run`, CPU time of the whole run (user and system) | 50.1 min |
+| `.ci/run`, wall time | 10 min 21 s |
+| `.ci/run`, CPU time of the whole run (user and system) | 48.2 min |
 | `make` from a clean clone, wall time | 5 min 21 s (24.5 min of CPU time), of which the characterisation took 181 s |
-| `signoff run`, slowest checks | arcs 165 s, spec 166 s, faults 22 s |
-| unit tests (`pytest`) | 312 passed in 121 s |
+| `signoff run`, slowest checks | arcs 169 s, spec 166 s, faults 21 s |
+| unit tests (`pytest`) | 320 passed and 1 listed miss in 123 s |
 
-On a 2-core machine the run takes about its CPU time over two, 25 min, plus the serial steps (routing and the unit tests, about 4 min), so it stays within the 60 minutes that CI allows.
+On a 2-core machine the run takes about its CPU time over two, 24 min, plus the serial steps (routing and the unit tests, about 4 min), so it stays within the 60 minutes that CI allows.
 
 ### Characterisation and benches
 
@@ -72,10 +72,10 @@ The characteriser runs one ngspice process per arc, search table and corner, wit
 
 | work | count over three corners | ngspice time |
 |---|---|---|
-| arc grid points (npg_dly_1 150, npg_or8_1 960) | 1,110 | 445 s |
-| characteriser searches (per corner 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 336 searches in 2,709 transients | 942 s |
-| leakage and capacitance runs | 42 transients | 14 s |
-| constraint bench searches (per corner 30 rise, 12 fall, 3 low width, 3 high width, 1 hold) | 147 searches in 2,017 transients | 1,680 s |
-| evaluate and tau benches | 6 transients (three of 27 ns, three of 5 ns) | 225 s |
+| arc grid points (npg_dly_1 150, npg_or8_1 960) | 1,110 | 414 s |
+| characteriser searches (per corner 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 336 searches in 2,709 transients | 861 s |
+| leakage and capacitance runs | 42 transients | 13 s |
+| constraint bench searches (per corner 30 rise, 12 fall, 3 low width, 3 high width, 1 hold) | 147 searches in 1,984 transients | 1,725 s |
+| evaluate and tau benches | 6 transients (three of 27 ns, three of 5 ns) | 286 s |
 
-The characterisation took 0.40 s of ngspice for each arc grid point, against the 0.5 s that the plan allows (review case DR-10), and 0.36 s for each transient with the start of its process. The figures of the benches are the wall times of their processes while `signoff` ran its own simulations beside them, so they are higher for each transient than the characteriser's.
+The characterisation took 0.37 s of ngspice for each arc grid point, against the 0.5 s that the plan allows (review case DR-10), and 0.33 s for each transient with the start of its process. The figures of the benches are the wall times of their processes while `signoff` ran its own simulations beside them, so they are higher for each transient than the characteriser's.
