@@ -63,7 +63,7 @@ $(DOMINO:%=build/datasheet/%.md): build/datasheet/%.md: $(LIBS) $(LEF) cells/%/s
 # Routed block, run from scratch each time because ORFS does not track the Tcl hooks
 block: build/block/6_final.gds
 
-build/block/6_final.gds: $(GDS) $(LEF) $(LIBS) $(wildcard block/*)
+build/block/6_final.gds: $(GDS) $(LEF) $(LIBS) $(wildcard block/*.v block/*.sdc block/*.tcl block/*.mk)
 	rm -rf $(BLOCK_FLOW)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	  WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) NUM_CORES=$(shell nproc) OR_SEED=42 \

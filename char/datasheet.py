@@ -319,25 +319,31 @@ def datasheet(options):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m char.datasheet")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--libs", nargs="+", required=True, help="the cell's Liberty files, one for each corner")
-    parser.add_argument("--lef", required=True, help="the cell's LEF")
-    parser.add_argument("--out", required=True, help="the datasheet, NAME.md")
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""), help="folder that holds ihp-sg13g2")
-    options = parser.parse_args(argv)
+def parser(prog):
+    """The arguments that every datasheet writer takes."""
+    found = argparse.ArgumentParser(prog=prog)
+    found.add_argument("--cell", required=True)
+    found.add_argument("--libs", nargs="+", required=True, help="the cell's Liberty files, one for each corner")
+    found.add_argument("--lef", required=True, help="the cell's LEF")
+    found.add_argument("--out", required=True, help="the datasheet, NAME.md")
+    found.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""), help="folder that holds ihp-sg13g2")
+    return found
 
-    # remove the old datasheet, so that a failure leaves none behind
+
+def write(options, writer, label):
+    """Run a datasheet writer, leaving no datasheet behind when it fails."""
     out = Path(options.out)
     for old in (out, out.with_name(out.name + ".partial")):
         old.unlink(missing_ok=True)
-
     try:
-        return datasheet(options)
+        return writer(options)
     except (CellError, LibertyError, OSError) as error:
-        print(f"datasheet: FAILED: {error}", file=sys.stderr)
+        print(f"{label}: FAILED: {error}", file=sys.stderr)
         return 1
+
+
+def main(argv=None):
+    return write(parser("python -m char.datasheet").parse_args(argv), datasheet, "datasheet")
 
 
 if __name__ == "__main__":

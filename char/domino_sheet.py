@@ -1,14 +1,12 @@
 """Datasheet writer for the domino gates"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 from . import kit_pair, liberty
 from .cells import CELLS, CellError, lef_size
-from .datasheet import (KIT_LEF, entry, femtofarads, interpolate, kit_libraries, number, own_libraries,
-                        picoseconds, table_lines)
+from .datasheet import (KIT_LEF, entry, femtofarads, interpolate, kit_libraries, number, own_libraries, parser,
+                        picoseconds, table_lines, write)
 from .liberty import LibertyError
 
 SLEW = 0.08  # ns, a slew of every table, for the timing and comparison tables
@@ -193,25 +191,9 @@ def datasheet(options):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m char.domino_sheet")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--libs", nargs="+", required=True, help="the cell's Liberty files, one for each corner")
-    parser.add_argument("--lef", required=True, help="the cell's LEF")
-    parser.add_argument("--sizing", required=True, help="the cell's sizing notes, cells/NAME/sizing.md")
-    parser.add_argument("--out", required=True, help="the datasheet, NAME.md")
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""), help="folder that holds ihp-sg13g2")
-    options = parser.parse_args(argv)
-
-    # remove the old datasheet, so that a failure leaves none behind
-    out = Path(options.out)
-    for old in (out, out.with_name(out.name + ".partial")):
-        old.unlink(missing_ok=True)
-
-    try:
-        return datasheet(options)
-    except (CellError, LibertyError, OSError) as error:
-        print(f"domino_sheet: FAILED: {error}", file=sys.stderr)
-        return 1
+    arguments = parser("python -m char.domino_sheet")
+    arguments.add_argument("--sizing", required=True, help="the cell's sizing notes, cells/NAME/sizing.md")
+    return write(arguments.parse_args(argv), datasheet, "domino_sheet")
 
 
 if __name__ == "__main__":
