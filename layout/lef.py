@@ -28,7 +28,7 @@ def rectangles(region):
 
 
 def read_pins(layout, cell):
-    """Return each pin's Metal1 region, the Metal1 left over and the inner net names.
+    """Return each pin's Metal1 region and the Metal1 left over.
 
     A label on a Metal1.pin shape names a pin. A label off every pin shape names an
     inner net for probing: it must sit on Metal1 that no pin owns, and it is left out
@@ -63,7 +63,7 @@ def read_pins(layout, cell):
             raise LefError(f"inner label {name} has the name of a pin")
         if not (region & used).is_empty():
             raise LefError(f"inner label {name} sits on the metal of a pin")
-    return nets, metal - used, sorted(inner)
+    return nets, metal - used
 
 
 def fmt(value):
@@ -85,7 +85,7 @@ def write_lef(gds_path, directions):
         raise LefError(f"{cell.name}: prBoundary {boundary} is not a row cell outline")
     if boundary.width() % SITE:
         raise LefError(f"{cell.name}: width {boundary.width()} nm is not a whole number of sites")
-    nets, obstruction, _ = read_pins(layout, cell)
+    nets, obstruction = read_pins(layout, cell)
     upper = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal2"])))
     missing = sorted(set(nets) - set(directions) - set(POWER))
     if missing:
