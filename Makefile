@@ -22,7 +22,7 @@ DATASHEETS := $(CELLS:%=build/datasheet/%.md)
 BLOCK_FLOW := build/block-flow
 BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/feedforward_block/base
 
-.PHONY: all cells views test signoff block probe clean
+.PHONY: all cells views study test signoff block probe clean
 .SECONDEXPANSION:
 
 all: cells block
@@ -88,6 +88,10 @@ views: cells
 	cp $(LEF) lef/
 	$(foreach corner,$(CORNERS),cp build/lib/$(corner)/feedforward_domino_$(corner).lib lib/;)
 	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v build/datasheet/$(cell).md cells/$(cell)/;)
+
+# Comparison with the kit, from the committed Liberty and the stated reject amplitudes
+study: | $(PYTHON)
+	$(PYTHON) study/kit_comparison.py
 
 # Tests: own unit tests, then the whole sign-off
 test: all
