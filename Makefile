@@ -19,6 +19,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/feedforward_domino_$(corner).lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheet/%.md)
+REJECT := $(foreach corner,$(CORNERS),$(DOMINO:%=build/reject/$(corner)/%.reject.json))
 BLOCK_FLOW := build/block-flow
 BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/feedforward_block/base
 
@@ -27,7 +28,7 @@ BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/feedforward_block/base
 
 all: cells block
 
-cells: $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) $(DATASHEETS)
+cells: $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(REJECT) $(VERILOG) $(DATASHEETS)
 
 # Python environment
 $(PYTHON): requirements.txt
@@ -51,14 +52,22 @@ $(LIBS) &: $(EXTRACTED) $(LEF) $(wildcard char/*.py) | $(PYTHON)
 	$(PYTHON) -m char.characterise --cells $(CELLS) --corners $(CORNERS) \
 	  --netlists build/extracted --lef build/lef --work build/char --out build/lib
 
+# Noise limits of the domino gates, for their datasheets
+$(REJECT) &: $(DOMINO:%=build/extracted/%.spice) char/reject.py char/cells.py char/corners.py char/ngspice.py | $(PYTHON)
+	$(PYTHON) -m char.reject --cells $(DOMINO) --corners $(CORNERS) \
+	  --netlists build/extracted --work build/reject-work --out build/reject
+
 build/verilog/%.v: build/lib/tt/feedforward_domino_tt.lib $(wildcard char/*.py) | $(PYTHON)
 	$(PYTHON) -m char.verilog --cells $* --lib $< --out build/verilog
 
 build/datasheet/%.md: $(LIBS) $(LEF) $(wildcard char/*.py) | $(PYTHON)
 	$(PYTHON) -m char.datasheet --cell $* --libs $(LIBS) --lef build/lef/$*.lef --out $@
 
-$(DOMINO:%=build/datasheet/%.md): build/datasheet/%.md: $(LIBS) $(LEF) cells/%/sizing.md $(wildcard char/*.py) | $(PYTHON)
-	$(PYTHON) -m char.domino_sheet --cell $* --libs $(LIBS) --lef build/lef/$*.lef --sizing cells/$*/sizing.md --out $@
+# A domino datasheet also draws one evaluation, build/datasheet/NAME.svg
+$(DOMINO:%=build/datasheet/%.md): build/datasheet/%.md: $(LIBS) $(LEF) $(REJECT) build/extracted/%.spice cells/%/sizing.md \
+  cells/%/reject.toml study/kit_comparison.py $(wildcard char/*.py) | $(PYTHON)
+	$(PYTHON) -m char.domino_sheet --cell $* --libs $(LIBS) --lef build/lef/$*.lef --sizing cells/$*/sizing.md \
+	  --reject build/reject --netlist build/extracted/$*.spice --out $@
 
 # Routed block, run from scratch each time because ORFS does not track the Tcl hooks
 block: build/block/6_final.gds
@@ -88,6 +97,7 @@ views: cells
 	cp $(LEF) lef/
 	$(foreach corner,$(CORNERS),cp build/lib/$(corner)/feedforward_domino_$(corner).lib lib/;)
 	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v build/datasheet/$(cell).md cells/$(cell)/;)
+	$(foreach cell,$(DOMINO),cp build/datasheet/$(cell).svg cells/$(cell)/;)
 
 # Comparison with the kit, from the committed Liberty and the stated reject amplitudes
 study: | $(PYTHON)

@@ -1,17 +1,25 @@
 """Datasheet writer for the domino gates"""
 
+import json
+import math
 import sys
 from pathlib import Path
 
-from . import kit_pair, liberty
+from . import liberty, reject, waveform
 from .cells import CELLS, CellError, lef_size
-from .datasheet import (KIT_LEF, entry, femtofarads, interpolate, kit_libraries, number, own_libraries, parser,
-                        picoseconds, table_lines, write)
+from .corners import CORNERS
+from .datasheet import (entry, femtofarads, kit_libraries, number, own_libraries, parser, picoseconds,
+                        table_lines, write)
 from .liberty import LibertyError
+from .ngspice import SimulationError
+from .reject import RejectError
+from .waveform import WaveformError
+from study import kit_comparison as kit_study
 
+CLK_SLEW = 0.06  # ns, the CLK slew of the noise runs
 SLEW = 0.08  # ns, a slew of every table, for the timing and comparison tables
 LOADS = (0.005, 0.1)  # pF, a light load and the max_capacitance of Z
-KIT_CELLS = (kit_pair.FIRST, kit_pair.FIRST, kit_pair.SECOND)  # two OR4 into one OR2 make the kit's OR8
+FIGURE = ("tt", 0.3)  # corner and noise duration of the drawn reject case
 
 
 # Liberty reading
@@ -69,32 +77,81 @@ def figures(library, name):
     return found
 
 
-def kit_figures(library):
-    """The kit's OR8 pair at one corner: delay, area, input capacitance, leakage and energy per evaluation."""
-    found = {"area": sum(number(library.one("cell", name), "area") for name in KIT_CELLS),
-             "leakage": sum(number(library.one("cell", name), "cell_leakage_power") for name in KIT_CELLS),
-             "capacitance": number(library.one("cell", kit_pair.FIRST).one("pin", "A"), "capacitance")}
-    for load in LOADS:
-        found["delay", load] = kit_pair.pair_delay(library, SLEW, load)[0]
+# Noise rejection
 
-    # One evaluation moves the or4 input up and back down, and the pair's output with it
-    total = 0.0
-    for name, load in ((kit_pair.FIRST, number(library.one("cell", kit_pair.SECOND).one("pin", "A"), "capacitance")),
-                       (kit_pair.SECOND, LOADS[0])):
-        group = [power for power in library.one("cell", name).one("pin", "X").all("internal_power")
-                 if power.attributes.get("related_pin") == "A"]
-        if not group:
-            raise LibertyError(f"{name} has no internal_power from A")
-        for edge in ("rise", "fall"):
-            slews, loads, rows = liberty.table(library, group[0].one(f"{edge}_power"))
-            total += interpolate(slews, loads, rows, max(SLEW, slews[0]), load)
-    found["cycle_energy"] = total
-    return found
+def read_noise(cell, folder, corners):
+    """{corner: {duration ns: (stated V, limit V, worst start ns)}} and the margin in V, from the cell's reject.toml
+    and the figures that char/reject.py wrote under folder."""
+    found, margin = {}, None
+    for corner in corners:
+        amplitudes, margin = reject.stated(Path("cells", cell.name, "reject.toml"), corner)
+        path = Path(folder, corner, f"{cell.name}.reject.json")
+        if not path.is_file():
+            raise CellError(f"the noise figures {path} are missing")
+        try:
+            measured = json.loads(path.read_text())
+            found[corner] = {duration: (amplitudes[duration],
+                                        float(measured[f"{round(duration * 1e3)}"]["limit_mv"]) * 1e-3,
+                                        float(measured[f"{round(duration * 1e3)}"]["worst_start_ps"]) * 1e-3)
+                             for duration in reject.DURATIONS}
+        except (ValueError, KeyError, TypeError) as error:
+            raise CellError(f"cannot read the noise figures {path}: {error}") from None
+        for duration, (amplitude, limit, start) in found[corner].items():
+            if not (math.isfinite(limit) and math.isfinite(start) and limit > 0):
+                raise CellError(f"{path}: the {duration * 1e3:g} ps figures are no limit and start")
+    return found, margin
+
+
+def noise_lines(cell, noise):
+    found, margin, figure = noise["figures"], noise["margin"], noise["figure"]
+    lines = ["## Noise rejection", "",
+             f"A noise pulse on all inputs tied, {' or '.join(f'{duration * 1e3:g} ps' for duration in reject.DURATIONS)} "
+             f"wide at half height with {reject.EDGE * 1e3:g} ps edges, leaves Z below {reject.LOW:.0%} of VDD "
+             "through the whole evaluation when its amplitude is at most the stated one below, whenever it starts "
+             "against CLK. The limit is the highest amplitude that char/reject.py found to do so at every start, "
+             f"swept in {reject.STEP * 1e3:g} ps steps from one pulse duration before CLK rises to the end of a "
+             f"{reject.HIGH:g} ns evaluation, with a {CLK_SLEW * 1e3:g} ps CLK slew and {cell.loads[0] * 1e3:g} fF on "
+             f"Z. The stated amplitude keeps a margin of at least {margin * 1e3:g} mV below that limit. A start is "
+             "the time of the pulse's first 50% crossing, measured from CLK's rising 50% crossing, so a negative "
+             "start lies before CLK rises.", ""]
+    rows = []
+    for corner, durations in found.items():
+        for duration, (amplitude, limit, start) in durations.items():
+            rows.append([corner, f"{duration * 1e3:g} ps", f"{amplitude * 1e3:.0f} mV", f"{limit * 1e3:.1f} mV",
+                         f"{start * 1e3:g} ps", f"{(start + duration) * 1e3:g} ps"])
+    lines += table_lines(["corner", "noise", "stated amplitude", "measured limit", "worst start",
+                          "worst pulse ends"], rows) + [""]
+    corner, duration = FIGURE
+    amplitude, _, start = found[corner][duration]
+    drawn = noise["drawn"]
+    lines += ["The worst pulse is at full height when CLK rises and ends about when P rises (P rose "
+              f"{drawn['p_delay'] * 1e3:.0f} ps after CLK in the drawn run at {corner}), so the footer discharges G "
+              "through the inputs from the first moment of evaluation and Mc charges U for the whole window. For the "
+              "same reason a 500 ps pulse breaks the gate at about the amplitude of a 300 ps one.", ""]
+    lines += [f"![One evaluation of {cell.name} at {corner}, then rejected noise]({figure})", "",
+              f"The figure shows CLK, G, P, U, F and Z at {corner} on the extracted netlist, first in an evaluation "
+              f"with A0 alone high, then with noise of the stated {amplitude * 1e3:.0f} mV, {duration * 1e3:g} ps wide, "
+              f"on every input from the worst start ({start * 1e3:g} ps). The noise discharges G, but U peaks at "
+              f"{drawn['u_peak']:.2f} V for a moment only, so F falls no lower than {drawn['f_second']:.2f} V before PK "
+              f"restores it, and Z rises no higher than {math.ceil(drawn['z_second'] * 1e4) / 10:.1f} mV. It is drawn by char/domino_sheet.py from one "
+              f"ngspice run of char/waveform.py with {waveform.LOAD * 1e15:g} fF on Z.", ""]
+    return lines
+
+
+def draw(cell, netlist, noise, out):
+    """Run the drawn case on the extracted netlist and write its SVG beside the datasheet."""
+    corner, duration = CORNERS[FIGURE[0]], FIGURE[1]
+    amplitude, _, start = noise["figures"][corner.name][duration]
+    traces = waveform.run(corner, netlist, amplitude, start, duration, folder=Path("build", "waveform", cell.name))
+    noise["drawn"] = waveform.judge(traces, corner.vdd)
+    drawing = waveform.svg(traces, corner.vdd, waveform.describe(corner, netlist, amplitude, start, duration))
+    liberty.save(out, drawing)
+    print(f"domino_sheet: wrote {out}")
 
 
 # Text
 
-def text(cell, size, own, kit, sources, sizing):
+def text(cell, size, own, comparison, noise, sources, sizing):
     width_um, height_um = size
     tt = own["tt"]
     lines = [f"# {cell.name}", "", "This page is generated by char/domino_sheet.py and must not be edited, because "
@@ -138,34 +195,28 @@ def text(cell, size, own, kit, sources, sizing):
     lines += ["", "A positive setup is a time before CLK rises. The CLK high width is long enough for Z to reach 90% "
               "of VDD into 0.1 pF, and the low width for F and Z to be restored after an evaluation.", ""]
 
+    # noise rejection
+    lines += noise_lines(cell, noise)
+
     # comparison with the kit
     lines += ["## Comparison with the kit", "",
-              f"The nearest static gate of the kit is an OR8 of two {kit_pair.FIRST} driving one {kit_pair.SECOND}. "
-              "Its delay is the slowest rising path from an input, read from the kit's tables at the same slew and "
-              "load by char/kit_pair.py, and its area and leakage are those of the three cells. Its energy per evaluation is the internal energy of one OR4 and the OR2 for one "
-              "rising and one falling input, and that of npg_or8_1 is the internal energy of one CLK rise and one CLK fall, "
-              f"both at {SLEW * 1000:g} ps and {LOADS[0] * 1000:g} fF, without the energy that charges the load.", ""]
-    rows = []
-    for corner in own:
-        for load in LOADS:
-            rows.append([corner, f"{load * 1000:g} fF", picoseconds(own[corner]["evaluate", load]),
-                         picoseconds(kit[corner]["delay", load])])
-    lines += table_lines(["corner", "load", f"{cell.name}, CLK to Z", "kit pair, A to X"], rows) + [""]
-    rows = [["area", f"{width_um * height_um:.2f} um2", f"{kit['tt']['area']:.2f} um2"],
-            ["input capacitance (tt)", femtofarads(tt["capacitance"]["A0"]), femtofarads(kit["tt"]["capacitance"])],
-            ["CLK capacitance (tt)", femtofarads(tt["capacitance"]["CLK"]), "-"]]
-    rows += [[f"leakage ({corner})", f"{own[corner]['leakage']:.0f} pW", f"{kit[corner]['leakage']:.0f} pW"] for corner in own]
-    rows += [[f"energy per evaluation ({corner})", f"{own[corner]['cycle_energy'] * 1000:.1f} fJ",
-              f"{kit[corner]['cycle_energy'] * 1000:.1f} fJ"] for corner in own]
-    lines += table_lines(["figure", cell.name, "kit pair"], rows) + [""]
-    lines += ["Note that npg_or8_1 draws its CLK energy in every cycle, evaluating or not, while the static pair "
-              "draws energy only when an input moves.", ""]
+              "The kit has no OR8 cell. The tables below set this cell beside two static OR8 gates built from the "
+              f"kit's cells, at a {SLEW * 1000:g} ps slew. They are the tables of the study of the kit comparison "
+              "(study/kit_comparison.md), computed by study/kit_comparison.py from the same Liberty files as this "
+              "page. The delay of a static gate is its slowest path from a rising input to a rising X. The energy per "
+              "evaluation is the internal energy of one CLK rise and fall for this cell, and of one rising and one "
+              f"falling input along the slowest path for a static gate, at {LOADS[0] * 1000:g} fF and without the "
+              "energy that charges the load.", ""]
+    lines += kit_study.comparison_lines(comparison) + [""]
+    lines += [f"Note that {cell.name} draws its CLK energy in every cycle, evaluating or not, while a static gate "
+              "draws energy only when an input moves. The study also gives the static gates' DC noise margins.", ""]
 
     lines += [sizing.strip(), ""]
     lines += [f"The figures of {cell.name} come from {', '.join(path.name for path in sources['own'])}, which `make` "
-              f"characterised with ngspice on the netlist that `signoff extract` wrote, and its size from "
-              f"{sources['lef'].name}. The kit's figures come from its {', '.join(path.name for path in sources['kit'])} "
-              f"and {KIT_LEF}."]
+              f"characterised with ngspice on the netlist that `signoff extract` wrote, its noise limits from "
+              f"{', '.join(path.name for path in sources['reject'])}, which char/reject.py measured on the same "
+              f"netlist, and its size from {sources['lef'].name}. The kit's figures come from its "
+              f"{', '.join(path.name for path in sources['kit'])}."]
     return "\n".join(lines) + "\n"
 
 
@@ -182,17 +233,28 @@ def datasheet(options):
     own_files = own_libraries(options.libs)
     own = {corner: figures(library, cell.name) for corner, (_, library) in own_files.items()}
     kit_files = kit_libraries(options.pdk_root, own_files)
-    kit = {corner: kit_figures(library) for corner, (_, library) in kit_files.items()}
+    out = Path(options.out)
+    figure = out.with_suffix(".svg")
+    try:
+        comparison = kit_study.compare(own_files, kit_files, [cell.name])
+        found, margin = read_noise(cell, options.reject, list(own_files))
+        noise = {"figures": found, "margin": margin, "figure": figure.name}
+        draw(cell, Path(options.netlist), noise, figure)
+    except (kit_study.StudyError, RejectError, WaveformError, SimulationError) as error:
+        raise CellError(str(error)) from None
     sources = {"own": [path for path, _ in own_files.values()], "lef": Path(options.lef),
-               "kit": [path for path, _ in kit_files.values()]}
-    liberty.save(options.out, text(cell, size, own, kit, sources, sizing.read_text()))
-    print(f"domino_sheet: wrote {options.out}")
+               "kit": [path for path, _ in kit_files.values()],
+               "reject": [Path(options.reject, corner, f"{cell.name}.reject.json") for corner in own_files]}
+    liberty.save(out, text(cell, size, own, comparison, noise, sources, sizing.read_text()))
+    print(f"domino_sheet: wrote {out}")
     return 0
 
 
 def main(argv=None):
     arguments = parser("python -m char.domino_sheet")
     arguments.add_argument("--sizing", required=True, help="the cell's sizing notes, cells/NAME/sizing.md")
+    arguments.add_argument("--reject", required=True, help="folder of CORNER/NAME.reject.json from char/reject.py")
+    arguments.add_argument("--netlist", required=True, help="the extracted netlist, for the drawn evaluation")
     return write(arguments.parse_args(argv), datasheet, "domino_sheet")
 
 

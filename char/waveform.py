@@ -213,7 +213,8 @@ def crossings(points, volts, rising=True):
 
 
 def judge(traces, vdd):
-    """Z at the end of the first evaluation, highest Z and U in the second, in V; fails unless the first evaluation
+    """Z at the end of the first evaluation, highest Z and U and lowest F in the second, in V, and the delay from CLK
+    to P in that evaluation, in ns; fails unless the first evaluation
     drives Z above 90% of VDD and the second keeps it below 10%."""
     check(traces, vdd)
     edges = crossings(traces["CLK"], vdd / 2)
@@ -229,8 +230,15 @@ def judge(traces, vdd):
     window = [point for point in traces["U"] if begin <= point[0] <= end]
     if not second or not window:
         raise WaveformError("the traces do not cover the second evaluation")
-    found = {"z_end": level(traces["Z"], falls[0] - CLK_RAMP / 2), "z_second": max(volts for _, volts in second)}
+    found = {"z_end": level(traces["Z"], falls[0] - CLK_RAMP / 2), "z_second": max(volts for _, volts in second),
+             "f_second": min(volts for time, volts in traces["F"] if begin <= time <= end)}
     found["u_peak_time"], found["u_peak"] = max(window, key=lambda point: (point[1], -point[0]))
+
+    # P's first rise after the second CLK edge, for the window that the noise meets
+    rises = [time for time in crossings(traces["P"], vdd / 2) if time > edges[1]]
+    if not rises or rises[0] > falls[1]:
+        raise WaveformError("P does not rise in the second evaluation")
+    found["p_delay"] = rises[0] - edges[1]
     if found["z_end"] < 0.9 * vdd:
         raise WaveformError(f"Z is at {found['z_end']:.3g} V at the end of the first evaluation, below 90% of VDD")
     if found["z_second"] > 0.1 * vdd:

@@ -2,7 +2,8 @@
 
 import pytest
 
-from char import domino_sheet, liberty
+from char import domino_sheet, liberty, reject
+from char.cells import CELLS, CellError
 from char.corners import CORNERS
 from char.liberty import LibertyError
 from tests.test_char_domino_views import DATA, figures
@@ -46,5 +47,33 @@ def test_a_missing_width_or_check_fails(tmp_path):
 
 def test_a_missing_sizing_note_fails(tmp_path):
     result = domino_sheet.main(["--cell", "npg_or8_1", "--libs", str(tmp_path / "none.lib"), "--lef", "lef/npg_or8_1.lef",
-                                "--sizing", str(tmp_path / "none.md"), "--out", str(tmp_path / "sheet.md")])
+                                "--sizing", str(tmp_path / "none.md"), "--reject", str(tmp_path),
+                                "--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path / "sheet.md")])
     assert result == 1 and not (tmp_path / "sheet.md").exists()
+
+
+# Noise figures
+
+RECORD = '{"300": {"limit_mv": 642.4, "worst_start_ps": -175.0}, "500": {"limit_mv": 642.0, "worst_start_ps": -375.0}}'
+
+
+def noise_folder(tmp_path, text=RECORD):
+    path = tmp_path / "tt" / "npg_or8_1.reject.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return tmp_path
+
+
+def test_the_noise_figures_pair_each_stated_amplitude_with_its_limit(tmp_path):
+    found, margin = domino_sheet.read_noise(CELLS["npg_or8_1"], noise_folder(tmp_path), ["tt"])
+    stated = reject.stated("cells/npg_or8_1/reject.toml", "tt")[0]
+    assert found["tt"][0.3] == (stated[0.3], pytest.approx(0.6424), pytest.approx(-0.175))
+    assert found["tt"][0.5][2] == pytest.approx(-0.375) and margin == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("text", [None, "", "{}", RECORD.replace('"limit_mv": 642.4', '"limit_mv": "high"'),
+                                  RECORD.replace('"500"', '"400"'), RECORD.replace("642.4", "NaN")])
+def test_missing_or_garbled_noise_figures_fail(tmp_path, text):
+    folder = tmp_path if text is None else noise_folder(tmp_path, text)
+    with pytest.raises(CellError):
+        domino_sheet.read_noise(CELLS["npg_or8_1"], folder, ["tt"])

@@ -76,6 +76,26 @@ The delay limit at each corner is the slowest rising path of the kit's sg13g2_or
 
 The constraint bench searches A0 and A7, the inputs at the two ends of the input strip, at every point of their rise setup tables, and the other six inputs at the point nearest to 80 ps on both axes. The fall setup is searched at every point of its table, and the pulse widths at every CLK slew. A CLK low phase shorter than the clock's own edge (50% to 50%) never reaches VSS and is no legal clock, so where the shortest low phase lies within 5 ps of that edge the shorter case is not run and clk_low_width_short has no figure at that slew.
 
+### Noise rejection
+
+The reject bench (benches/reject.py) ties all eight inputs to one noise pulse, a trapezoid with 50 ps edges that is 300 ps or 500 ps wide at half height, and clocks the gate with a 60 ps CLK slew into a 1.5 ns evaluation, with 1 fF on Z. The start of the pulse is the time of its first 50% crossing, measured from the rising 50% crossing of CLK. It is swept in 25 ps steps from one pulse duration before CLK rises to the end of evaluation, and each run is judged by the highest Z over the whole evaluation phase. At each corner and duration the bench first searches, to 1 mV, the highest amplitude that keeps Z below 10% of VDD at every start (the measured limit). It then sweeps the stated amplitude over every start, and runs an amplitude 5% above the measured limit from its worst start on, which must flip Z. A run whose noise does not reach the amplitude it was given, or a sweep with a wider step, fails the bench.
+
+| corner | stated amplitude, 300 ps | stated amplitude, 500 ps |
+|---|---|---|
+| tt | 610 mV | 610 mV |
+| ss | 560 mV | 560 mV |
+| ff | 620 mV | 620 mV |
+
+Each stated amplitude is the limit that char/reject.py measured on the extracted netlist in `make` (642.4, 596.4 and 653.5 mV at 300 ps, 642.0, 594.3 and 653.5 mV at 500 ps, at tt, ss and ff), less a margin of 30 mV, rounded down to 10 mV. The margin keeps the row from turning on a change of a few millivolts in the extracted netlist, and the Monte Carlo study judges the spread that mismatch adds. cells/npg_or8_1/reject.toml holds the same amplitudes for the bench.
+
+| row | bench | condition | tt | ss | ff | unit |
+|---|---|---|---|---|---|---|
+| reject_300, reject_500 | benches/reject.py | highest Z over evaluation with noise of the stated amplitude, at every start, at most | 10 | 10 | 10 | % of VDD |
+| reject_margin_300, reject_margin_500 | benches/reject.py | measured limit less the stated amplitude, at least | 30 | 30 | 30 | mV |
+| reject_above_300, reject_above_500 | benches/reject.py | highest Z with noise 5% above the measured limit, at least | 50 | 50 | 50 | % of VDD |
+
+At the worst start of either duration the pulse ends 125 ps, 175 ps and 100 ps after CLK rises at tt, ss and ff. It is then at its full height when CLK rises and ends about when P rises. A longer pulse adds nothing once P has risen, and the 300 ps and 500 ps limits differ by at most 2.1 mV.
+
 ## Rows of cells not built yet
 
 The rows below belong to cells or benches that are not built yet. Each stands in signoff/pending until its cell and bench exist, and its limits will be set here when they are measured. The rules of the window, setup_fall, clk_low_width and reject rows come from the second review of the plan (doc/design_review.rst, cases R2-1 to R2-4).
@@ -85,7 +105,7 @@ NK must stay weak enough that Mp2 lifts F past the threshold of PK's inverter wi
 | row | cells | what it judges |
 |---|---|---|
 | clk_low_width | every domino gate | Liberty gives CLK a minimum low pulse width, measured at each corner as the shortest low phase that, after an evaluation with Z high, keeps Z below 10% of VDD through a following evaluation with all inputs low; the bench runs the stated width, which must pass, and a shorter one below the measured minimum, which must leave Z high |
-| reject | npg_or8_1, fk_or8_1 | a noise pulse on all inputs tied, of the stated amplitude and of 300 ps and 500 ps, leaves the highest Z over the whole evaluation phase below 10% of VDD for every start time, swept in steps of at most 25 ps from one pulse duration before CLK rises to the end of evaluation; the Monte Carlo reject fraction uses the same sweep |
+| reject | fk_or8_1 | as the reject rows of npg_or8_1 above, with amplitudes of its own; the Monte Carlo reject fraction uses the same sweep |
 | precharge_hold | npg_or8_1 | after CLK is held low for the stated time at the leakage corner, the next evaluation with all inputs low keeps Z low |
 | f_hold | npg_or8_1 | with all inputs low and CLK held high, F stays above the output inverter's threshold for 10 us at the leakage corner |
 | z_hold | npg_or8_1, fk_or8_1 | with one input high and CLK held high, Z stays above 90% of VDD for 10 us at the leakage corner |

@@ -48,32 +48,51 @@ Every figure below is an entry of the corner's Liberty tables, at a 80 ps slew o
 
 A positive setup is a time before CLK rises. The CLK high width is long enough for Z to reach 90% of VDD into 0.1 pF, and the low width for F and Z to be restored after an evaluation.
 
+## Noise rejection
+
+A noise pulse on all inputs tied, 300 ps or 500 ps wide at half height with 50 ps edges, leaves Z below 10% of VDD through the whole evaluation when its amplitude is at most the stated one below, whenever it starts against CLK. The limit is the highest amplitude that char/reject.py found to do so at every start, swept in 25 ps steps from one pulse duration before CLK rises to the end of a 1.5 ns evaluation, with a 60 ps CLK slew and 1 fF on Z. The stated amplitude keeps a margin of at least 30 mV below that limit. A start is the time of the pulse's first 50% crossing, measured from CLK's rising 50% crossing, so a negative start lies before CLK rises.
+
+| corner | noise | stated amplitude | measured limit | worst start | worst pulse ends |
+| --- | --- | --- | --- | --- | --- |
+| tt | 300 ps | 610 mV | 642.4 mV | -175 ps | 125 ps |
+| tt | 500 ps | 610 mV | 642.0 mV | -375 ps | 125 ps |
+| ss | 300 ps | 560 mV | 596.4 mV | -125 ps | 175 ps |
+| ss | 500 ps | 560 mV | 594.3 mV | -325 ps | 175 ps |
+| ff | 300 ps | 620 mV | 653.5 mV | -200 ps | 100 ps |
+| ff | 500 ps | 620 mV | 653.5 mV | -400 ps | 100 ps |
+
+The worst pulse is at full height when CLK rises and ends about when P rises (P rose 143 ps after CLK in the drawn run at tt), so the footer discharges G through the inputs from the first moment of evaluation and Mc charges U for the whole window. For the same reason a 500 ps pulse breaks the gate at about the amplitude of a 300 ps one.
+
+![One evaluation of npg_or8_1 at tt, then rejected noise](npg_or8_1.svg)
+
+The figure shows CLK, G, P, U, F and Z at tt on the extracted netlist, first in an evaluation with A0 alone high, then with noise of the stated 610 mV, 300 ps wide, on every input from the worst start (-175 ps). The noise discharges G, but U peaks at 0.62 V for a moment only, so F falls no lower than 1.13 V before PK restores it, and Z rises no higher than 1.3 mV. It is drawn by char/domino_sheet.py from one ngspice run of char/waveform.py with 5 fF on Z.
+
 ## Comparison with the kit
 
-The nearest static gate of the kit is an OR8 of two sg13g2_or4_1 driving one sg13g2_or2_1. Its delay is the slowest rising path from an input, read from the kit's tables at the same slew and load by char/kit_pair.py, and its area and leakage are those of the three cells. Its energy per evaluation is the internal energy of one OR4 and the OR2 for one rising and one falling input, and that of npg_or8_1 is the internal energy of one CLK rise and one CLK fall, both at 80 ps and 5 fF, without the energy that charges the load.
+The kit has no OR8 cell. The tables below set this cell beside two static OR8 gates built from the kit's cells, at a 80 ps slew. They are the tables of the study of the kit comparison (study/kit_comparison.md), computed by study/kit_comparison.py from the same Liberty files as this page. The delay of a static gate is its slowest path from a rising input to a rising X. The energy per evaluation is the internal energy of one CLK rise and fall for this cell, and of one rising and one falling input along the slowest path for a static gate, at 5 fF and without the energy that charges the load.
 
-| corner | load | npg_or8_1, CLK to Z | kit pair, A to X |
+| corner | load | npg_or8_1, CLK to Z | two sg13g2_or4_1 into sg13g2_or2_1, A to X | two sg13g2_nor4_2 into sg13g2_nand2_2, A to X |
+| --- | --- | --- | --- | --- |
+| tt | 5 fF | 165.9 ps | 177.5 ps | 98.8 ps |
+| tt | 100 fF | 398.3 ps | 444.3 ps | 238.1 ps |
+| ss | 5 fF | 254.6 ps | 263.1 ps | 139.4 ps |
+| ss | 100 fF | 626.5 ps | 680.2 ps | 353.9 ps |
+| ff | 5 fF | 111.9 ps | 126.7 ps | 72.1 ps |
+| ff | 100 fF | 255.2 ps | 296.8 ps | 163.2 ps |
+
+| figure | npg_or8_1 | two sg13g2_or4_1 into sg13g2_or2_1 | two sg13g2_nor4_2 into sg13g2_nand2_2 |
 | --- | --- | --- | --- |
-| tt | 5 fF | 165.9 ps | 177.5 ps |
-| tt | 100 fF | 398.3 ps | 444.3 ps |
-| ss | 5 fF | 254.6 ps | 263.1 ps |
-| ss | 100 fF | 626.5 ps | 680.2 ps |
-| ff | 5 fF | 111.9 ps | 126.7 ps |
-| ff | 100 fF | 255.2 ps | 296.8 ps |
+| area | 52.62 um2 | 38.10 um2 | 54.43 um2 |
+| input capacitance, largest (tt) | 1.11 fF | 2.59 fF | 5.76 fF |
+| CLK capacitance (tt) | 7.21 fF | - | - |
+| energy per evaluation (tt) | 81.2 fJ | 33.1 fJ | 36.5 fJ |
+| energy per evaluation (ss) | 64.6 fJ | 26.3 fJ | 29.3 fJ |
+| energy per evaluation (ff) | 99.6 fJ | 41.4 fJ | 45.1 fJ |
+| leakage (tt) | 466 pW | 363 pW | 560 pW |
+| leakage (ss) | 2412 pW | 1618 pW | 2419 pW |
+| leakage (ff) | 890 pW | 884 pW | 1683 pW |
 
-| figure | npg_or8_1 | kit pair |
-| --- | --- | --- |
-| area | 52.62 um2 | 38.10 um2 |
-| input capacitance (tt) | 1.08 fF | 2.59 fF |
-| CLK capacitance (tt) | 7.21 fF | - |
-| leakage (tt) | 466 pW | 363 pW |
-| leakage (ss) | 2412 pW | 1618 pW |
-| leakage (ff) | 890 pW | 884 pW |
-| energy per evaluation (tt) | 81.2 fJ | 32.9 fJ |
-| energy per evaluation (ss) | 64.6 fJ | 26.2 fJ |
-| energy per evaluation (ff) | 99.6 fJ | 41.3 fJ |
-
-Note that npg_or8_1 draws its CLK energy in every cycle, evaluating or not, while the static pair draws energy only when an input moves.
+Note that npg_or8_1 draws its CLK energy in every cycle, evaluating or not, while a static gate draws energy only when an input moves. The study also gives the static gates' DC noise margins.
 
 ## Device sizes
 
@@ -111,4 +130,4 @@ The table below is generated by `python cells/npg_or8_1/sizing.py`. A0 alone is 
 | as drawn with Mpc and Mc at 1.0 | ss | 250 ps | 628 ps | 0.91 V | 100 ps |
 | as drawn with Mpc and Mc at 1.0 | ff | 108 ps | 251 ps | 1.13 V | 47 ps |
 
-The figures of npg_or8_1 come from feedforward_domino_tt.lib, feedforward_domino_ss.lib, feedforward_domino_ff.lib, which `make` characterised with ngspice on the netlist that `signoff extract` wrote, and its size from npg_or8_1.lef. The kit's figures come from its sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib, sg13g2_stdcell_fast_1p32V_m40C.lib and sg13g2_stdcell.lef.
+The figures of npg_or8_1 come from feedforward_domino_tt.lib, feedforward_domino_ss.lib, feedforward_domino_ff.lib, which `make` characterised with ngspice on the netlist that `signoff extract` wrote, its noise limits from npg_or8_1.reject.json, npg_or8_1.reject.json, npg_or8_1.reject.json, which char/reject.py measured on the same netlist, and its size from npg_or8_1.lef. The kit's figures come from its sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib, sg13g2_stdcell_fast_1p32V_m40C.lib.
