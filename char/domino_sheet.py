@@ -149,6 +149,42 @@ def draw(cell, netlist, noise, out):
     print(f"domino_sheet: wrote {out}")
 
 
+# Held states
+
+def read_low_limits(cell, libs, slew=SLEW):
+    """{corner: (measured, stated)} shortest CLK low phase in ns at one CLK slew, from the limits that the
+    characteriser wrote beside each Liberty file."""
+    found = {}
+    for corner, (path, _) in libs.items():
+        record = Path(path).with_name(f"{cell.name}.limits.json")
+        if not record.is_file():
+            raise CellError(f"the characteriser's limits {record} are missing")
+        try:
+            values = json.loads(record.read_text())
+            found[corner] = (float(values["low_limits"][f"{slew:g}"]), float(values["min_pulse_width_low"][f"{slew:g}"]))
+        except (ValueError, KeyError, TypeError) as error:
+            raise CellError(f"cannot read the low width at {slew:g} ns from {record}: {error}") from None
+        if not 0 < found[corner][0] < found[corner][1]:
+            raise CellError(f"{record}: the stated low width {found[corner][1]:g} ns does not exceed the measured "
+                            f"{found[corner][0]:g} ns")
+    return found
+
+
+def held_lines(cell, low):
+    lines = ["## Held states", "",
+             "F is kept high by PK while Z is low and kept low by NK while Z is high, so the gate holds its output "
+             "with the clock stopped in either phase. The specification judges holds of 10 us at 125 C at every "
+             "corner (rows precharge_hold, f_hold and z_hold), because ff at 125 C is where the devices leak most.",
+             "",
+             "After an evaluation with Z high, Mp2 must lift F past the threshold of PK's inverter against NK within "
+             "the CLK low phase. The table gives the shortest low phase that does so and keeps Z low through the "
+             f"next evaluation, measured by the characteriser at a CLK slew of {SLEW * 1e3:g} ps, beside the minimum low "
+             "pulse width that Liberty states. The clk_low_width rows of the constraint bench measure it again at "
+             "every CLK slew.", ""]
+    rows = [[corner, picoseconds(measured), picoseconds(stated)] for corner, (measured, stated) in low.items()]
+    return lines + table_lines(["corner", "shortest low phase, measured", "CLK low, Liberty"], rows) + [""]
+
+
 # Text
 
 def text(cell, size, own, comparison, noise, sources, sizing):
@@ -195,13 +231,14 @@ def text(cell, size, own, comparison, noise, sources, sizing):
     lines += ["", "A positive setup is a time before CLK rises. The CLK high width is long enough for Z to reach 90% "
               "of VDD into 0.1 pF, and the low width for F and Z to be restored after an evaluation.", ""]
 
-    # noise rejection
+    # held states and noise rejection
+    lines += held_lines(cell, noise["low"])
     lines += noise_lines(cell, noise)
 
     # comparison with the kit
     lines += ["## Comparison with the kit", "",
               "The kit has no OR8 cell. The tables below set this cell beside two static OR8 gates built from the "
-              f"kit's cells, at a {SLEW * 1000:g} ps slew. They are the tables of the study of the kit comparison "
+              f"kit's cells, at an input slew of {SLEW * 1000:g} ps. They are the tables of the study of the kit comparison "
               "(study/kit_comparison.md), computed by study/kit_comparison.py from the same Liberty files as this "
               "page. The delay of a static gate is its slowest path from a rising input to a rising X. The energy per "
               "evaluation is the internal energy of one CLK rise and fall for this cell, and of one rising and one "
@@ -214,8 +251,8 @@ def text(cell, size, own, comparison, noise, sources, sizing):
     lines += [sizing.strip(), ""]
     lines += [f"The figures of {cell.name} come from {', '.join(path.name for path in sources['own'])}, which `make` "
               f"characterised with ngspice on the netlist that `signoff extract` wrote, its noise limits from "
-              f"{', '.join(path.name for path in sources['reject'])}, which char/reject.py measured on the same "
-              f"netlist, and its size from {sources['lef'].name}. The kit's figures come from its "
+              f"the {sources['reject'][0].name} of each corner, which char/reject.py measured on the same netlist, "
+              f"and its size from {sources['lef'].name}. The kit's figures come from its "
               f"{', '.join(path.name for path in sources['kit'])}."]
     return "\n".join(lines) + "\n"
 
@@ -238,7 +275,7 @@ def datasheet(options):
     try:
         comparison = kit_study.compare(own_files, kit_files, [cell.name])
         found, margin = read_noise(cell, options.reject, list(own_files))
-        noise = {"figures": found, "margin": margin, "figure": figure.name}
+        noise = {"figures": found, "margin": margin, "figure": figure.name, "low": read_low_limits(cell, own_files)}
         draw(cell, Path(options.netlist), noise, figure)
     except (kit_study.StudyError, RejectError, WaveformError, SimulationError) as error:
         raise CellError(str(error)) from None

@@ -77,3 +77,28 @@ def test_missing_or_garbled_noise_figures_fail(tmp_path, text):
     folder = tmp_path if text is None else noise_folder(tmp_path, text)
     with pytest.raises(CellError):
         domino_sheet.read_noise(CELLS["npg_or8_1"], folder, ["tt"])
+
+
+# Low phase after an evaluation
+
+LIMITS = '{"low_limits": {"0.02": 0.357, "0.08": 0.4155}, "min_pulse_width_low": {"0.02": 0.379, "0.08": 0.438}}'
+
+
+def low_library(tmp_path, text=LIMITS):
+    path = tmp_path / "ss" / "feedforward_domino_ss.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if text is not None:
+        (path.parent / "npg_or8_1.limits.json").write_text(text)
+    return {"ss": (path, None)}
+
+
+def test_the_low_phase_is_read_at_80_ps(tmp_path):
+    found = domino_sheet.read_low_limits(CELLS["npg_or8_1"], low_library(tmp_path))
+    assert found == {"ss": (pytest.approx(0.4155), pytest.approx(0.438))}
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"low_limits": {}}', LIMITS.replace("0.4155", "0.438"),
+                                  LIMITS.replace("0.4155", "0.5"), LIMITS.replace('"0.08": 0.438', '"0.08": "long"')])
+def test_a_missing_garbled_or_inverted_low_phase_fails(tmp_path, text):
+    with pytest.raises(CellError):
+        domino_sheet.read_low_limits(CELLS["npg_or8_1"], low_library(tmp_path, text))
