@@ -10,7 +10,7 @@ This is the specification of the feedforward-domino cells. Every limit that a te
 | ss | mos_ss | 1.08 V | 125 C |
 | ff | mos_ff | 1.32 V | -40 C |
 
-These are the corners of the kit's own Liberty files, so every table compares with sg13g2_stdcell at the same point. The leakage rows of the domino gates will also run at 125 C at every corner, which makes ff at 125 C the leakage corner.
+These are the corners of the kit's own Liberty files, so every table compares with sg13g2_stdcell at the same point. The hold rows of the domino gates run at 125 C at every corner, which makes ff at 125 C the leakage corner.
 
 ## npg_dly_1
 
@@ -76,6 +76,19 @@ The delay limit at each corner is the slowest rising path of the kit's sg13g2_or
 
 The constraint bench searches A0 and A7, the inputs at the two ends of the input strip, at every point of their rise setup tables, and the other six inputs at the point nearest to 80 ps on both axes. The fall setup is searched at every point of its table, and the pulse widths at every CLK slew. A CLK low phase shorter than the clock's own edge (50% to 50%) never reaches VSS and is no legal clock, so where the shortest low phase lies within 5 ps of that edge the shorter case is not run and clk_low_width_short has no figure at that slew.
 
+### Hold
+
+The hold rows judge the dynamic nodes of the gate when the clock stops for the stated hold time of 10 us, high or low. Leakage grows with temperature, so each of these rows runs at 125 C at every corner (the `at` key of the row), with the corner's models and VDD. ff at 125 C, the leakage corner, is then among the runs, while the corner table's ff at -40 C would hide the decay that the rows look for.
+
+| row | bench | condition | tt | ss | ff | unit |
+|---|---|---|---|---|---|---|
+| f_hold | benches/hold.py | lowest F, with all inputs low and CLK held high for 10 us after a 60 ps edge, less the threshold of the output inverter, at least | 0 | 0 | 0 | mV |
+| z_hold | benches/hold.py | lowest Z into 0.1 pF, with A0 high from the start and CLK held high for 10 us, from 1.5 ns after the CLK edge to the end of the hold, at least | 90 | 90 | 90 | % of VDD |
+| precharge_hold | benches/hold.py | highest Z into 0.1 pF over a 1.5 ns evaluation with all inputs low, after CLK is held low for 10 us and rises with a 60 ps slew, at most | 10 | 10 | 10 | % of VDD |
+| precharge_hold_delay_tt, _ss, _ff | benches/hold.py | CLK to Z at 50% in the same evaluation with A0 high, A0 rising with the 0.4 ns max_transition in the middle of the low phase, at most | 433 | 667 | 288 | ps |
+
+The threshold of the output inverter is measured and not taken as half VDD. The bench forces F of a second instance of the cell and bisects the level at which Z equals F between VSS and VDD, to 10 uV in at most 24 steps, on the same netlist at the same corner and temperature. A search that cannot bracket the crossing, or that does not resolve within its steps, fails the bench. The delay limits are those of the evaluate rows at each corner. The hold transients take time steps of at most 5 ns, and of at most 10 ps from just before the CLK edge to the end of the evaluation.
+
 ## Rows of cells not built yet
 
 The rows below belong to cells or benches that are not built yet. Each stands in signoff/pending until its cell and bench exist, and its limits will be set here when they are measured. The rules of the window, setup_fall, clk_low_width and reject rows come from the second review of the plan (doc/design_review.rst, cases R2-1 to R2-4).
@@ -86,7 +99,5 @@ NK must stay weak enough that Mp2 lifts F past the threshold of PK's inverter wi
 |---|---|---|
 | clk_low_width | every domino gate | Liberty gives CLK a minimum low pulse width, measured at each corner as the shortest low phase that, after an evaluation with Z high, keeps Z below 10% of VDD through a following evaluation with all inputs low; the bench runs the stated width, which must pass, and a shorter one below the measured minimum, which must leave Z high |
 | reject | npg_or8_1, fk_or8_1 | a noise pulse on all inputs tied, of the stated amplitude and of 300 ps and 500 ps, leaves the highest Z over the whole evaluation phase below 10% of VDD for every start time, swept in steps of at most 25 ps from one pulse duration before CLK rises to the end of evaluation; the Monte Carlo reject fraction uses the same sweep |
-| precharge_hold | npg_or8_1 | after CLK is held low for the stated time at the leakage corner, the next evaluation with all inputs low keeps Z low |
-| f_hold | npg_or8_1 | with all inputs low and CLK held high, F stays above the output inverter's threshold for 10 us at the leakage corner |
-| z_hold | npg_or8_1, fk_or8_1 | with one input high and CLK held high, Z stays above 90% of VDD for 10 us at the leakage corner |
+| z_hold | fk_or8_1 | the z_hold row of npg_or8_1 (Hold, above), with the same bench conditions and limit |
 | dly | dlyhf4_1 | delay and rise to fall delay ratio within the stated range, the lower bound judged at ff |
