@@ -50,15 +50,17 @@ Findings on the plan
      - P is CLK through the delay element, as in section 2 of the paper, so the window is tau wide from the CLK
        edge whatever G does. The revised schematic evaluated at every corner, and the latest input that still
        evaluated arrived 11 to 23 ps after CLK.
-     - Spec rows tau_tt, tau_ss and tau_ff (benches/tau.sp on npg_dly_1), evaluate_* and window_* on npg_or8_1.
-       The reject row is pending (spec:reject).
+     - Spec rows tau_tt, tau_ss and tau_ff (benches/tau.sp on npg_dly_1), evaluate_*, window_* and reject_*
+       on npg_or8_1.
    * - DR-4
      - high
      - Once Z = 1, only leakage held F low. With the clock stopped high, Z fell after 1.1 us at ff, 125 C in an
        estimate and after 440 ns in the revised schematic, and no row looked at it.
      - Row z_hold asks for 10 us at the leakage corner (ff, 125 C). A weak NMOS keeper NK on F, gated by the
        inverter of PK, is planned to meet it.
-     - Spec row z_hold. Pending: the bench is not built (spec:z_hold).
+     - Spec row z_hold (benches/hold.py), at 125 C at every corner. NK is 0.15 / 0.50 um, and the lowest Z over
+       10 us with A0 high was 98.0% of VDD at ss and above 99.8% at tt and ff in the hold bench's run. fk_or8_1
+       takes the row when it is built (spec:z_hold).
    * - DR-5
      - high
      - The PK fault can only show through a leakage balance. The PMOS of the kit leak more than its NMOS (15
@@ -68,8 +70,10 @@ Findings on the plan
        the pulse. The bench runs for 10 us at ff, 125 C. With Mn2 at 1.0 um, Mp2 at 0.3 um and no PK, the
        revised schematic let F cross the trip after 1.4 us at ff, 125 C, and never at ss, 125 C. If the sized cell
        does not show the decay, the fault is listed as a miss and the design is left as it is.
-     - Spec row f_hold and the fault that removes the contact of PK. Pending: the bench is not built (spec:f_hold,
-       fault:pk_contact_removed).
+     - Spec row f_hold (benches/hold.py) and the fault pk_contact_removed, which the row catches (Planted faults
+       below). With Mn2 at 1.2 um, the extracted layout without PK's contact let F fall below the output
+       inverter's threshold 153 ns after CLK rose at ff, 125 C, 1.0 us after at tt, 125 C and 9.5 us after at
+       ss, 125 C.
    * - DR-6
      - high
      - Holding U low with Mg on G needed Mg about three times as wide as Mc (U under 0.3 V at ff, 125 C with G at
@@ -79,17 +83,17 @@ Findings on the plan
        delay element, holds U low through precharge and is off in evaluation. Inputs and CLK have a
        max_transition, and the characterisation grid ends there. In the revised schematic U stayed at or below
        45 uV through 10 us of precharge at ff, 125 C.
-     - Spec rows evaluate_*, whose inputs ramp with the 0.4 ns max_transition of A, and precharge_hold, which is
-       pending (spec:precharge_hold).
+     - Spec rows evaluate_*, whose inputs ramp with the 0.4 ns max_transition of A, and precharge_hold and
+       precharge_hold_delay_* (benches/hold.py), after 10 us of precharge at 125 C at every corner.
    * - DR-7
      - medium
      - Release 0.1 had no ff corner, although hold on dlyhf4_1 binds at ff (sg13g2_dlygate4sd3_1 is 240 ps at ff
        against 345 ps typical) and the leakage rows bind at ff, 125 C, where the NMOS leak 4.5 times as much as
        at tt, 125 C.
      - tt, ss and ff are all in release 0.1, and the leakage rows run at 125 C through the `at` key.
-     - The sign-off configuration has the three corners today, with Liberty and a tau row at each. Spec row dly
-       with its lower bound at ff is pending until dlyhf4_1 (spec:dly), and the leakage rows until their benches
-       (spec:precharge_hold, spec:f_hold, spec:z_hold).
+     - The sign-off configuration has the three corners, with Liberty and a tau row at each, and the hold rows
+       precharge_hold, f_hold and z_hold run at 125 C at every corner through `at`. Spec row dly with its lower
+       bound at ff is pending until dlyhf4_1 (spec:dly).
    * - DR-8
      - medium
      - The Eq. 6 refit could not be judged. Mg fought Mc during the slow fall of G that Eq. 6 describes, and
@@ -171,8 +175,10 @@ R2-2 does not.
      - The reject bench sweeps the start of the noise, in steps of at most 25 ps, from one pulse duration before
        CLK rises to the end of evaluation. It judges the highest Z over the whole evaluation phase, and the
        stated amplitude must hold at the worst start. The Monte Carlo reject fraction uses the same sweep.
-     - Spec row reject on npg_or8_1 and fk_or8_1, and the Monte Carlo study. Pending (spec:reject,
-       study:monte_carlo).
+     - Spec rows reject_*, reject_margin_* and reject_above_* of benches/reject.py on npg_or8_1. On the extracted
+       cell the worst 300 ps pulse starts 175 ps before CLK at tt, 125 ps at ss and 200 ps at ff, and a start at
+       the CLK edge is far from the worst (char/reject.py, run by `make`). The same rows on fk_or8_1 and the Monte
+       Carlo study are pending (spec:reject, study:monte_carlo).
    * - R2-2
      - not held
      - The case said that all eight inputs falling with 200 ps edges and crossing 50% at the CLK edge would
@@ -281,7 +287,8 @@ changed before filing. npg_or8_1 is the first cell that these findings touch.
      - Sharing diffusion wherever possible can leave PK without a contact of its own, so the PK fault would cut
        Mp2 too and be caught for the wrong reason.
      - PK keeps one contact that serves PK alone.
-     - The layout generator of npg_or8_1 draws it, and the PK fault is pending (fault:pk_contact_removed).
+     - The layout generator of npg_or8_1 draws it (column mpk_vdd), and the fault pk_contact_removed takes out
+       that contact alone, which leaves Mp2 whole.
    * - IR-7
      - low
      - The Via1 rule for pins was written for the block's own 0.48 um y-tracks, while the platform's Metal2
@@ -366,18 +373,21 @@ here with the row or test of the project that covers it.
      - The vectors walk each input alone and two groups of inputs through the contract. Rows evaluate_* cover
        every single input and all eight on the extracted netlist.
    * - arcs
-     - constraints were not simulated: npg_or8_1
+     - constraints were not simulated, which takes a Liberty function that is read here, and no vectors:
+       npg_or8_1
      - Rows window_*, setup_fall_*, clk_low_width_*, clk_high_width_* and hold_* of benches/constraints.py, and
        tests/test_char_setup_crosscheck.py.
    * - arcs
      - not simulated, since no allowed input sequence shows them: npg_or8_1 A0-Z/rise to A7-Z/rise
      - tests/test_data_arc_crosscheck.py, which times the case that the table defines for A0 and A7 at tt.
    * - spec
-     - the project's own commands, whose figures are taken as printed: constraints
+     - the project's own commands, whose figures are taken as printed: constraints, reject, hold
      - tests/test_constraints_bench.py, and the setup cross-check above, which compares the same kind of limit
-       with plain transients.
+       with plain transients. tests/test_reject.py, and tests/test_reject_crosscheck.py, which runs a plain
+       transient at the measured noise limit of tt and 300 ps and at 5% more. tests/test_hold_bench.py, which
+       also compares the bisected inverter threshold with a DC sweep.
    * - spec
-     - tau_* and evaluate_delay_*, evaluate_pulse_* are measured only at their own corner
+     - tau_*, evaluate_delay_*, evaluate_pulse_* and precharge_hold_delay_* are measured only at their own corner
      - Each has a row at every corner.
 
 Planted faults
@@ -401,6 +411,11 @@ Planted faults
        the cell ("MC is sg13_lv_pmos W=1.2 L=0.13 in the schematic and W=1.215 L=0.13 in the layout"). routed
        failed too, because the copy's block was not routed again with the changed cell. logic, liberty, arcs and
        spec were not run on that copy.
+   * - pk_contact_removed
+     - spec row f_hold
+     - Caught in the run of the README budget table, at every corner at 125 C. The hold bench run on the netlist
+       that the faults check extracted put F below the output inverter's threshold 153 ns after CLK rose at ff,
+       125 C (a 50 ps step over the first 300 ns), and left F at 75 uV after 10 us.
 
 Rough schematic of the second review
 ------------------------------------
