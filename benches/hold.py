@@ -5,10 +5,13 @@ import dataclasses
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from char.ngspice import SimulationError, launch  # noqa: E402
 
 CELL = "npg_or8_1"
 INPUTS = [f"A{index}" for index in range(8)]
@@ -129,19 +132,10 @@ def cases(vdd):
 def run(name, text, folder, ngspice="ngspice"):
     """(records, run folder) of one deck, run in a folder of its own with one thread."""
     folder = Path(folder, name)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    init = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    if not init.is_file():
-        raise BenchError(f"the kit's .spiceinit is not at {init}")
-    shutil.copy(init, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=1800, check=False)
-    log_text = (folder / "ngspice.log").read_text(errors="replace")
+    try:
+        log_text, code, _ = launch(text, folder, ngspice, timeout=1800)
+    except SimulationError as error:
+        raise BenchError(f"{name}: {error}") from None
     for line in log_text.splitlines():
         if FATAL.search(line):
             raise BenchError(f"{name}: ngspice said {line.strip()!r}")
@@ -149,8 +143,8 @@ def run(name, text, folder, ngspice="ngspice"):
         records = read_records(log_text)
     except BenchError as error:
         raise BenchError(f"{name}: {error} (see {folder / 'ngspice.log'})") from None
-    if result.returncode:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    if code:
+        raise BenchError(f"{name}: ngspice exited with {code}")
     return records, folder
 
 
@@ -335,7 +329,7 @@ def main():
                    "precharge_low": precharge_low(waves["precharge_low"], by_name["precharge_low"]),
                    "precharge_a0": precharge_a0(waves["precharge_a0"], by_name["precharge_a0"], vdd)}
         found = figures(level, results, vdd)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError) as error:
         print(f"hold: FAILED: {error}", file=sys.stderr)
         return 1
 

@@ -158,6 +158,16 @@ def capacitance_deck(cell, corner, netlist):
 
 def run(deck, folder, ngspice="ngspice", timeout=600):
     """Run a deck in its own folder with one thread; (the output text, seconds)."""
+    text, code, seconds = launch(deck, folder, ngspice, timeout)
+    if code:
+        said = next((line.strip() for line in text.splitlines() if FATAL.search(line)), "no error line")
+        raise SimulationError(f"ngspice exited with {code} ({said}); see {Path(folder, 'ngspice.log')}")
+    return text, seconds
+
+
+def launch(deck, folder, ngspice="ngspice", timeout=600):
+    """Run a deck in a fresh folder with the kit's .spiceinit and one thread; (the output text, exit code, seconds).
+    The caller judges the exit code and the text."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -182,11 +192,7 @@ def run(deck, folder, ngspice="ngspice", timeout=600):
     except OSError as error:
         raise SimulationError(f"ngspice could not start: {error}") from error
     seconds = time.perf_counter() - began
-    text = log.read_text(errors="replace")
-    if result.returncode:
-        said = next((line.strip() for line in text.splitlines() if FATAL.search(line)), "no error line")
-        raise SimulationError(f"ngspice exited with {result.returncode} ({said}); see {log}")
-    return text, seconds
+    return log.read_text(errors="replace"), result.returncode, seconds
 
 
 def read_values(text, keys, names):

@@ -2,16 +2,13 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from .cells import NPG_OR8_1
 from .corners import CORNERS
-from .ngspice import header
+from .ngspice import SimulationError, header, launch
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/extracted/npg_or8_1.spice"
@@ -146,32 +143,16 @@ def run(corner, netlist, amplitude, start, duration, folder=None, ngspice="ngspi
         raise WaveformError(f"netlist {netlist} is missing")
     text = deck(corner, netlist, amplitude, start, duration)
     folder = Path(folder or WORK / corner.name)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    init = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    if not init.is_file():
-        raise WaveformError(f"the kit's .spiceinit is not at {init} (is PDK_ROOT set?)")
-    shutil.copy(init, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-
-    # run ngspice and refuse any error in its log
     log = folder / "ngspice.log"
     try:
-        with log.open("w") as stream:
-            result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=timeout, check=False)
-    except subprocess.TimeoutExpired as error:
-        raise WaveformError(f"ngspice ran past its limit of {timeout} s in {folder}") from error
-    except OSError as error:
-        raise WaveformError(f"ngspice could not start: {error}") from error
-    said = log.read_text(errors="replace")
+        said, code, _ = launch(text, folder, ngspice, timeout)
+    except SimulationError as error:
+        raise WaveformError(str(error)) from None
     for line in said.splitlines():
         if FATAL.search(line):
             raise WaveformError(f"ngspice said {line.strip()!r} (see {log})")
-    if result.returncode:
-        raise WaveformError(f"ngspice exited with {result.returncode} (see {log})")
+    if code:
+        raise WaveformError(f"ngspice exited with {code} (see {log})")
     if "@done" not in said.split():
         raise WaveformError(f"the run did not reach its end (see {log})")
     return read_traces(folder / "traces.txt")
