@@ -339,6 +339,30 @@ Found while building npg_or8_1
      - tests/test_constraints_bench.py (every control vector is made before it is read, every edge is in order
        at the first shift and at the floor, and both warnings fail a search).
 
+Found while measuring the noise rows
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - B-4
+     - medium
+     - The tau row of npg_dly_1 allowed up to 1.5 times its lower bound (175 ps at tt). With tau stretched to that
+       bound on the extracted netlists, the noise limit of npg_or8_1 fell to about 570 mV at tt, 527 mV at ss and
+       577 mV at ff (read between the steps of the study), below the stated amplitudes of 610, 560 and 620 mV, so a delay element inside the row could
+       have failed the reject rows.
+     - The upper bound of the tau row is the largest tau at which the stated amplitudes still hold: 143 ps at tt,
+       224 ps at ss and 99 ps at ff. The evaluate_pulse rows, bounded by the same window, were narrowed with it.
+       The drawn cell keeps 16, 32 and 11 ps below the new bounds.
+     - study/tau_window.md and tests/test_tau_window.py, which also compares the study's tau in the cell with a
+       plain transient.
+
 Notes of `signoff`
 ------------------
 

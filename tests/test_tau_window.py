@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "npg_or8_1.spice"
 LIMITS = {"tt": (115.0, 175.0), "ss": (180.0, 270.0), "ff": (80.0, 120.0)}
 STATED = {name: {300: 610.0, 500: 610.0} for name in CORNERS}
+CONFIGURED = {"tt": (115.0, 143.0), "ss": (180.0, 224.0), "ff": (80.0, 99.0)}
 
 
 # Netlist copies and figures of a run
@@ -65,7 +66,7 @@ def test_a_missing_or_garbled_figure_fails(text):
 # Inputs of the page
 
 def test_the_tau_rows_and_stated_amplitudes_are_read():
-    assert tau_window.bounds() == LIMITS
+    assert tau_window.bounds() == CONFIGURED
     assert set(tau_window.amplitudes()) == set(CORNERS)
 
 

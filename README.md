@@ -43,7 +43,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the library is 
 
 ## Studies
 
-The studies are in study/, each a script and the short report that it writes (study/README.md lists them). study/kit_comparison.md sets npg_or8_1 beside static OR8 gates built from sg13g2_stdcell, in delay, area, energy, leakage and noise margin, and its tables are quoted in the datasheet of npg_or8_1. `make study` writes it again from the committed Liberty files, and tests/test_kit_comparison.py fails when the committed page is out of date.
+The studies are in study/, each a script and the short report that it writes (study/README.md lists them). study/kit_comparison.md sets npg_or8_1 beside static OR8 gates built from sg13g2_stdcell, in delay, area, energy, leakage and noise margin, and its tables are quoted in the datasheet of npg_or8_1. `make study` writes it again from the committed Liberty files, and tests/test_kit_comparison.py fails when the committed page is out of date. study/tau_window.md measures the noise limit of npg_or8_1 with tau stretched, which sets the upper bound of the tau row. Its run takes about 35 minutes and is not part of `make`, so its figures are kept in study/tau_window.csv, from which `python study/tau_window.py --from-csv` writes the page again.
 
 ## Generators
 

@@ -18,11 +18,11 @@ npg_dly_1 is the NPG's delay element. Inside npg_or8_1 it takes CLK on A and dri
 
 | row | bench | condition | tt | ss | ff | unit |
 |---|---|---|---|---|---|---|
-| tau_tt, tau_ss, tau_ff | benches/tau.sp | A rising with a 60 ps (20 to 80%) slew, 4 fF on X, 50% to 50% | 115 to 175 | 180 to 270 | 80 to 120 | ps |
+| tau_tt, tau_ss, tau_ff | benches/tau.sp | A rising with a 60 ps (20 to 80%) slew, 4 fF on X, 50% to 50% | 115 to 143 | 180 to 224 | 80 to 99 | ps |
 
 The 4 fF stands for the gates of Mpc (1.2 um) and Mn (0.42 um) with an allowance for their wire. A single ngspice run of those two gates alone, at tt, drew 2.4 fF of charge over swing; its deck is not kept in the project. It is the load that P carries in npg_or8_1, and it is a point of the Liberty grid, so tau equals the Liberty rise delay at 60 ps and 4 fF.
 
-The lower bound at each corner is the tau with which the plan's schematic NPG gate evaluated every input at that corner (118 ps, 183 ps and 81 ps, rounded down). A narrower window was not shown to let U reach the threshold of Mn2, and with Mpc and Mc at half width the gate failed at every corner. The upper bound is 1.5 times the lower bound. A wider window lets noise that is present when the window opens charge U for longer, which lowers the noise level the gate rejects. The bound is provisional until the reject row of npg_or8_1 is measured against it, and it will be narrowed then, never widened to pass.
+The lower bound at each corner is the tau with which the plan's schematic NPG gate evaluated every input at that corner (118 ps, 183 ps and 81 ps, rounded down). A narrower window was not shown to let U reach the threshold of Mn2, and with Mpc and Mc at half width the gate failed at every corner. A wider window lets noise that is present when the window opens charge U for longer, which lowers the noise level the gate rejects. The upper bound at each corner is therefore the largest tau at which npg_or8_1 still rejects noise of its stated amplitudes (section Noise rejection below), rounded down. study/tau_window.md measured it by stretching tau on the extracted netlists with a capacitor on n3, the input of the last stage of the delay element, and it found 143.9 ps at tt, 224.4 ps at ss and 99.5 ps at ff, where the plan had allowed 1.5 times the lower bound (175, 270 and 120 ps).
 
 | pin | limit | value |
 |---|---|---|
@@ -59,7 +59,7 @@ The hold against CLK falling has no failing case in the transistors. Once P has 
 |---|---|---|---|---|---|---|
 | evaluate_delay_tt, _ss, _ff | benches/evaluate.sp | CLK to Z at 50%, each input alone and all eight, set up before CLK with the 0.4 ns max_transition, CLK slew 60 ps, 0.1 pF on Z, at most | 433 | 667 | 288 | ps |
 | evaluate_level | benches/evaluate.sp | Z at the end of each of those evaluations, at least | 90 | 90 | 90 | % of VDD |
-| evaluate_pulse_tt, _ss, _ff | benches/evaluate.sp | width of the pulse at U at half VDD in those evaluations, at most | 175 | 270 | 120 | ps |
+| evaluate_pulse_tt, _ss, _ff | benches/evaluate.sp | width of the pulse at U at half VDD in those evaluations, at most | 143 | 224 | 99 | ps |
 | monotonic_evaluate | benches/evaluate.sp | fall of any input while CLK is high in that bench, at most | 1 | 1 | 1 | mV |
 | window_margin | benches/constraints.py | latest single rising input that keeps Z above 90% of VDD over the last 0.5 ns of a 1.5 ns evaluation, less the stated rise setup, at least | 20 | 20 | 20 | ps |
 | window_at_setup, window_past_limit | benches/constraints.py | lowest Z over that time with the input at the stated setup (at least), and 1 ps past the measured limit (at most) | 90 | 90 | 90 | % of VDD |

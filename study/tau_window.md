@@ -19,7 +19,7 @@ Two figures of tau are given. tau in the cell is the delay from the 50% rising c
 | 8 fF | 192.4 ps | 177.4 ps | 566.6 mV | -150 ps | 566.6 mV | -350 ps |
 | 10 fF | 203.1 ps | 188.9 ps | 556.0 mV | -125 ps | 555.8 mV | -325 ps |
 
-The tau row allows 115 to 175 ps at tt, and the stated amplitude is 610 mV at both durations. tau in the cell is 14.3 to 17.6 ps longer than the tau row's figure at these steps.
+The tau row allows 115 to 143 ps at tt, and the stated amplitude is 610 mV at both durations. tau in the cell is 14.3 to 17.6 ps longer than the tau row's figure at these steps.
 
 ## ss, 1.08 V, 125 C
 
@@ -34,7 +34,7 @@ The tau row allows 115 to 175 ps at tt, and the stated amplitude is 610 mV at bo
 | 8 fF | 303.4 ps | 279.0 ps | 526.8 mV | -75 ps | 521.5 mV | -275 ps |
 | 10 fF | 322.1 ps | 298.8 ps | 517.3 mV | -75 ps | 510.8 mV | -250 ps |
 
-The tau row allows 180 to 270 ps at ss, and the stated amplitude is 560 mV at both durations. tau in the cell is 23.3 to 29.2 ps longer than the tau row's figure at these steps.
+The tau row allows 180 to 224 ps at ss, and the stated amplitude is 560 mV at both durations. tau in the cell is 23.3 to 29.2 ps longer than the tau row's figure at these steps.
 
 ## ff, 1.32 V, -40 C
 
@@ -49,7 +49,7 @@ The tau row allows 180 to 270 ps at ss, and the stated amplitude is 560 mV at bo
 | 8 fF | 131.2 ps | 119.9 ps | 577.0 mV | -175 ps | 577.0 mV | -375 ps |
 | 10 fF | 138.0 ps | 127.2 ps | 566.5 mV | -175 ps | 566.5 mV | -375 ps |
 
-The tau row allows 80 to 120 ps at ff, and the stated amplitude is 620 mV at both durations. tau in the cell is 10.8 to 13.0 ps longer than the tau row's figure at these steps.
+The tau row allows 80 to 99 ps at ff, and the stated amplitude is 620 mV at both durations. tau in the cell is 10.8 to 13.0 ps longer than the tau row's figure at these steps.
 
 ## Largest passing tau
 
@@ -57,8 +57,8 @@ The largest passing tau is the tau at which the limit, going up from the drawn n
 
 | corner | stated amplitude | largest passing tau, 300 ps | largest passing tau, 500 ps | upper bound of the tau row | bound |
 | --- | --- | --- | --- | --- | --- |
-| tt | 610 mV | 160.9 ps (144.1 ps) | 160.8 ps (143.9 ps) | 175 ps (190.1 ps in the cell) | narrow to 143 ps |
-| ss | 560 mV | 255.2 ps (227.7 ps) | 252.1 ps (224.4 ps) | 270 ps (295.0 ps in the cell) | narrow to 224 ps |
-| ff | 620 mV | 111.9 ps (99.5 ps) | 111.9 ps (99.5 ps) | 120 ps (131.2 ps in the cell) | narrow to 99 ps |
+| tt | 610 mV | 160.9 ps (144.1 ps) | 160.8 ps (143.9 ps) | 143 ps (159.9 ps in the cell) | stands |
+| ss | 560 mV | 255.2 ps (227.7 ps) | 252.1 ps (224.4 ps) | 224 ps (251.7 ps in the cell) | stands |
+| ff | 620 mV | 111.9 ps (99.5 ps) | 111.9 ps (99.5 ps) | 99 ps (111.4 ps in the cell) | stands |
 
-At tt, ss and ff the limit falls below the stated amplitude inside the tau row, so the upper bound there must be narrowed to the largest passing tau as the tau row's figure, rounded down to a whole picosecond.
+At every corner the limit stays at or above the stated amplitude up to the upper bound of the tau row, so the upper bounds stand as measured.
