@@ -58,28 +58,37 @@ You can rerun the reason with `make probe`, which builds the same cells in a vir
 
 ## Measured run times
 
-These figures come from one run of `.ci/run` on a clean clone with an empty HOME (commit "Review row B-3 covers the out-of-order waveforms of the width searches"), and one run of `make` on another clean clone of an earlier commit of this issue, both made on 2026-12-20 on the build machine of this project (8 cores, `nproc` = 8).
+These figures come from one run of `.ci/run` on a clean clone with an empty HOME (commit "Tau row upper bounds and the pulse rows narrowed to where the reject rows still hold, from the tau window study"), and one run of `make` on another clean clone of the same commit, both made on 2026-12-20 on the build machine of this project (8 cores, `nproc` = 8).
 
 | step | figure |
 |---|---|
-| `.ci/run`, wall time | 10 min 21 s |
-| `.ci/run`, CPU time of the whole run (user and system) | 48.2 min |
-| `make` from a clean clone, wall time | 5 min 21 s (24.5 min of CPU time), of which the characterisation took 181 s |
-| `signoff run`, slowest checks | arcs 169 s, spec 166 s, faults 21 s |
-| unit tests (`pytest`) | 320 passed and 1 listed miss in 123 s |
+| `.ci/run`, wall time | 10 min 37 s |
+| `.ci/run`, CPU time of the whole run (user and system) | 49.9 min |
+| `make` from a clean clone, wall time | 5 min 7 s (24.6 min of CPU time), of which the characterisation took 122 s and the noise limits about 90 s (their longest search) |
+| `signoff run`, slowest checks | spec 210 s, arcs 119 s, faults 15 s |
+| unit tests (`pytest`) | 564 passed and 1 listed miss in 113 s |
 
-On a 2-core machine the run takes about its CPU time over two, 24 min, plus the serial steps (routing and the unit tests, about 4 min), so it stays within the 60 minutes that CI allows.
+On a 2-core machine the run takes about its CPU time over two, 25 min, plus the serial steps (routing and the unit tests, about 4 min), so it stays within the 60 minutes that CI allows.
 
 ### Characterisation and benches
 
-The characteriser runs one ngspice process per arc, search table and corner, with one thread each, 8 at a time. The constraint bench of the specification runs 4 searches at a time at each corner.
+The characteriser runs one ngspice process per arc, search table and corner, with one thread each, 8 at a time. char/reject.py runs its six limit searches (three corners, two noise durations) side by side, each as a series of ngspice processes of one sweep each.
 
-| work | count over three corners | ngspice time |
+| work in `make` (the `.ci/run` run) | count over three corners | ngspice time |
 |---|---|---|
-| arc grid points (npg_dly_1 150, npg_or8_1 960) | 1,110 | 414 s |
-| characteriser searches (per corner 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 336 searches in 2,709 transients | 861 s |
-| leakage and capacitance runs | 42 transients | 13 s |
-| constraint bench searches (per corner 30 rise, 12 fall, 3 low width, 3 high width, 1 hold) | 147 searches in 1,984 transients | 1,725 s |
-| evaluate and tau benches | 6 transients (three of 27 ns, three of 5 ns) | 286 s |
+| arc grid points (npg_dly_1 150, npg_or8_1 960) | 1,110 | 254 s |
+| characteriser searches (per corner 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 336 searches in 2,709 transients | 558 s |
+| leakage and capacitance runs | 42 transients | 9 s |
+| noise limit searches of npg_or8_1 | 6 searches in 1,229 transients | 480 s |
 
-The characterisation took 0.37 s of ngspice for each arc grid point, against the 0.5 s that the plan allows (review case DR-10), and 0.33 s for each transient with the start of its process. The figures of the benches are the wall times of their processes while `signoff` ran its own simulations beside them, so they are higher for each transient than the characteriser's.
+In the `.ci/run` run, the characterisation took 107 s, 0.23 s of ngspice for each arc grid point, against the 0.5 s that the plan allows (review case DR-10), and 0.21 s for each transient with the start of its process.
+
+The benches of the specification run inside `signoff run`, one process per corner, beside the simulations of `signoff` itself. The constraint bench runs 4 searches at a time, and the reject bench its two noise durations side by side. Their wall times below come from the times of the files in their run folders.
+
+| bench | work at each corner | wall time at tt, ss, ff |
+|---|---|---|
+| constraints | 49 searches (30 rise setup, 12 fall setup, 3 low width, 3 high width, 1 hold) | 64, 103, 109 s |
+| reject | two limit searches and the stated and 5% higher sweeps, 537 to 602 transients | 174, 159, 164 s |
+| hold | an inverter threshold search and four transients, two of them 10 us long | 8, 7, 5 s |
+| evaluate | one transient of 27 ns | 29, 44, 42 s |
+| tau | one transient of 5 ns | 8, 7, 13 s |
