@@ -16,7 +16,6 @@ from .reject import RejectError
 from .waveform import WaveformError
 from study import kit_comparison as kit_study
 
-CLK_SLEW = 0.06  # ns, the CLK slew of the noise runs
 SLEW = 0.08  # ns, a slew of every table, for the timing and comparison tables
 LOADS = (0.005, 0.1)  # pF, a light load and the max_capacitance of Z
 FIGURE = ("tt", 0.3)  # corner and noise duration of the drawn reject case
@@ -110,7 +109,7 @@ def noise_lines(cell, noise):
              "through the whole evaluation when its amplitude is at most the stated one below, whenever it starts "
              "against CLK. The limit is the highest amplitude that char/reject.py found to do so at every start, "
              f"swept in {reject.STEP * 1e3:g} ps steps from one pulse duration before CLK rises to the end of a "
-             f"{reject.HIGH:g} ns evaluation, with a {CLK_SLEW * 1e3:g} ps CLK slew and {cell.loads[0] * 1e3:g} fF on "
+             f"{reject.HIGH:g} ns evaluation, with a {reject.CLK_RAMP * 0.6 * 1e3:g} ps CLK slew and {cell.loads[0] * 1e3:g} fF on "
              f"Z. The stated amplitude keeps a margin of at least {margin * 1e3:g} mV below that limit. A start is "
              "the time of the pulse's first 50% crossing, measured from CLK's rising 50% crossing, so a negative "
              "start lies before CLK rises.", ""]

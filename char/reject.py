@@ -183,20 +183,19 @@ def find_limit(sweep, order, vdd, duration, resolution=RESOLUTION, candidates=CA
         rank.remove(start)
         rank.insert(0, start)
 
-    # rank every start at half VDD
+    # rank every start at half VDD; verified is the highest amplitude swept over every start without a failure,
+    # and 0 V stands in for it until it has been swept
     first = 0.5 * vdd
     values = run(first, list(order), False)
     rank = sorted(order, key=lambda start: (-values[start], start))
     if failing(values):
         verified, high = 0.0, first
     else:
-        verified, high = first, None
-    if high is None:
         values = run(vdd, rank, True)
         if not failing(values):
             raise RejectError("Z stayed low with noise at VDD at every start, so no limit lies below VDD")
         promote(failing(values)[0])
-        high = vdd
+        verified, high = first, vdd
     low = verified
 
     # halve the bracket on the candidates, then sweep the found limit over every start
@@ -255,12 +254,9 @@ def stated(path, corner, durations=DURATIONS):
 
 # Runs
 
-def preamble(cell, corner, netlist, temp=None):
+def preamble(cell, corner, netlist):
     """Title, models, temperature, the cell and its supplies, for the characteriser's runs."""
-    lines = ngspice.header(f"{cell.name} reject {corner.name}", corner, netlist, cell, OPTIONS)
-    if temp is not None:
-        lines = [f".temp {temp:g}" if line.startswith(".temp") else line for line in lines]
-    return lines
+    return ngspice.header(f"{cell.name} reject {corner.name}", corner, netlist, cell, OPTIONS)
 
 
 def sweeper(preamble_lines, cell, vdd, duration, folder, command="ngspice", timeout=1800):

@@ -223,7 +223,8 @@ def test_the_candidates_of_the_kit():
 
 
 def bilinear(library, cell, related, kind, slew, load):
-    """One table of the kit read by hand: find the cell around the point, then weigh its four corners."""
+    """One table of the kit read apart from the study's code: find the cell around the point, then weigh its four
+    corners."""
     group = [timing for timing in library.one("cell", cell).one("pin", "X").all("timing")
              if timing.attributes["related_pin"] == related][0].one(kind)
     slews, loads, rows = liberty.table(library, group)
@@ -245,11 +246,11 @@ def test_the_kit_pair_at_80_ps_and_5_ff_against_a_hand_calculation():
             first = bilinear(library, "sg13g2_or4_1", first_pin, "cell_rise", 0.08, between)
             handed = bilinear(library, "sg13g2_or4_1", first_pin, "rise_transition", 0.08, between)
             paths.append(first + bilinear(library, "sg13g2_or2_1", second_pin, "cell_rise", handed, 0.005))
-    by_hand = max(paths)
-    print(f"kit pair at tt, 80 ps, 5 fF: {by_hand * 1000:.2f} ps by hand")
+    slowest = max(paths)
+    print(f"kit pair at tt, 80 ps, 5 fF: {slowest * 1000:.2f} ps from the tables read directly")
 
     found = kit_comparison.gate_figures(library, kit_comparison.PAIR)["delay", 0.005]
-    assert found == pytest.approx(by_hand, abs=1e-6)
+    assert found == pytest.approx(slowest, abs=1e-6)
     assert found == pytest.approx(kit_pair.pair_delay(library, 0.08, 0.005)[0], abs=1e-9)
 
 

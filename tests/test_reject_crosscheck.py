@@ -15,8 +15,8 @@ VDD = 1.2
 
 
 def plain_deck(amplitude, start):
-    """One evaluation written out by hand: CLK 50% at 1.0 ns with 100 ps ramps, high for 1.5 ns, and every input on
-    one trapezoid whose first 50% crossing lies start ns from CLK's."""
+    """One evaluation written out literally, apart from the bench's deck builder: CLK 50% at 1.0 ns with 100 ps
+    ramps, high for 1.5 ns, and every input on one trapezoid whose first 50% crossing lies start ns from CLK's."""
     rise, fall = 1.0 + start, 1.0 + start + 0.3
     return f"""* npg_or8_1 noise at one start
 .lib cornerMOSlv.lib mos_tt
