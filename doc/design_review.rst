@@ -59,7 +59,8 @@ Findings on the plan
      - Row z_hold asks for 10 us at the leakage corner (ff, 125 C). A weak NMOS keeper NK on F, gated by the
        inverter of PK, is planned to meet it.
      - Spec row z_hold (benches/hold.py), at 125 C at every corner. NK is 0.15 / 0.50 um, and the lowest Z over
-       10 us with A0 high was 98.0% of VDD at ss and above 99.8% at tt and ff in the hold bench's run. fk_or8_1
+       10 us with A0 high was 98.0% of VDD at ss and above 99.8% at tt and ff in the run of the README budget
+       table. fk_or8_1
        takes the row when it is built (spec:z_hold).
    * - DR-5
      - high
@@ -71,9 +72,9 @@ Findings on the plan
        revised schematic let F cross the trip after 1.4 us at ff, 125 C, and never at ss, 125 C. If the sized cell
        does not show the decay, the fault is listed as a miss and the design is left as it is.
      - Spec row f_hold (benches/hold.py) and the fault pk_contact_removed, which the row catches (Planted faults
-       below). With Mn2 at 1.2 um, the extracted layout without PK's contact let F fall below the output
-       inverter's threshold 153 ns after CLK rose at ff, 125 C, 1.0 us after at tt, 125 C and 9.5 us after at
-       ss, 125 C.
+       below). With Mn2 at 1.2 um, benches/hold.py run on the netlist that the faults check extracted from the
+       layout without PK's contact let F fall below the output inverter's threshold 153 ns after CLK rose at
+       ff, 125 C (with a 50 ps step), 1.0 us after at tt, 125 C and 9.5 us after at ss, 125 C.
    * - DR-6
      - high
      - Holding U low with Mg on G needed Mg about three times as wide as Mc (U under 0.3 V at ff, 125 C with G at
