@@ -1,6 +1,7 @@
 """Cell descriptions"""
 
 import dataclasses
+import importlib.util
 import itertools
 import math
 import re
@@ -8,6 +9,7 @@ from pathlib import Path
 
 SUPPLIES = ("VDD", "VSS")
 SENSES = ("positive_unate", "negative_unate")
+CELL_FOLDER = Path(__file__).resolve().parents[1] / "cells"
 OPERATORS = {"!": "not", "&": "and", "*": "and", "|": "or", "+": "or", "(": "(", ")": ")"}
 
 
@@ -171,6 +173,9 @@ class Domino(Cell):
     guesses: tuple = ()  # (search, ns) where the first point of each search starts
     held: tuple = ()  # leakage states, each (input, level) pairs with every other input low
     hold_time: float = 2000.0  # ns that a leakage state is held before its current is read
+    contract_setup: float | None = None  # ns, the least setup stated where the gate evaluates later inputs
+    data_late: float | None = None  # ns from the clock at 50% to a data arc's input at 50%; None: at its rise setup
+    kept: str = ""  # the dynamic node that drives the output inverter, as labelled in the layout
 
     @property
     def data(self):
@@ -237,6 +242,10 @@ class Domino(Cell):
             raise CellError(f"{self.name}: the judged part of the evaluation must lie inside it")
         for search in ("rise", "fall", "hold", "low"):
             self.guess(search)
+        if self.contract_setup is not None and not -0.1 < self.contract_setup < 0.1:
+            raise CellError(f"{self.name}: the contract setup {self.contract_setup} ns is not a few picoseconds")
+        if self.data_late is not None and not 0 < self.data_late < self.evaluation:
+            raise CellError(f"{self.name}: late data arcs must start inside the evaluation")
         if not self.leakage_states():
             raise CellError(f"{self.name} has no leakage states")
         return self
@@ -265,69 +274,23 @@ def condition(levels):
     return "&".join(("" if level else "!") + name for name, level in levels.items())
 
 
-# The slews of npg_dly_1 run from a sharp clock edge (the kit's tables start at 0.0186 ns) to 1.0 ns, which is
-# above the cell's own output transition at full load in every corner (0.63 ns at ss), so one npg_dly_1 may drive
-# another. The loads step by about three from 1 fF, hold the 4 fF that the element drives inside the NPG gate, and
-# stop at 0.1 pF, where the inv_1-sized last stage already takes 0.41 ns to switch at tt.
-NPG_DLY_1 = Cell(
-    name="npg_dly_1",
-    ports=("A", "X", "VDD", "VSS"),
-    pins=(Pin("A", "input", max_transition=1.0),
-          Pin("X", "output", function="A", max_capacitance=0.1)),
-    arcs=(Arc("A", "X", "positive_unate"),),
-    slews=(0.02, 0.06, 0.15, 0.4, 1.0),
-    loads=(0.001, 0.004, 0.012, 0.035, 0.1),
-    capacitance_slew=0.06,
-    specify_slew=0.06,
-    specify_load=0.004,
-    settle=1.0,
-    settle_per_pf=60.0,
-    datasheet=("sg13g2_dlygate4sd1_1",
-               "npg_dly_1 is the delay element of the narrow pulse generator (NPG), a chain of four inverters in which "
-               "X follows A after a delay tau. Inside npg_or8_1 the same circuit takes CLK on A and drives P, which "
-               "carries about 4 fF there. The inverted output of the first stage drives Mr in the gate, and in this "
-               "cell it stays internal."),
-)
+def load(folder=CELL_FOLDER):
+    """{name: description} of every cells/NAME/cell.py, each of which defines CELL named after its folder."""
+    found = {}
+    for path in sorted(Path(folder).glob("*/cell.py")):
+        spec = importlib.util.spec_from_file_location(f"cells.{path.parent.name}.cell", path)
+        module = importlib.util.module_from_spec(spec)
+        try:
+            spec.loader.exec_module(module)
+        except (SyntaxError, ImportError, TypeError, ValueError) as error:
+            raise CellError(f"cannot read the description {path}: {error}") from None
+        cell = getattr(module, "CELL", None)
+        if not isinstance(cell, Cell) or cell.name != path.parent.name:
+            raise CellError(f"{path} must define CELL, a description named {path.parent.name}")
+        found[cell.name] = cell
+    return found
 
-DATA = tuple(f"A{number}" for number in range(8))
 
-# The grid ends at the limits of the input contract (0.4 ns) and of Z (0.1 pF). The constraint tables share the
-# arc slews on the data axis, so that each data arc starts its input at a table entry of the setup. The searches
-# start from guesses near the limits that schematic runs gave at tt with 80 ps edges.
-NPG_OR8_1 = Domino(
-    name="npg_or8_1",
-    ports=DATA + ("CLK", "Z", "VDD", "VSS"),
-    pins=tuple(Pin(name, "input", max_transition=0.4) for name in DATA)
-         + (Pin("CLK", "input", max_transition=0.4, clock=True),
-            Pin("Z", "output", function="CLK&(" + "|".join(DATA) + ")", max_capacitance=0.1)),
-    arcs=(Arc("CLK", "Z", "positive_unate"),)
-         + tuple(Arc(name, "Z", "positive_unate", timing_type="combinational_rise", edges=("rise",)) for name in DATA),
-    slews=(0.02, 0.08, 0.2, 0.4),
-    loads=(0.001, 0.005, 0.015, 0.04, 0.1),
-    capacitance_slew=0.08,
-    specify_slew=0.08,
-    specify_load=0.005,
-    settle=0.8,
-    settle_per_pf=12.0,
-    clock="CLK",
-    constrained_slews=(0.02, 0.08, 0.2, 0.4),
-    clock_slews=(0.02, 0.08, 0.4),
-    data_clock_slew=0.08,
-    margin=0.02,
-    allowance=0.002,
-    resolution=0.0005,
-    iterations=24,
-    guesses=(("rise", 0.02), ("fall", 0.07), ("hold", 0.13), ("low", 0.28)),
-    held=((("CLK", 0),), (("CLK", 1),), (("CLK", 1), ("A0", 1))),
-    datasheet=("sg13g2_or4_1 tree",
-               "npg_or8_1 is a footed domino OR of eight inputs in which a narrow pulse generator (NPG) takes the "
-               "place of the contending keeper. G is precharged while CLK is low and discharged through the inputs "
-               "when CLK rises, and U is charged only inside the window from CLK rising to P rising, P being CLK "
-               "delayed by tau. An input must therefore be set up before CLK rises, may change only while CLK is low "
-               "and must never fall while CLK is high. The delay from CLK is taken at the slowest input that is "
-               "high alone. The delay from an input A is defined with A rising exactly at its rise setup before "
-               "CLK rises (A at 50% when CLK is at 50% less the setup), CLK rising with an 80 ps slew, and is "
-               "measured from A at 50% to Z at 50%."),
-)
-
-CELLS = {cell.name: cell for cell in (NPG_DLY_1, NPG_OR8_1)}
+CELLS = load()
+NPG_DLY_1 = CELLS["npg_dly_1"]
+NPG_OR8_1 = CELLS["npg_or8_1"]
