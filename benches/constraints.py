@@ -1,4 +1,4 @@
-"""Constraint testbench of npg_or8_1"""
+"""Constraint testbench of the domino gates"""
 
 import concurrent.futures
 import dataclasses
@@ -14,9 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import liberty  # noqa: E402
+from char.cells import CELLS, Domino  # noqa: E402
 from char.liberty import LibertyError  # noqa: E402
 
-CELL = "npg_or8_1"
+CELL = "npg_or8_1"  # the gate that a search runs on unless it is given another
 INPUTS = [f"A{index}" for index in range(8)]
 PORTS = " ".join(INPUTS + ["CLK", "Z", "VDD", "VSS"])
 RESOLUTION = 0.5e-12  # s, the width of a resolved bracket
@@ -58,11 +59,11 @@ def ramp(start_50, slew, rising, vdd):
     return f"{{{start_50} - {half:.6g}}} {before:g} {{{start_50} + {half:.6g}}} {after:g}"
 
 
-def deck(search, header, netlist, vdd):
+def deck(search, header, netlist, vdd, cell=CELL):
     """A deck that brackets and bisects one search inside a single ngspice process."""
     lo, hi = (search.low, search.high) if search.passing_low else (search.high, search.low)
-    lines = [f"* {CELL} constraint search {search.name}", f".include {header}", f".include {netlist}",
-             f".param shift={lo:.6g}", f"Xdut {PORTS} {CELL}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
+    lines = [f"* {cell} constraint search {search.name}", f".include {header}", f".include {netlist}",
+             f".param shift={lo:.6g}", f"Xdut {PORTS} {cell}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     lines += list(search.sources)
     lines += [".control", "set num_threads=1", f"let good = {lo:.6g}", f"let bad = {hi:.6g}",
               f"let span = {abs(hi - lo):.6g}", "let count = 0"]
@@ -137,7 +138,7 @@ def read_search(text):
     return limit[0], limit[1], checks
 
 
-def run(search, header, netlist, vdd, folder, ngspice="ngspice"):
+def run(search, header, netlist, vdd, folder, ngspice="ngspice", cell=CELL):
     """(limit, other end, checks) of one search, run in a folder of its own with one thread."""
     folder = Path(folder, search.name)
     if folder.exists():
@@ -147,7 +148,7 @@ def run(search, header, netlist, vdd, folder, ngspice="ngspice"):
     if not init.is_file():
         raise BenchError(f"the kit's .spiceinit is not at {init}")
     shutil.copy(init, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(search, header, netlist, vdd))
+    (folder / "deck.sp").write_text(deck(search, header, netlist, vdd, cell))
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
@@ -248,13 +249,13 @@ def physical_hold(pin, a_slew, clk_slew, hold, vdd):
 
 # Liberty figures
 
-def constraint_tables(library, pin, timing_type):
+def constraint_tables(library, pin, timing_type, cell=CELL):
     """{'rise_constraint': (a slews, clk slews, rows), 'fall_constraint': ...} of one check of pin against CLK, in s."""
-    group = library.one("cell", CELL).one("pin", pin)
+    group = library.one("cell", cell).one("pin", pin)
     found = [timing for timing in group.all("timing")
              if timing.attributes.get("related_pin") == "CLK" and timing.attributes.get("timing_type") == timing_type]
     if len(found) != 1:
-        raise LibertyError(f"{CELL} pin {pin} has {len(found)} {timing_type} checks against CLK")
+        raise LibertyError(f"{cell} pin {pin} has {len(found)} {timing_type} checks against CLK")
     tables = {}
     for kind in ("rise_constraint", "fall_constraint"):
         table = found[0].one(kind)
@@ -268,17 +269,17 @@ def constraint_tables(library, pin, timing_type):
             tables[kind] = ([value * 1e-9 for value in second], [value * 1e-9 for value in first],
                             [[rows[i][j] * 1e-9 for i in range(len(first))] for j in range(len(second))])
         else:
-            raise LibertyError(f"{CELL} {pin} {timing_type} uses the template variables {order}")
+            raise LibertyError(f"{cell} {pin} {timing_type} uses the template variables {order}")
     return tables
 
 
-def pulse_widths(library):
+def pulse_widths(library, cell=CELL):
     """{"high": {CLK slew: width}, "low": {...}} of CLK's min_pulse_width check, in s; rise_constraint is the high
     phase."""
-    pin = library.one("cell", CELL).one("pin", "CLK")
+    pin = library.one("cell", cell).one("pin", "CLK")
     found = [timing for timing in pin.all("timing") if timing.attributes.get("timing_type") == "min_pulse_width"]
     if len(found) != 1:
-        raise LibertyError(f"{CELL} CLK has {len(found)} min_pulse_width checks")
+        raise LibertyError(f"{cell} CLK has {len(found)} min_pulse_width checks")
     widths = {}
     for kind, phase in (("rise_constraint", "high"), ("fall_constraint", "low")):
         table = found[0].one(kind)
@@ -287,7 +288,7 @@ def pulse_widths(library):
         slews = liberty.values(table if "index_1" in table.attributes else template, "index_1")
         values = liberty.values(table, "values")
         if len(values) != len(slews) or not all(value > 0 for value in values):
-            raise LibertyError(f"{CELL} CLK min_pulse_width {kind} has {len(values)} values for {len(slews)} slews")
+            raise LibertyError(f"{cell} CLK min_pulse_width {kind} has {len(values)} values for {len(slews)} slews")
         widths[phase] = {slew * 1e-9: value * 1e-9 for slew, value in zip(slews, values)}
     return widths
 
@@ -296,14 +297,14 @@ def nearest(index, wanted):
     return min(range(len(index)), key=lambda at: (abs(index[at] - wanted), at))
 
 
-def plan(library, vdd):
+def plan(library, vdd, cell=CELL):
     """Every search of one corner, with the stated figure that it is judged against.
 
     A0 and A7, at the ends of the input strip, are searched at every point of their rise setup tables, and the
     other inputs at the point nearest to 80 ps on both axes, which keeps the bench to about 50 searches a corner."""
     searches = []
     for pin in INPUTS:
-        slews, clocks, rows = constraint_tables(library, pin, "setup_rising")["rise_constraint"]
+        slews, clocks, rows = constraint_tables(library, pin, "setup_rising", cell)["rise_constraint"]
         points = [(i, j) for i in range(len(slews)) for j in range(len(clocks))]
         if pin not in ("A0", "A7"):
             points = [(nearest(slews, 80e-12), nearest(clocks, 80e-12))]
@@ -311,14 +312,14 @@ def plan(library, vdd):
             searches.append(("window", rows[i][j], rise_setup(pin, slews[i], clocks[j], rows[i][j], vdd)))
 
     # Measure the fall table with all eight inputs together, so A0's stands for all
-    slews, clocks, rows = constraint_tables(library, "A0", "setup_rising")["fall_constraint"]
+    slews, clocks, rows = constraint_tables(library, "A0", "setup_rising", cell)["fall_constraint"]
     for i, a_slew in enumerate(slews):
         for j, clk_slew in enumerate(clocks):
             searches.append(("setup_fall", rows[i][j], fall_setup(a_slew, clk_slew, rows[i][j], vdd)))
 
     # Search the pulse widths at every CLK slew, and the physical hold at the middle one
-    hold = constraint_tables(library, "A0", "hold_falling")["fall_constraint"]
-    widths = pulse_widths(library)
+    hold = constraint_tables(library, "A0", "hold_falling", cell)["fall_constraint"]
+    widths = pulse_widths(library, cell)
     for clk_slew in widths["low"]:
         searches.append(("clk_low_width", widths["low"][clk_slew], low_width(clk_slew, widths["low"][clk_slew], vdd)))
     for clk_slew in widths["high"]:
@@ -357,7 +358,12 @@ def figures(row, stated, limit, checks, vdd):
     raise BenchError(f"no figures for the row {row}")
 
 
-def main():
+def main(argv):
+    described = CELLS.get(argv[0]) if len(argv) == 1 else None
+    if not isinstance(described, Domino) or list(described.ports) != PORTS.split():
+        print(f"constraints: FAILED: give the name of one domino gate with the ports {PORTS}", file=sys.stderr)
+        return 1
+    cell = described.name
     try:
         header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
@@ -368,11 +374,11 @@ def main():
         path = ROOT / f"lib/feedforward_domino_{corner}.lib"
         if not path.is_file():
             raise LibertyError(f"no Liberty for the {corner} corner at {path}")
-        searches = plan(liberty.read(path.read_text()), vdd)
+        searches = plan(liberty.read(path.read_text()), vdd, cell)
         workers = max(1, min(4, os.cpu_count() or 1))
-        print(f"constraints: {len(searches)} searches at {corner}, {workers} at a time", file=sys.stderr)
+        print(f"constraints: {cell}, {len(searches)} searches at {corner}, {workers} at a time", file=sys.stderr)
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = [pool.submit(run, search, header, netlist, vdd, folder) for _, _, search in searches]
+            futures = [pool.submit(run, search, header, netlist, vdd, folder, cell=cell) for _, _, search in searches]
             results = [future.result() for future in futures]
     except (LibertyError, BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"constraints: FAILED: {error}", file=sys.stderr)
@@ -385,4 +391,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

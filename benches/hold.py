@@ -1,4 +1,4 @@
-"""Hold testbench of npg_or8_1"""
+"""Hold testbench of the domino gates"""
 
 import concurrent.futures
 import dataclasses
@@ -11,9 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from char.cells import CELLS, Domino  # noqa: E402
 from char.ngspice import SimulationError, launch  # noqa: E402
 
-CELL = "npg_or8_1"
+CELL = "npg_or8_1"  # the gate and its kept node unless others are given
+NODE = "f"
 INPUTS = [f"A{index}" for index in range(8)]
 PORTS = " ".join(INPUTS + ["CLK", "Z", "VDD", "VSS"])
 HOLD = 10e-6  # s, the stated time for which CLK is held high, or low before an evaluation
@@ -56,7 +58,7 @@ def threshold_deck(circuit, source, forced, output, low, high, iterations=ITERAT
     """A deck that bisects the level of source at which v(output) equals v(forced), inside one ngspice process.
 
     The output must lie above the forced node at low and below it at high; otherwise the search stops unresolved."""
-    lines = ["* npg_or8_1 output inverter threshold", *circuit, PROBE, ".control", "set num_threads=1"]
+    lines = ["* output inverter threshold", *circuit, PROBE, ".control", "set num_threads=1"]
 
     # Vectors made before the first run live in the const plot, which every later run can see
     lines += [f"let low = {low:.6g}", f"let high = {high:.6g}", "let middle = 0", "let difference = 0",
@@ -83,29 +85,29 @@ def threshold_deck(circuit, source, forced, output, low, high, iterations=ITERAT
     return "\n".join(lines) + "\n"
 
 
-def cell_threshold(header, netlist, vdd):
-    """threshold_deck arguments for the output inverter of an npg_or8_1 apart from the one under test, its F
-    forced from VSS to VDD.
+def cell_threshold(header, netlist, vdd, cell=CELL, node=NODE):
+    """threshold_deck arguments for the output inverter of a second instance of the cell, its kept node forced
+    from VSS to VDD.
 
-    The cell's own devices on F still drive it, so the forcing source carries their current, which does not
+    The cell's own devices on the node still drive it, so the forcing source carries their current, which does not
     reach Z."""
     circuit = (f".include {header}", f".include {netlist}",
-               f"Xsecond {' '.join(['VSS'] * 9)} ZSECOND VDD VSS {CELL}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0",
-               "Vforce xsecond.f 0 dc 0")
-    return circuit, "vforce", "xsecond.f", "zsecond", 0.0, vdd
+               f"Xsecond {' '.join(['VSS'] * 9)} ZSECOND VDD VSS {cell}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0",
+               f"Vforce xsecond.{node} 0 dc 0")
+    return circuit, "vforce", f"xsecond.{node}", "zsecond", 0.0, vdd
 
 
-def transient_deck(case, header, netlist):
+def transient_deck(case, header, netlist, cell=CELL, node=NODE):
     # Hold the time step to FINE_STEP from just before the CLK edge to the end of the evaluation with a source
     # of breakpoints. The 5 ns max step that the 10 us phase needs left the CLK-to-Z delay 8 ps long at ff.
     count = round((EVALUATION + 50e-12) / FINE_STEP)
     points = " ".join(f"{case.edge - 50e-12 + index * FINE_STEP:.12g} 0" for index in range(count + 1))
-    lines = [f"* npg_or8_1 hold case {case.name}", f".include {header}", f".include {netlist}",
-             f"Xdut {PORTS} {CELL}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"Cz Z 0 {LOAD:g}", *case.sources, PROBE,
+    lines = [f"* {cell} hold case {case.name}", f".include {header}", f".include {netlist}",
+             f"Xdut {PORTS} {cell}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"Cz Z 0 {LOAD:g}", *case.sources, PROBE,
              f"Vsteps steps 0 pwl(0 0 {points})",
              ".control", "set num_threads=1", f"tran 10p {case.stop:.9g} 0 {MAX_STEP:g}",
              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-             "wrdata wave.txt v(clk) v(a0) v(xdut.f) v(z)", "let temperature = v(temperature_probe)[0]",
+             f"wrdata wave.txt v(clk) v(a0) v(xdut.{node}) v(z)", "let temperature = v(temperature_probe)[0]",
              'echo "@temperature $&temperature"', 'echo "@done"', "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -259,10 +261,11 @@ def crossing(wave, name, level, rising, after=0.0):
 
 # Figures
 
-def f_hold(wave, case, level):
-    """(lowest F, F at the end, first time F falls through level or None) over the hold."""
-    values = window(wave, "v(xdut.f)", case.start, case.stop)
-    return min(values), values[-1], crossing(wave, "v(xdut.f)", level, False, case.start)
+def f_hold(wave, case, level, node=NODE):
+    """(lowest level of the kept node, its level at the end, first time it falls through level or None) over the
+    hold."""
+    values = window(wave, f"v(xdut.{node})", case.start, case.stop)
+    return min(values), values[-1], crossing(wave, f"v(xdut.{node})", level, False, case.start)
 
 
 def z_hold(wave, case):
@@ -284,17 +287,22 @@ def precharge_a0(wave, case, vdd):
     return z - clk, level_at(wave, "v(z)", case.stop)
 
 
-def figures(level, results, vdd):
+def figures(level, results, vdd, node=NODE):
     """(name, value) pairs that the specification rows judge, from the threshold and the four transients."""
     percent = 100 / vdd
     f_low, _, _ = results["f_hold"]
     delay, z_end = results["precharge_a0"]
-    return [("threshold_v", level), ("f_low_v", f_low), ("f_margin_mv", (f_low - level) * 1e3),
+    return [("threshold_v", level), (f"{node}_low_v", f_low), (f"{node}_margin_mv", (f_low - level) * 1e3),
             ("z_low_pct", results["z_hold"] * percent), ("precharge_z_high_pct", results["precharge_low"] * percent),
             ("precharge_delay_ps", delay * 1e12), ("precharge_z_end_pct", z_end * percent)]
 
 
-def main():
+def main(argv):
+    described = CELLS.get(argv[0]) if len(argv) == 1 else None
+    if not isinstance(described, Domino) or list(described.ports) != PORTS.split() or not described.kept:
+        print(f"hold: FAILED: give the name of one domino gate with the ports {PORTS} and a kept node", file=sys.stderr)
+        return 1
+    cell, node = described.name, described.kept.lower()
     try:
         header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         corner, vdd, temperature = (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
@@ -307,9 +315,9 @@ def main():
             if not path.is_file():
                 raise BenchError(f"no file at {path}")
         transients = cases(vdd)
-        decks = [("threshold", threshold_deck(*cell_threshold(header, netlist, vdd)))]
-        decks += [(case.name, transient_deck(case, header, netlist)) for case in transients]
-        print(f"hold: {len(decks)} runs at {corner}, {temperature:g} C, {WORKERS} at a time", file=sys.stderr)
+        decks = [("threshold", threshold_deck(*cell_threshold(header, netlist, vdd, cell, node)))]
+        decks += [(case.name, transient_deck(case, header, netlist, cell, node)) for case in transients]
+        print(f"hold: {cell}, {len(decks)} runs at {corner}, {temperature:g} C, {WORKERS} at a time", file=sys.stderr)
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             futures = [pool.submit(run, name, text, folder) for name, text in decks]
             runs = dict(zip((name for name, _ in decks), (future.result() for future in futures)))
@@ -324,11 +332,11 @@ def main():
         # Judge the transients
         by_name = {case.name: case for case in transients}
         waves = {name: read_wave(runs[name][1] / "wave.txt") for name in by_name}
-        results = {"f_hold": f_hold(waves["f_hold"], by_name["f_hold"], level),
+        results = {"f_hold": f_hold(waves["f_hold"], by_name["f_hold"], level, node),
                    "z_hold": z_hold(waves["z_hold"], by_name["z_hold"]),
                    "precharge_low": precharge_low(waves["precharge_low"], by_name["precharge_low"]),
                    "precharge_a0": precharge_a0(waves["precharge_a0"], by_name["precharge_a0"], vdd)}
-        found = figures(level, results, vdd)
+        found = figures(level, results, vdd, node)
     except (BenchError, OSError) as error:
         print(f"hold: FAILED: {error}", file=sys.stderr)
         return 1
@@ -336,11 +344,11 @@ def main():
     f_low, f_end, crossed = results["f_hold"]
     below = ("never below the threshold" if crossed is None
              else f"below the threshold from {(crossed - CLK_START) * 1e9:.1f} ns after the CLK edge starts")
-    print(f"hold: f_hold lowest F {f_low:.6f} V, {f_end:.6f} V at the end, {below}", file=sys.stderr)
+    print(f"hold: f_hold lowest {node.upper()} {f_low:.6f} V, {f_end:.6f} V at the end, {below}", file=sys.stderr)
     for name, value in found:
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

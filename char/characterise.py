@@ -91,15 +91,20 @@ def plan_domino(cell, corner, netlist):
         jobs.append(Job(corner, cell, name, deck, keys, domino.CLOCK_VALUES,
                         lambda values, pin=pin: domino.clock_values(cell, corner, pin, values), len(keys), len(keys)))
 
-    # sweep each data arc at its own setup
+    # sweep each data arc at its own setup, or late in evaluation where the cell says so
     for pin in data:
         def make(found, pin=pin):
             setups = domino.setup_row(cell, domino.constraint_rows(cell, found[f"setup_rise_{pin}"]))
             return domino.data_deck(cell, corner, netlist, pin, setups)
-        jobs.append(Job(corner, cell, f"{pin}_{cell.output.name}_rise", None, [], domino.DATA_VALUES,
-                        lambda values, pin=pin: domino.data_tables(cell, corner, pin, values),
-                        len(cell.slews) * len(cell.loads), len(cell.slews) * len(cell.loads),
-                        needs=(f"setup_rise_{pin}",), make=make))
+        name, count = f"{pin}_{cell.output.name}_rise", len(cell.slews) * len(cell.loads)
+        if cell.data_late is None:
+            jobs.append(Job(corner, cell, name, None, [], domino.DATA_VALUES,
+                            lambda values, pin=pin: domino.data_tables(cell, corner, pin, values), count, count,
+                            needs=(f"setup_rise_{pin}",), make=make))
+        else:
+            deck, keys = domino.data_deck(cell, corner, netlist, pin)
+            jobs.append(Job(corner, cell, name, deck, keys, domino.DATA_VALUES,
+                            lambda values, pin=pin: domino.data_tables(cell, corner, pin, values), count, count))
 
     # search hold and low phase with the slowest input
     def slowest(found):

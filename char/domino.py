@@ -217,13 +217,17 @@ def clock_tables(cell, corner, runs):
 
 # Data to output
 
-def data_deck(cell, corner, netlist, pin, setups):
-    """A deck that sweeps the grid of a data pin rising at its rise setup before the clock; setups is
-    {slew: setup in ns} at the data arcs' clock slew."""
+def data_deck(cell, corner, netlist, pin, setups=None):
+    """A deck that sweeps the grid of a data pin rising at its rise setup before the clock, setups being
+    {slew: setup in ns} at the data arcs' clock slew, or the cell's data_late after the clock."""
     into, clock, out = pin.lower(), cell.clock.lower(), cell.output.name.lower()
     vdd, middle = corner.vdd, corner.vdd / 2
-    lines = deck(cell, corner, netlist, f"{pin} rise at setup", {}, (pin, cell.clock), cell.loads[0])
-    if sorted(setups) != sorted(cell.slews):
+    late = cell.data_late is not None
+    title = f"{pin} rise {cell.data_late:g} ns after {cell.clock}" if late else f"{pin} rise at setup"
+    lines = deck(cell, corner, netlist, title, {}, (pin, cell.clock), cell.loads[0])
+    if late:
+        setups = {slew: -cell.data_late for slew in cell.slews}
+    elif setups is None or sorted(setups) != sorted(cell.slews):
         raise SimulationError(f"{cell.name} {pin}: the data arcs need a setup at each of the slews {cell.slews}")
     keys = []
     for i, slew in enumerate(cell.slews):
@@ -252,7 +256,8 @@ def data_deck(cell, corner, netlist, pin, setups):
 def data_stop(cell, slew, load, setup):
     edge, clock_edge = ramp(slew), ramp(cell.data_clock_slew)
     middle_at = START + max(clock_edge / 2, edge / 2 + setup)
-    return end(middle_at + cell.window(max(slew, cell.data_clock_slew), load))
+    start = middle_at - setup if cell.data_late is not None else middle_at
+    return end(start + cell.window(max(slew, cell.data_clock_slew), load))
 
 
 def data_tables(cell, corner, pin, values):
@@ -409,9 +414,16 @@ def stated(cell, value):
     return math.ceil(round((value + cell.margin + cell.allowance) * 1000, 6)) / 1000
 
 
+def stated_setup(cell, limit):
+    """The stated setup in ns of a search's limit (the latest data crossing after the clock), no less than the
+    cell's contract setup where it has one."""
+    value = stated(cell, -limit)
+    return value if cell.contract_setup is None else max(value, cell.contract_setup)
+
+
 def constraint_rows(cell, found):
-    """Rows over constrained slews, columns over clock slews, of the stated setup from -(limit), in ns."""
-    return [[stated(cell, -found[f"p{i}_{j}"]) for j, _ in enumerate(cell.clock_slews)]
+    """Rows over constrained slews, columns over clock slews, of the stated setup, in ns."""
+    return [[stated_setup(cell, found[f"p{i}_{j}"]) for j, _ in enumerate(cell.clock_slews)]
             for i, _ in enumerate(cell.constrained_slews)]
 
 
