@@ -168,6 +168,15 @@ def run(search, header, netlist, vdd, folder, ngspice="ngspice", cell=CELL):
 
 # Searches of the input contract
 
+def lowest_z(start, stop):
+    """Lines that leave in score the lowest Z from start to stop (s). meas min reads only the time points inside the
+    window, so Z at its start, interpolated, is taken too; a gate whose Z is still rising there would otherwise be
+    judged by whichever time point the step control happened to place after it."""
+    return "\n".join([f"meas tran lowest min v(z) from={start:.6g} to={stop:.6g}",
+                      f"meas tran opening find v(z) at={start:.6g}",
+                      "let score = lowest", "if opening lt lowest", "  let score = opening", "end"])
+
+
 def clock(vdd, clk_slew):
     """CLK low, rising at CLK_EDGE and high from then on."""
     return f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} 10 {vdd:g})"
@@ -181,7 +190,7 @@ def rise_setup(pin, a_slew, clk_slew, setup, vdd):
         name=f"rise_{pin}_{a_slew * 1e12:g}_{clk_slew * 1e12:g}",
         sources=(clock(vdd, clk_slew), f"V{pin} {pin} 0 pwl(0 0 {ramp(f'{CLK_EDGE:.6g}+shift', a_slew, True, vdd)} 10 {vdd:g})",
                  *others, f"Cz Z 0 {LIGHT_LOAD:g}"),
-        stop=end, measure=f"meas tran score min v(z) from={end - JUDGED:.6g} to={end:.6g}",
+        stop=end, measure=lowest_z(end - JUDGED, end),
         passes=f"result gt {0.9 * vdd:.6g}", passing_low=True, low=-setup - 100e-12, high=150e-12,
         checks=(("at_setup", f"{-setup:.6g}"), ("past_limit", f"limit + 1e-12")))
 
@@ -242,7 +251,7 @@ def physical_hold(pin, a_slew, clk_slew, hold, vdd):
         name=f"hold_{pin}_{a_slew * 1e12:g}_{clk_slew * 1e12:g}",
         sources=(clock(vdd, clk_slew), f"V{pin} {pin} 0 pwl(0 {vdd:g} {ramp(f'{CLK_EDGE:.6g}+shift', a_slew, False, vdd)} 10 0)",
                  *others, f"Cz Z 0 {LIGHT_LOAD:g}"),
-        stop=end, measure=f"meas tran score min v(z) from={end - JUDGED:.6g} to={end:.6g}",
+        stop=end, measure=lowest_z(end - JUDGED, end),
         passes=f"result gt {0.9 * vdd:.6g}", passing_low=False, low=-50e-12, high=HIGH_PHASE - JUDGED - 100e-12,
         checks=(("at_contract", f"{HIGH_PHASE + hold:.6g}"),), floor=-CLK_EDGE + a_slew / 0.6 / 2 + 1e-12)
 

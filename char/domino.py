@@ -314,9 +314,12 @@ def clock_rise(cell, vdd):
 
 
 def judge_high(cell, vdd):
-    """Lines that pass a trial whose output stays above 90% over the judged end of the evaluation."""
-    return [f"meas tran m_low min v({cell.output.name.lower()}) from=$&s_from to=$&s_end",
-            f"let s_ok = m_low gt {0.9 * vdd:g}"]
+    """Lines that pass a trial whose output stays above 90% over the judged end of the evaluation. meas min reads
+    only the time points inside the window, so the output at its start is read too."""
+    out = cell.output.name.lower()
+    return [f"meas tran m_low min v({out}) from=$&s_from to=$&s_end",
+            f"meas tran m_open find v({out}) at=$&s_from",
+            f"let s_ok = (m_low gt {0.9 * vdd:g}) & (m_open gt {0.9 * vdd:g})"]
 
 
 def setup_deck(cell, corner, netlist, pin=None):

@@ -204,7 +204,7 @@ def test_setup_deck_runs_every_point_in_one_process():
     assert sorted(keys) == sorted(f"p{i}_{j}" for i in range(4) for j in range(3))
     assert deck.count("\n.include") == 1 and deck.count("while s_count lt 24") == 12
     assert deck.count("alter @vin_a5[pwl]") == 12 and "alter @vin_a0[pwl]" not in deck
-    assert "let s_ok = m_low gt 1.08" in deck and "cload_z z 0 1e-15" in deck
+    assert "let s_ok = (m_low gt 1.08) & (m_open gt 1.08)" in deck and "cload_z z 0 1e-15" in deck
     assert "let s_guess = 2e-11" in deck
 
 

@@ -152,9 +152,11 @@ def test_a_check_skipped_at_the_floor_gives_no_short_figure():
                                     constraints.low_width(4e-10, 7e-10, VDD)], ids=["rise", "low_width"])
 def test_every_control_vector_is_made_before_it_is_read(search):
     control = constraints.deck(search, "header.spice", "cells.spice", VDD).split(".control")[1].splitlines()
-    made = {"result", "score", "again"}
+    made = {"result"}
     for line in control:
         words = line.split()
+        if words[:2] == ["meas", "tran"]:
+            made.add(words[2])
         if words[:1] in (["while"], ["if"]):
             names = [word for word in words[1:] if word.isidentifier() and word not in ("eq", "lt", "gt", "le", "ge", "ne",
                                                                                          "and", "or", "not", "abs")]
@@ -198,3 +200,23 @@ def test_every_edge_is_in_order_at_the_first_shift_and_at_the_floor(search):
         for shift in shifts:
             times = pwl_times(line, shift)
             assert all(later > earlier for earlier, later in zip(times, times[1:])), (line, shift, times)
+
+
+# The judged window of a rising Z
+
+@pytest.mark.parametrize("z, expected", [
+    ("0 0 0.95n 0 1.05n 1.2 2n 1.2", 0.756),  # still rising at the window's start: Z there, interpolated
+    ("0 1.2 1.2n 1.2 1.3n 0.3 1.4n 1.2 2n 1.2", 0.3),  # a dip inside the window: its bottom
+], ids=["rising_at_start", "dip_inside"])
+def test_the_lowest_z_takes_the_window_start_and_any_dip(tmp_path, z, expected):
+    """Runs ngspice on a source standing in for Z, with a coarse time step that puts no point at the window's start."""
+    if not Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit").is_file():
+        pytest.fail("PDK_ROOT must name the kit, whose .spiceinit every ngspice run of the project takes")
+    deck = "\n".join(["* lowest Z probe", f"vz z 0 pwl({z})", "rz z 0 1k", ".control",
+                      "tran 40p 2n", constraints.lowest_z(1.013e-9, 2e-9), 'echo "@score $&score"', ".endc", ".end"])
+    from char.ngspice import launch
+    text, code, _ = launch(deck, tmp_path / "probe")
+    found = re.findall(r"(?m)^@score (\S+)$", text)
+    print(text[-400:])
+    assert code == 0 and len(found) == 1
+    assert float(found[0]) == pytest.approx(expected, abs=0.01)
