@@ -5,10 +5,10 @@ import math
 import sys
 from pathlib import Path
 
-from . import liberty, reject, waveform
-from .cells import CELLS, CellError, lef_size
+from . import liberty, prose, reject, waveform
+from .cells import CELL_FOLDER, CELLS, CellError, Domino, lef_size
 from .corners import CORNERS
-from .datasheet import (entry, femtofarads, kit_libraries, number, own_libraries, parser, picoseconds,
+from .datasheet import (entry, femtofarads, kit_libraries, listing, number, own_libraries, parser, picoseconds,
                         table_lines, write)
 from .liberty import LibertyError
 from .ngspice import SimulationError
@@ -78,12 +78,12 @@ def figures(library, name):
 
 # Noise rejection
 
-def read_noise(cell, folder, corners):
+def read_noise(cell, folder, corners, cells_folder=CELL_FOLDER):
     """{corner: {duration ns: (stated V, limit V, worst start ns)}} and the margin in V, from the cell's reject.toml
     and the figures that char/reject.py wrote under folder."""
     found, margin = {}, None
     for corner in corners:
-        amplitudes, margin = reject.stated(Path("cells", cell.name, "reject.toml"), corner)
+        amplitudes, margin = reject.stated(Path(cells_folder, cell.name, "reject.toml"), corner)
         path = Path(folder, corner, f"{cell.name}.reject.json")
         if not path.is_file():
             raise CellError(f"the noise figures {path} are missing")
@@ -101,7 +101,7 @@ def read_noise(cell, folder, corners):
     return found, margin
 
 
-def noise_lines(cell, noise):
+def noise_lines(cell, noise, texts, fields):
     found, margin, figure = noise["figures"], noise["margin"], noise["figure"]
     lines = ["## Noise rejection", "",
              f"A noise pulse on all inputs tied, {' or '.join(f'{duration * 1e3:g} ps' for duration in reject.DURATIONS)} "
@@ -120,46 +120,81 @@ def noise_lines(cell, noise):
                          f"{start * 1e3:g} ps", f"{(start + duration) * 1e3:g} ps"])
     lines += table_lines(["corner", "noise", "stated amplitude", "measured limit", "worst start",
                           "worst pulse ends"], rows) + [""]
+    lines += [prose.fill(texts, "noise", fields)[0], ""]
+
+    # the drawn run, in the cell's own words between the settings and the source
     corner, duration = FIGURE
     amplitude, _, start = found[corner][duration]
-    drawn = noise["drawn"]
-    lines += ["The worst pulse is at full height when CLK rises and ends about when P rises (P rose "
-              f"{drawn['p_delay'] * 1e3:.0f} ps after CLK in the drawn run at {corner}), so the footer discharges G "
-              "through the inputs from the first moment of evaluation and Mc charges U for the whole window. For the "
-              "same reason a 500 ps pulse breaks the gate at about the amplitude of a 300 ps one.", ""]
+    first = cell.data[0].name
     lines += [f"![One evaluation of {cell.name} at {corner}, then rejected noise]({figure})", "",
-              f"The figure shows CLK, G, P, U, F and Z at {corner} on the extracted netlist, first in an evaluation "
-              f"with A0 alone high, then with noise of the stated {amplitude * 1e3:.0f} mV, {duration * 1e3:g} ps wide, "
-              f"on every input from the worst start ({start * 1e3:g} ps). The noise discharges G, but U peaks at "
-              f"{drawn['u_peak']:.2f} V for a moment only, so F falls no lower than {drawn['f_second']:.2f} V before PK "
-              f"restores it, and Z rises no higher than {math.ceil(drawn['z_second'] * 1e4) / 10:.1f} mV. It is drawn by char/domino_sheet.py from one "
-              f"ngspice run of char/waveform.py with {waveform.LOAD * 1e15:g} fF on Z.", ""]
+              f"The figure shows {listing(texts['traces'])} at {corner} on the extracted netlist, first in an "
+              f"evaluation with {first} alone high, then with noise of the stated {amplitude * 1e3:.0f} mV, "
+              f"{duration * 1e3:g} ps wide, on every input from the worst start ({start * 1e3:g} ps). "
+              + prose.fill(texts, "figure", fields)[0]
+              + f" It is drawn by char/domino_sheet.py from one ngspice run of char/waveform.py with "
+              f"{waveform.LOAD * 1e15:g} fF on Z.", ""]
     return lines
 
 
-def draw(cell, netlist, noise, out):
+def draw(cell, netlist, noise, strips, out):
     """Run the drawn case on the extracted netlist and write its SVG beside the datasheet."""
     corner, duration = CORNERS[FIGURE[0]], FIGURE[1]
     amplitude, _, start = noise["figures"][corner.name][duration]
-    traces = waveform.run(corner, netlist, amplitude, start, duration, folder=Path("build", "waveform", cell.name))
-    noise["drawn"] = waveform.judge(traces, corner.vdd)
-    drawing = waveform.svg(traces, corner.vdd, waveform.describe(corner, netlist, amplitude, start, duration))
+    traces = waveform.run(cell, corner, netlist, amplitude, start, duration, strips,
+                          folder=Path("build", "waveform", cell.name))
+    noise["drawn"] = waveform.judge(traces, corner.vdd, strips, cell.clock, cell.output.name)
+    drawing = waveform.svg(traces, corner.vdd, strips, cell.clock,
+                           waveform.describe(cell, corner, netlist, amplitude, start, duration))
     liberty.save(out, drawing)
     print(f"domino_sheet: wrote {out}")
 
 
+def prose_fields(cell, noise):
+    """The figures that a cell's prose may name: its description's times, the latest rise of an input that still
+    evaluates (as latest_rise_ps[CORNER]), the drawn case and the drawn run's figures of each node (as NODE[lowest]
+    and so on), and the noise figures of every corner (as limit_mv[CORNER][300])."""
+    corner, duration = FIGURE
+    amplitude, _, start = noise["figures"][corner][duration]
+    fields = {"slew_ps": SLEW * 1e3, "data_late": cell.data_late, "contract_setup": cell.contract_setup,
+              "latest_rise_ps": {name: value * 1e3 for name, value in noise["latest"].items()},
+              "corner": corner, "amplitude_mv": amplitude * 1e3, "duration_ps": duration * 1e3, "start_ps": start * 1e3,
+              "stated_mv": {}, "limit_mv": {}, "worst_start_ps": {}}
+    for name, durations in noise["figures"].items():
+        for key in ("stated_mv", "limit_mv", "worst_start_ps"):
+            fields[key][name] = {}
+        for length, (stated, limit, worst) in durations.items():
+            fields["stated_mv"][name][round(length * 1e3)] = stated * 1e3
+            fields["limit_mv"][name][round(length * 1e3)] = limit * 1e3
+            fields["worst_start_ps"][name][round(length * 1e3)] = worst * 1e3
+    for name, figures in noise.get("drawn", {}).items():
+        if name in fields:
+            raise CellError(f"the drawn node {name} has the name of a figure of the prose")
+        fields[name] = figures
+    return fields
+
+
 # Held states
 
-def read_low_limits(cell, libs, slew=SLEW):
-    """{corner: (measured, stated)} shortest CLK low phase in ns at one CLK slew, from the limits that the
-    characteriser wrote beside each Liberty file."""
+def limit_records(cell, libs):
+    """{corner: (path, record)} of the limits that the characteriser wrote beside each Liberty file."""
     found = {}
     for corner, (path, _) in libs.items():
         record = Path(path).with_name(f"{cell.name}.limits.json")
         if not record.is_file():
             raise CellError(f"the characteriser's limits {record} are missing")
         try:
-            values = json.loads(record.read_text())
+            found[corner] = (record, json.loads(record.read_text()))
+        except ValueError as error:
+            raise CellError(f"cannot read {record}: {error}") from None
+    return found
+
+
+def read_low_limits(cell, libs, slew=SLEW):
+    """{corner: (measured, stated)} shortest CLK low phase in ns at one CLK slew, from the limits that the
+    characteriser wrote beside each Liberty file."""
+    found = {}
+    for corner, (record, values) in limit_records(cell, libs).items():
+        try:
             found[corner] = (float(values["low_limits"][f"{slew:g}"]), float(values["min_pulse_width_low"][f"{slew:g}"]))
         except (ValueError, KeyError, TypeError) as error:
             raise CellError(f"cannot read the low width at {slew:g} ns from {record}: {error}") from None
@@ -169,26 +204,36 @@ def read_low_limits(cell, libs, slew=SLEW):
     return found
 
 
-def held_lines(cell, low):
-    lines = ["## Held states", "",
-             "F is kept high by PK while Z is low and kept low by NK while Z is high, so the gate holds its output "
-             "with the clock stopped in either phase. The specification judges holds of 10 us at 125 C at every "
-             "corner (rows precharge_hold, f_hold and z_hold), because ff at 125 C is where the devices leak most.",
-             "",
-             "After an evaluation with Z high, Mp2 must lift F past the threshold of PK's inverter against NK within "
-             "the CLK low phase. The table gives the shortest low phase that does so and keeps Z low through the "
-             f"next evaluation, measured by the characteriser at a CLK slew of {SLEW * 1e3:g} ps, beside the minimum low "
-             "pulse width that Liberty states. The clk_low_width rows of the constraint bench measure it again at "
-             "every CLK slew.", ""]
+def read_latest_rise(cell, libs, slew=SLEW):
+    """{corner: ns} latest rise of a data input after CLK, both at 50% and with one slew, that the characteriser's
+    rise setup search found to evaluate, the earliest over the inputs."""
+    found = {}
+    for corner, (record, values) in limit_records(cell, libs).items():
+        try:
+            latest = {pin.name: float(values["setup_rise_limits"][pin.name][f"{slew:g}"][f"{slew:g}"])
+                      for pin in cell.data}
+        except (ValueError, KeyError, TypeError) as error:
+            raise CellError(f"cannot read the rise setup limits at {slew:g} ns from {record}: {error}") from None
+        if not all(math.isfinite(value) and abs(value) <= cell.reach for value in latest.values()):
+            raise CellError(f"{record}: a rise setup limit lies beyond the {cell.reach:g} ns that the search reaches")
+        found[corner] = min(latest.values())
+    return found
+
+
+def held_lines(low, texts, fields):
+    lines = ["## Held states", ""]
+    for paragraph in prose.fill(texts, "held", fields):
+        lines += [paragraph, ""]
     rows = [[corner, picoseconds(measured), picoseconds(stated)] for corner, (measured, stated) in low.items()]
     return lines + table_lines(["corner", "shortest low phase, measured", "CLK low, Liberty"], rows) + [""]
 
 
 # Text
 
-def text(cell, size, own, comparison, noise, sources, sizing):
+def text(cell, size, own, comparison, noise, sources, sizing, texts):
     width_um, height_um = size
     tt = own["tt"]
+    fields = prose_fields(cell, noise)
     lines = [f"# {cell.name}", "", "This page is generated by char/domino_sheet.py and must not be edited, because "
              "`make views` writes over it.", "", cell.datasheet[1], ""]
     lines += table_lines(["function", "area", "size"],
@@ -213,9 +258,8 @@ def text(cell, size, own, comparison, noise, sources, sizing):
 
     # timing and constraints
     lines += ["## Timing", "", f"Every figure below is an entry of the corner's Liberty tables, at a {SLEW * 1000:g} ps "
-              "slew on every input. The CLK delays are taken at the slowest input that is high alone. The delay from "
-              "an input is defined with that input rising exactly at its rise setup before CLK, and is measured "
-              "from the input at 50% to Z at 50%, so it is the setup plus the evaluation.", ""]
+              "slew on every input. The CLK delays are taken at the slowest input that is high alone. "
+              + prose.fill(texts, "data_arcs", fields)[0], ""]
     rows = []
     for corner, found in own.items():
         for load in LOADS:
@@ -227,12 +271,11 @@ def text(cell, size, own, comparison, noise, sources, sizing):
     lines += [f"| {corner} | {picoseconds(found['setup_rise'])} | {picoseconds(found['setup_fall'])} | "
               f"{picoseconds(found['hold'])} | {picoseconds(found['high'])} | {picoseconds(found['low'])} |"
               for corner, found in own.items()]
-    lines += ["", "A positive setup is a time before CLK rises. The CLK high width is long enough for Z to reach 90% "
-              "of VDD into 0.1 pF, and the low width for F and Z to be restored after an evaluation.", ""]
+    lines += ["", "A positive setup is a time before CLK rises. " + prose.fill(texts, "widths", fields)[0], ""]
 
     # held states and noise rejection
-    lines += held_lines(cell, noise["low"])
-    lines += noise_lines(cell, noise)
+    lines += held_lines(noise["low"], texts, fields)
+    lines += noise_lines(cell, noise, texts, fields)
 
     # comparison with the kit
     lines += ["## Comparison with the kit", "",
@@ -257,9 +300,10 @@ def text(cell, size, own, comparison, noise, sources, sizing):
 
 
 def datasheet(options):
-    if options.cell not in CELLS:
-        raise CellError(f"no description of {options.cell} in char/cells.py")
+    if not isinstance(CELLS.get(options.cell), Domino):
+        raise CellError(f"{options.cell} is no domino gate of cells/")
     cell = CELLS[options.cell].check()
+    texts = prose.read(cell)
     if not options.pdk_root:
         raise CellError("PDK_ROOT is not set, so the kit's Liberty and LEF cannot be found")
     sizing = Path(options.sizing)
@@ -274,14 +318,15 @@ def datasheet(options):
     try:
         comparison = kit_study.compare(own_files, kit_files, [cell.name])
         found, margin = read_noise(cell, options.reject, list(own_files))
-        noise = {"figures": found, "margin": margin, "figure": figure.name, "low": read_low_limits(cell, own_files)}
-        draw(cell, Path(options.netlist), noise, figure)
+        noise = {"figures": found, "margin": margin, "figure": figure.name, "low": read_low_limits(cell, own_files),
+                 "latest": read_latest_rise(cell, own_files)}
+        draw(cell, Path(options.netlist), noise, texts["traces"], figure)
     except (kit_study.StudyError, RejectError, WaveformError, SimulationError) as error:
         raise CellError(str(error)) from None
     sources = {"own": [path for path, _ in own_files.values()], "lef": Path(options.lef),
                "kit": [path for path, _ in kit_files.values()],
                "reject": [Path(options.reject, corner, f"{cell.name}.reject.json") for corner in own_files]}
-    liberty.save(out, text(cell, size, own, comparison, noise, sources, sizing.read_text()))
+    liberty.save(out, text(cell, size, own, comparison, noise, sources, sizing.read_text(), texts))
     print(f"domino_sheet: wrote {out}")
     return 0
 

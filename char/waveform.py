@@ -1,4 +1,4 @@
-"""Waveform figure of npg_or8_1"""
+"""Waveform figure of a domino gate"""
 
 import argparse
 import math
@@ -6,12 +6,12 @@ import re
 import sys
 from pathlib import Path
 
-from .cells import NPG_OR8_1
+from . import prose
+from .cells import CELLS, CellError, Domino
 from .corners import CORNERS
 from .ngspice import SimulationError, header, launch
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build/extracted/npg_or8_1.spice"
 WORK = ROOT / "build/waveform"
 GENERATOR = "char/domino_sheet.py"
 
@@ -27,10 +27,6 @@ NOISE_EARLIEST = A0_FALL + INPUT_RAMP + 0.03  # A0 must be back at VSS before th
 STOP = 6.5  # end of the run
 LOAD = 5e-15  # F on Z
 
-# Vectors that the run writes, and their names in the figure
-VECTORS = {"CLK": "v(clk)", "G": "v(xdut.g)", "P": "v(xdut.p)", "U": "v(xdut.u)", "F": "v(xdut.f)", "Z": "v(z)",
-           "A0": "v(a0)"}
-STRIPS = ("CLK", "G", "P", "U", "F", "Z")
 FATAL = re.compile(r"(?i)\berror\b|no such vector|not available|non-increasing|singular matrix|timestep too small")
 
 # Drawing, in px. In the tt run with 0.6 V of noise, coupling from the inputs and CLK took G, P and U up to 0.2 V
@@ -51,6 +47,13 @@ class WaveformError(RuntimeError):
 
 
 # Deck
+
+def vectors(cell, strips):
+    """{name: ngspice vector} of the drawn strips in order, then the first data input, which the run also writes."""
+    ports = {port.lower() for port in cell.ports}
+    names = list(strips) + [name for name in (cell.data[0].name,) if name not in strips]
+    return {name: f"v({name.lower()})" if name.lower() in ports else f"v(xdut.{name.lower()})" for name in names}
+
 
 def pwl(points, scale=1e-9):
     return " ".join(f"{time * scale:.6g} {volts:.6g}" for time, volts in points)
@@ -73,8 +76,9 @@ def noise_points(amplitude, start, duration):
     return [(first - half, 0.0), (first + half, amplitude), (last - half, amplitude), (last + half, 0.0)]
 
 
-def deck(corner, netlist, amplitude, start, duration, load=LOAD, step=1e-12):
-    """ngspice deck of the two evaluations: A0 alone, then a noise pulse on every input; amplitude in V, times in ns."""
+def deck(cell, corner, netlist, amplitude, start, duration, strips, load=LOAD, step=1e-12):
+    """ngspice deck of the two evaluations: the first input alone, then a noise pulse on every input; amplitude in V,
+    times in ns."""
     vdd = corner.vdd
     if not 0 < amplitude <= vdd:
         raise WaveformError(f"a noise amplitude of {amplitude:g} V lies outside 0 to {vdd:g} V")
@@ -84,28 +88,31 @@ def deck(corner, netlist, amplitude, start, duration, load=LOAD, step=1e-12):
     if noise[0][0] < NOISE_EARLIEST or noise[-1][0] > STOP - 0.1:
         raise WaveformError(f"a noise pulse from {noise[0][0]:.4g} ns to {noise[-1][0]:.4g} ns leaves the second cycle "
                             f"({NOISE_EARLIEST:.4g} ns to {STOP - 0.1:.4g} ns)")
-    a0 = [(0.0, 0.0), (A0_RISE, 0.0), (A0_RISE + INPUT_RAMP, vdd), (A0_FALL, vdd), (A0_FALL + INPUT_RAMP, 0.0)]
-    title = (f"npg_or8_1 waveform {corner.name}, A0 alone, then {amplitude:g} V of noise on every input "
-             f"from {start:g} ns for {duration:g} ns")
-    lines = header(title, corner, netlist, NPG_OR8_1)
+    first = [(0.0, 0.0), (A0_RISE, 0.0), (A0_RISE + INPUT_RAMP, vdd), (A0_FALL, vdd), (A0_FALL + INPUT_RAMP, 0.0)]
+    data = [pin.name.lower() for pin in cell.data]
+    clock, output = cell.clock.lower(), cell.output.name.lower()
+    title = (f"{cell.name} waveform {corner.name}, {cell.data[0].name} alone, then {amplitude:g} V of noise on every "
+             f"input from {start:g} ns for {duration:g} ns")
+    lines = header(title, corner, netlist, cell)
 
     # add the clock, the inputs and the load
-    lines.append(f"vin_clk clk 0 pwl({pwl(clock_points(vdd))})")
-    lines.append(f"vin_a0 a0 0 pwl({pwl(a0 + noise + [(STOP, 0.0)])})")
-    lines += [f"vin_a{index} a{index} 0 pwl({pwl([(0.0, 0.0)] + noise + [(STOP, 0.0)])})" for index in range(1, 8)]
-    lines.append(f"cload_z z 0 {load:.6g}")
+    lines.append(f"vin_{clock} {clock} 0 pwl({pwl(clock_points(vdd))})")
+    lines.append(f"vin_{data[0]} {data[0]} 0 pwl({pwl(first + noise + [(STOP, 0.0)])})")
+    lines += [f"vin_{name} {name} 0 pwl({pwl([(0.0, 0.0)] + noise + [(STOP, 0.0)])})" for name in data[1:]]
+    lines.append(f"cload_{output} {output} 0 {load:.6g}")
 
     # write every trace at every time point into the run folder
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {step:.6g} {STOP * 1e-9:.6g}", f"wrdata traces.txt {' '.join(VECTORS.values())}",
+              f"tran {step:.6g} {STOP * 1e-9:.6g}", f"wrdata traces.txt {' '.join(vectors(cell, strips).values())}",
               'echo "@done"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # Run
 
-def read_traces(path):
-    """{name: [(ns, V), ...]} from a wrdata file with one time column and a header of vector names."""
+def read_traces(path, wanted_vectors):
+    """{name: [(ns, V), ...]} from a wrdata file with one time column and a header of vector names, the columns being
+    wanted_vectors ({name: vector}) in order."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"the run wrote no traces at {path}")
@@ -113,10 +120,10 @@ def read_traces(path):
     if not lines:
         raise WaveformError(f"{path} is empty")
     names = lines[0].split()
-    wanted = ["time", *VECTORS.values()]
+    wanted = ["time", *wanted_vectors.values()]
     if names != wanted:
         raise WaveformError(f"{path} has the columns {' '.join(names)}, not {' '.join(wanted)}")
-    traces = {name: [] for name in VECTORS}
+    traces = {name: [] for name in wanted_vectors}
     last = -math.inf
     for number, line in enumerate(lines[1:], 2):
         try:
@@ -129,19 +136,19 @@ def read_traces(path):
         if time <= last:
             raise WaveformError(f"{path} line {number}: time {time:g} ns does not follow {last:g} ns")
         last = time
-        for name, volts in zip(VECTORS, values[1:]):
+        for name, volts in zip(wanted_vectors, values[1:]):
             traces[name].append((time, volts))
     if len(lines) < 3:
         raise WaveformError(f"{path} holds fewer than two time points")
     return traces
 
 
-def run(corner, netlist, amplitude, start, duration, folder=None, ngspice="ngspice", timeout=600):
+def run(cell, corner, netlist, amplitude, start, duration, strips, folder=None, ngspice="ngspice", timeout=600):
     """Traces {name: [(ns, V), ...]} of one run of the deck, made in a fresh folder with one thread."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise WaveformError(f"netlist {netlist} is missing")
-    text = deck(corner, netlist, amplitude, start, duration)
+    text = deck(cell, corner, netlist, amplitude, start, duration, strips)
     folder = Path(folder or WORK / corner.name)
     log = folder / "ngspice.log"
     try:
@@ -155,15 +162,17 @@ def run(corner, netlist, amplitude, start, duration, folder=None, ngspice="ngspi
         raise WaveformError(f"ngspice exited with {code} (see {log})")
     if "@done" not in said.split():
         raise WaveformError(f"the run did not reach its end (see {log})")
-    return read_traces(folder / "traces.txt")
+    return read_traces(folder / "traces.txt", vectors(cell, strips))
 
 
 # Figures of a run
 
-def check(traces, vdd):
+def check(traces, vdd, strips):
     """Refuse a drawn trace that is missing, empty, out of time order or beyond 0 to VDD by more than the slack."""
     slack = RANGE_SLACK * vdd
-    for name in STRIPS:
+    if not strips:
+        raise WaveformError("no trace to draw")
+    for name in strips:
         points = traces.get(name)
         if not points or len(points) < 2:
             raise WaveformError(f"the trace {name} is missing or empty")
@@ -193,37 +202,50 @@ def crossings(points, volts, rising=True):
     return found
 
 
-def judge(traces, vdd):
-    """Z at the end of the first evaluation, highest Z and U and lowest F in the second, in V, and the delay from CLK
-    to P in that evaluation, in ns; fails unless the first evaluation
-    drives Z above 90% of VDD and the second keeps it below 10%."""
-    check(traces, vdd)
-    edges = crossings(traces["CLK"], vdd / 2)
-    falls = crossings(traces["CLK"], vdd / 2, rising=False)
+def judge(traces, vdd, strips, clock, output):
+    """{node: figures} of every drawn node but the clock over the second evaluation: lowest and highest level in V,
+    the time of the highest in ns, the highest in mV rounded up to 0.1 mV, and rise_ps and fall_ps, the delay from
+    CLK to the node's first crossing of half VDD in either direction, where it crosses. The output also has end, its
+    level at the end of the first evaluation. Fails unless the first evaluation drives the output above 90% of VDD
+    and the second keeps it below 10%."""
+    check(traces, vdd, strips)
+    if clock not in strips or output not in strips:
+        raise WaveformError(f"the drawn traces must hold {clock} and {output}")
+    edges = crossings(traces[clock], vdd / 2)
+    falls = crossings(traces[clock], vdd / 2, rising=False)
     if len(edges) != len(CLK_RISES) or len(falls) != len(CLK_RISES):
-        raise WaveformError(f"CLK rises {len(edges)} times and falls {len(falls)} times, not {len(CLK_RISES)}")
+        raise WaveformError(f"{clock} rises {len(edges)} times and falls {len(falls)} times, not {len(CLK_RISES)}")
     if not edges[0] < falls[0] < edges[1] < falls[1]:
-        raise WaveformError("the edges of CLK are out of order")
+        raise WaveformError(f"the edges of {clock} are out of order")
 
     # bound the second evaluation by the outer ends of its CLK ramps
     begin, end = edges[1] - CLK_RAMP / 2, falls[1] + CLK_RAMP / 2
-    second = [point for point in traces["Z"] if begin <= point[0] <= end]
-    window = [point for point in traces["U"] if begin <= point[0] <= end]
-    if not second or not window:
-        raise WaveformError("the traces do not cover the second evaluation")
-    found = {"z_end": level(traces["Z"], falls[0] - CLK_RAMP / 2), "z_second": max(volts for _, volts in second),
-             "f_second": min(volts for time, volts in traces["F"] if begin <= time <= end)}
-    found["u_peak_time"], found["u_peak"] = max(window, key=lambda point: (point[1], -point[0]))
+    found = {}
+    for name in strips:
+        if name == clock:
+            continue
+        window = [point for point in traces[name] if begin <= point[0] <= end]
+        if not window:
+            raise WaveformError("the traces do not cover the second evaluation")
+        figures = {}
+        figures["lowest_at"], figures["lowest"] = min(window, key=lambda point: (point[1], point[0]))
+        figures["highest_at"], figures["highest"] = max(window, key=lambda point: (point[1], -point[0]))
+        figures["highest_mv"] = math.ceil(figures["highest"] * 1e4) / 10
 
-    # P's first rise after the second CLK edge, for the window that the noise meets
-    rises = [time for time in crossings(traces["P"], vdd / 2) if time > edges[1]]
-    if not rises or rises[0] > falls[1]:
-        raise WaveformError("P does not rise in the second evaluation")
-    found["p_delay"] = rises[0] - edges[1]
-    if found["z_end"] < 0.9 * vdd:
-        raise WaveformError(f"Z is at {found['z_end']:.3g} V at the end of the first evaluation, below 90% of VDD")
-    if found["z_second"] > 0.1 * vdd:
-        raise WaveformError(f"Z reaches {found['z_second']:.3g} V in the second evaluation, above 10% of VDD")
+        # first crossing of half VDD after the second CLK edge, in either direction
+        for edge, rising in (("rise_ps", True), ("fall_ps", False)):
+            after = [time for time in crossings(traces[name], vdd / 2, rising) if time > edges[1]]
+            if after and after[0] <= falls[1]:
+                figures[edge] = (after[0] - edges[1]) * 1e3
+        found[name] = figures
+
+    found[output]["end"] = level(traces[output], falls[0] - CLK_RAMP / 2)
+    if found[output]["end"] < 0.9 * vdd:
+        raise WaveformError(f"{output} is at {found[output]['end']:.3g} V at the end of the first evaluation, below "
+                            "90% of VDD")
+    if found[output]["highest"] > 0.1 * vdd:
+        raise WaveformError(f"{output} reaches {found[output]['highest']:.3g} V in the second evaluation, above 10% "
+                            "of VDD")
     return found
 
 
@@ -264,16 +286,19 @@ def number(value):
     return "0" if text == "-0" else text
 
 
-def svg(traces, vdd, source="", generator=GENERATOR):
-    """A small SVG of the six strips on a common time axis in ns; the same traces always give the same bytes."""
-    check(traces, vdd)
+def svg(traces, vdd, strips, clock, source="", generator=GENERATOR):
+    """A small SVG of the strips, top to bottom, on a common time axis in ns, with a dashed line at each rising edge
+    of the clock; the same traces always give the same bytes."""
+    check(traces, vdd, strips)
+    if clock not in strips:
+        raise WaveformError(f"the drawn traces must hold {clock}")
     if "--" in source or "--" in generator:
         raise WaveformError("an XML comment cannot hold '--'")
-    begin = min(traces[name][0][0] for name in STRIPS)
-    end = max(traces[name][-1][0] for name in STRIPS)
+    begin = min(traces[name][0][0] for name in strips)
+    end = max(traces[name][-1][0] for name in strips)
     if not end > begin:
         raise WaveformError("the traces span no time")
-    bottom = TOP + len(STRIPS) * PITCH
+    bottom = TOP + len(strips) * PITCH
     height = bottom + AXIS
     plot = WIDTH - LEFT - RIGHT
 
@@ -287,7 +312,7 @@ def svg(traces, vdd, source="", generator=GENERATOR):
              f'<rect width="{WIDTH}" height="{height}" fill="white"/>']
 
     # draw each strip from 0 to VDD with its label
-    for row, name in enumerate(STRIPS):
+    for row, name in enumerate(strips):
         top = TOP + row * PITCH + MARGIN + 1
         low = top + STRIP
         lines += [f'<line x1="{LEFT}" y1="{low}" x2="{WIDTH - RIGHT}" y2="{low}" stroke="#bbb"/>',
@@ -302,7 +327,7 @@ def svg(traces, vdd, source="", generator=GENERATOR):
         lines.append(f'<polyline fill="none" stroke="#1f4e9e" stroke-width="1.2" points="{" ".join(drawn)}"/>')
 
     # mark each CLK rising edge across every strip
-    for edge in crossings(traces["CLK"], vdd / 2):
+    for edge in crossings(traces[clock], vdd / 2):
         x = number(x_of(edge))
         lines.append(f'<line x1="{x}" y1="{TOP}" x2="{x}" y2="{bottom}" stroke="#888" stroke-dasharray="4 3"/>')
 
@@ -324,19 +349,21 @@ def svg(traces, vdd, source="", generator=GENERATOR):
     return text
 
 
-def describe(corner, netlist, amplitude, start, duration):
+def describe(cell, corner, netlist, amplitude, start, duration):
     """The settings of a run, for the comment of its drawing."""
     path = Path(netlist).resolve()
     shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path.name
-    return (f"{shown} at {corner.name}, A0 alone, then noise of {amplitude:g} V on A0 to A7, "
-            f"{duration:g} ns wide at half height, starting {start:g} ns from CLK rising")
+    first, last = cell.data[0].name, cell.data[-1].name
+    return (f"{shown} at {corner.name}, {first} alone, then noise of {amplitude:g} V on {first} to {last}, "
+            f"{duration:g} ns wide at half height, starting {start:g} ns from {cell.clock} rising")
 
 
 # Command line
 
 def main(argv=None):
     arguments = argparse.ArgumentParser(prog="python -m char.waveform", description=__doc__)
-    arguments.add_argument("--netlist", default=str(NETLIST), help="extracted netlist of npg_or8_1")
+    arguments.add_argument("--cell", required=True, help="a domino gate with cells/NAME/sheet.toml")
+    arguments.add_argument("--netlist", help="extracted netlist, by default build/extracted/NAME.spice")
     arguments.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     arguments.add_argument("--amplitude", type=float, required=True, help="V of the noise pulse")
     arguments.add_argument("--start", type=float, required=True, help="ns from CLK rising to the noise's first 50%% crossing")
@@ -345,19 +372,30 @@ def main(argv=None):
     arguments.add_argument("--out", required=True, help="SVG file to write")
     options = arguments.parse_args(argv)
     corner = CORNERS[options.corner]
+    netlist = options.netlist or str(ROOT / "build" / "extracted" / f"{options.cell}.spice")
     try:
-        print(f"waveform: running {options.netlist} at {corner.name}")
-        traces = run(corner, options.netlist, options.amplitude, options.start, options.duration, options.work)
-        found = judge(traces, corner.vdd)
-        text = svg(traces, corner.vdd, describe(corner, options.netlist, options.amplitude, options.start,
-                                                options.duration), generator="char/waveform.py")
-    except WaveformError as error:
+        if not isinstance(CELLS.get(options.cell), Domino):
+            raise CellError(f"{options.cell} is no domino gate of cells/")
+        cell = CELLS[options.cell].check()
+        strips = prose.read(cell)["traces"]
+        print(f"waveform: running {netlist} at {corner.name}")
+        traces = run(cell, corner, netlist, options.amplitude, options.start, options.duration, strips, options.work)
+        found = judge(traces, corner.vdd, strips, cell.clock, cell.output.name)
+        text = svg(traces, corner.vdd, strips, cell.clock, describe(cell, corner, netlist, options.amplitude,
+                                                                    options.start, options.duration),
+                   generator="char/waveform.py")
+    except (WaveformError, CellError) as error:
         print(f"waveform: FAILED: {error}", file=sys.stderr)
         return 1
     Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     Path(options.out).write_text(text)
-    print(f"waveform: Z {found['z_end']:.3f} V at the end of the first evaluation, at most {found['z_second'] * 1000:.1f} mV "
-          f"in the second, U peaks at {found['u_peak']:.3f} V at {found['u_peak_time']:.3f} ns")
+    output = found[cell.output.name]
+    print(f"waveform: {cell.output.name} {output['end']:.3f} V at the end of the first evaluation, at most "
+          f"{output['highest'] * 1000:.1f} mV in the second")
+    for name, figures in found.items():
+        if name != cell.output.name:
+            print(f"waveform: {name} from {figures['lowest']:.3f} V to {figures['highest']:.3f} V in the second "
+                  f"evaluation, highest at {figures['highest_at']:.3f} ns")
     print(f"waveform: wrote {options.out} ({len(text.encode())} bytes)")
     return 0
 
