@@ -14,11 +14,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 # Modules, not names, are imported from char, so that char.domino_sheet can import this module in turn
-from char import datasheet, domino_sheet, kit_pair, liberty, ngspice  # noqa: E402
+from char import datasheet, domino_sheet, kit_pair, liberty, ngspice, reject  # noqa: E402
+from char.cells import CELLS, CellError, Domino  # noqa: E402
 from char.corners import CORNERS  # noqa: E402
 from char.liberty import LibertyError  # noqa: E402
 
-OWN_CELLS = ["npg_or8_1"]
+OWN_CELLS = ["npg_or8_1", "fk_or8_1"]
 SLEW = 0.08  # ns, as in the datasheet's tables
 LOADS = (0.005, 0.1)  # pF, a light load and the max_capacitance of Z
 PICK_CORNER, PICK_LOAD = "tt", LOADS[-1]
@@ -31,6 +32,7 @@ KIT_NETLIST = Path("spice", "sg13g2_stdcell.spice")
 PAGE = ROOT / "study" / "kit_comparison.md"
 WORK = ROOT / "build" / "study" / "kit_comparison"
 OWN_LIBS = [ROOT / "lib" / f"feedforward_domino_{corner}.lib" for corner in CORNERS]
+REJECT_FIGURES = ROOT / "build" / "reject"  # CORNER/NAME.reject.json of char/reject.py
 
 # First and second stage of each NOR and NAND family, the first stage in one drive strength
 FAMILIES = ((("nor4", "nor4"), "nand2"), (("nor2",) * 4, "nand4"), (("nor3", "nor3", "nor2"), "nand3"))
@@ -270,6 +272,56 @@ def read_reject(path, corners=tuple(CORNERS)):
     return float(margin), amplitudes
 
 
+def read_limits(names, folder, cells_folder, corners):
+    """{name: {corner: {duration ps: (stated mV, limit mV)}}} from each cell's reject.toml and the figures that
+    char/reject.py wrote under folder, read as the datasheet reads them."""
+    if {round(duration * 1e3) for duration in reject.DURATIONS} != set(DURATIONS):
+        raise StudyError(f"char/reject.py measures other durations than {', '.join(map(str, DURATIONS))} ps")
+    found = {}
+    for name in names:
+        cell = CELLS.get(name)
+        if not isinstance(cell, Domino):
+            raise StudyError(f"{name} is no domino gate of cells/")
+        try:
+            figures, _ = domino_sheet.read_noise(cell, folder, corners, cells_folder)
+        except (CellError, reject.RejectError) as error:
+            raise StudyError(str(error)) from None
+        found[name] = {corner: {round(duration * 1e3): (stated * 1e3, limit * 1e3)
+                                for duration, (stated, limit, _) in durations.items()}
+                       for corner, durations in figures.items()}
+    return found
+
+
+def leaders(values, highest=True):
+    """The names that share the highest value, or the least, in the order given."""
+    if not values:
+        raise StudyError("no figures to rank")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"{name} has no figure to rank ({value!r})")
+    best = max(values.values()) if highest else min(values.values())
+    return [name for name, value in values.items() if value == best]
+
+
+def leader_text(leading, names):
+    return "equal" if len(leading) == len(names) else datasheet.listing(leading)
+
+
+def ranking(what, word, points, names):
+    """One sentence that counts, over points (each the list of names that lead it), where each name leads alone."""
+    total = len(points)
+    alone = {name: sum(1 for leading in points if leading == [name]) for name in names}
+    tied = sum(1 for leading in points if len(leading) > 1)
+    for name, count in alone.items():
+        if count == total:
+            return f"The {what} is {word} for {name} at every corner and duration."
+    if tied == total:
+        return f"The {what} is the same for {datasheet.listing(names)} at every corner and duration."
+    parts = [f"for {name} at {count}" for name, count in alone.items() if count]
+    tail = f", and the same for {'both' if len(names) == 2 else 'more than one gate'} at {tied}" if tied else ""
+    return f"Of the {total} pairs of corner and duration, the {what} is {word} {datasheet.listing(parts)}{tail}."
+
+
 def check_curve(curve):
     if len(curve) < 3:
         raise StudyError(f"a transfer curve of {len(curve)} points")
@@ -470,19 +522,63 @@ def candidate_lines(comparison):
     return lines
 
 
-def noise_lines(comparison, rejects, static):
-    own, pick = comparison["own"], comparison["pick"]
+def side_lines(comparison, rejects, limits):
+    """The domino gates side by side: stated amplitude and measured limit at each corner and duration, and the
+    worst CLK-to-Z at the pick corner, each with the gate that leads it."""
+    own = list(comparison["own"])
+    word = "higher" if len(own) == 2 else "highest"
+    heads = ["corner", "noise"] + [f"{name}, {kind}" for name in own for kind in ("stated", "measured limit")]
+    heads += [f"{word} limit"]
+    rows, stated_points, limit_points = [], [], []
+    for corner in comparison["corners"]:
+        for duration in DURATIONS:
+            stated = {name: round(limits[name][corner][duration][0]) for name in own}
+            measured = {name: round(limits[name][corner][duration][1], 1) for name in own}
+            stated_points.append(leaders(stated))
+            limit_points.append(leaders(measured))
+            rows.append([corner, f"{duration} ps"]
+                        + [text for name in own for text in (f"{stated[name]:.0f} mV", f"{measured[name]:.1f} mV")]
+                        + [leader_text(limit_points[-1], own)])
+    loads = sorted({CELLS[name].loads[0] for name in own})
+    load = f"{loads[0] * 1e3:g} fF" if len(loads) == 1 else "the smallest load of the gate's tables"
+    lines = ["### The domino gates side by side", "",
+             "The stated amplitude is that of the gate's reject.toml, and the measured limit is the highest amplitude "
+             f"that char/reject.py found to keep Z below {REJECT_LEVEL * 100:g}% of VDD at every start, on the "
+             f"gate's extracted netlist, with a {reject.CLK_RAMP * 0.6 * 1e3:g} ps CLK slew and {load} on Z.", ""]
+    lines += datasheet.table_lines(heads, rows) + [""]
+    margins = {rejects[name][0] for name in own}
+    if len(own) > 1 and len(margins) == 1:
+        lines.append(f"The reject.toml of each gate gives a margin of {margins.pop():g} mV.")
+    else:
+        lines.append(" ".join(f"The reject.toml of {name} gives a margin of {rejects[name][0]:g} mV." for name in own))
+    lines += ["", ranking("measured limit", word, limit_points, own) + " "
+              + ranking("stated amplitude", word, stated_points, own), ""]
+
+    # the worst CLK-to-Z, the slowest input high alone into the max_capacitance of Z
+    delays = {name: round(comparison["own"][name][PICK_CORNER]["delay", PICK_LOAD] * 1e3, 1) for name in own}
+    lines += datasheet.table_lines(["figure"] + own, [[f"CLK to Z at {PICK_CORNER}, {PICK_LOAD * 1000:g} fF"]
+                                                      + [f"{delays[name]:.1f} ps" for name in own]]) + [""]
+    fastest_names = leaders(delays, highest=False)
+    sentence = (f"The worst CLK-to-Z delay at {PICK_CORNER} is that of the slowest input high alone into "
+                f"{PICK_LOAD * 1000:g} fF, as in the delay table above. ")
+    if len(fastest_names) == len(own):
+        sentence += f"It is the same for {datasheet.listing(own)}."
+    else:
+        best = delays[fastest_names[0]]
+        gaps = [f"{name} by {delays[name] - best:.1f} ps ({(delays[name] - best) / delays[name]:.1%})"
+                for name in own if name not in fastest_names]
+        sentence += (f"{datasheet.listing(fastest_names)} {'is' if len(fastest_names) == 1 else 'are'} faster than "
+                     f"{datasheet.listing(gaps)}.")
+    return lines + [sentence]
+
+
+def noise_lines(comparison, rejects, static, limits):
+    pick = comparison["pick"]
     lines = [f"The reject row of the specification requires that a noise pulse of the stated amplitude on all inputs "
              f"tied, {' or '.join(f'{duration} ps' for duration in DURATIONS)} long, keeps Z below "
-             f"{REJECT_LEVEL * 100:g}% of VDD for every start time. The stated amplitudes are:", ""]
-    rows = []
-    for corner in comparison["corners"]:
-        rows.append([corner] + [f"{rejects[name][1][corner][duration]:.0f} mV" for name in own for duration in DURATIONS])
-    heads = ["corner"] + [f"{name}, {duration} ps" for name in own for duration in DURATIONS]
-    lines += datasheet.table_lines(heads, rows) + [""]
-    lines.append(" ".join(f"The amplitudes of {name} are those stated in its reject.toml, which gives a margin of "
-                          f"{rejects[name][0]:g} mV." for name in own))
-    lines += ["", "The static gates have no pulse row. Their DC margin below comes from one transfer curve each, with "
+             f"{REJECT_LEVEL * 100:g}% of VDD for every start time.", ""]
+    lines += side_lines(comparison, rejects, limits) + ["", "### The static gates", ""]
+    lines += ["The static gates have no pulse row. Their DC margin below comes from one transfer curve each, with "
               f"all eight inputs tied to one level that is swept from 0 V to VDD in {SWEEP_STEP * 1000:g} mV steps. "
               "V_OL is X with every input at 0 V, V_IL is the lowest input level at which the slope of X reaches +1, "
               f"and NM_L = V_IL - V_OL. The last column is the input level at which X reaches "
@@ -507,7 +603,7 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def source_lines(comparison, cells_folder):
+def source_lines(comparison, cells_folder, reject_folder):
     own, sources = comparison["own"], comparison["sources"]
     rows = []
     for corner in comparison["corners"]:
@@ -520,11 +616,14 @@ def source_lines(comparison, cells_folder):
                  "of its corner above. It wrote and ran one "
                  f"ngspice DC sweep for each corner, with the models above and the kit's {KIT_NETLIST.name}, for the "
                  f"noise margins of the static gates, and read the stated amplitudes from "
-                 + datasheet.listing(shown(Path(cells_folder, name, "reject.toml")) for name in own) + ".")
+                 + datasheet.listing(shown(Path(cells_folder, name, "reject.toml")) for name in own)
+                 + " and the measured limits from "
+                 + datasheet.listing(shown(Path(reject_folder, "CORNER", f"{name}.reject.json")) for name in own)
+                 + ", which char/reject.py wrote for each corner.")
     return lines
 
 
-def page(comparison, rejects, static, cells_folder):
+def page(comparison, rejects, static, limits, cells_folder, reject_folder):
     own = list(comparison["own"])
     pick = comparison["pick"]
     lines = [f"# {', '.join(own)} against the kit's static OR8", "",
@@ -536,8 +635,9 @@ def page(comparison, rejects, static, cells_folder):
              f"and {pick.name}, the fastest of the NOR and NAND gates below. Every input has a slew of "
              f"{SLEW * 1000:g} ps.", "",
              "## Delay and cost", "",
-             f"The delay of {datasheet.listing(own)} is CLK to Z (cell_rise of the CLK arc), a table entry of its "
-             "Liberty. The delay of a static gate is its slowest path from a rising input to a rising X, read from "
+             f"The delay of {datasheet.listing(own)} is CLK to Z (cell_rise of the CLK arc), a table entry of "
+             f"{'its' if len(own) == 1 else 'their'} Liberty. The delay of a static gate is its slowest path from a "
+             "rising input to a rising X, read from "
              "the kit's tables by bilinear interpolation. Its first stage drives the input capacitance of the second "
              "stage, and hands its output transition on as the second stage's input slew. Only rising outputs are "
              "compared, because Z rises in evaluation, and the falling paths of the static gates are not in the "
@@ -545,8 +645,8 @@ def page(comparison, rejects, static, cells_folder):
              f"internal energy of one CLK rise and fall for {datasheet.listing(own)}, and of one rising and one falling input along the slowest path for "
              f"a static gate, at {LOADS[0] * 1000:g} fF and without the energy that charges the load.", ""]
     lines += comparison_lines(comparison) + [""]
-    lines += [f"Note that {datasheet.listing(own)} draws its CLK energy in every cycle, evaluating or not, while a "
-              "static gate draws energy only when an input moves.", "",
+    lines += [f"Note that {datasheet.listing(own)} {'draws its' if len(own) == 1 else 'draw their'} CLK energy in "
+              "every cycle, evaluating or not, while a static gate draws energy only when an input moves.", "",
               "## NOR and NAND candidates", "",
               "Each candidate is a first stage of NOR cells, all of one drive strength, into one NAND cell, with "
               "first-stage cell k on input k of the NAND in pin order. The candidates are these gates in every drive "
@@ -557,18 +657,20 @@ def page(comparison, rejects, static, cells_folder):
               "max_capacitance of Z) is picked, and a tie goes to the smaller area.", ""]
     lines += candidate_lines(comparison) + [""]
     lines += ["## Noise", ""]
-    lines += noise_lines(comparison, rejects, static) + [""]
+    lines += noise_lines(comparison, rejects, static, limits) + [""]
     lines += ["## Sources", ""]
-    lines += source_lines(comparison, cells_folder)
+    lines += source_lines(comparison, cells_folder, reject_folder)
     return "\n".join(lines) + "\n"
 
 
 # Command
 
-def build(libs, cells_folder, work, cells=OWN_CELLS):
-    """The text of the page from the given Liberty files and reject files, and the kit under PDK_ROOT."""
+def build(libs, cells_folder, work, cells=OWN_CELLS, reject_folder=REJECT_FIGURES):
+    """The text of the page from the given Liberty files, reject files and noise figures, and the kit under
+    PDK_ROOT."""
     pdk_root = kit_root()
     rejects = {name: read_reject(Path(cells_folder, name, "reject.toml")) for name in cells}
+    limits = read_limits(cells, reject_folder, cells_folder, list(CORNERS))
     own_files = datasheet.own_libraries(libs)
     missing = [corner for corner in CORNERS if corner not in own_files]
     if missing:
@@ -576,18 +678,19 @@ def build(libs, cells_folder, work, cells=OWN_CELLS):
     kit_files = datasheet.kit_libraries(pdk_root, own_files)
     comparison = compare(own_files, kit_files, cells)
     static = noise(comparison, work)
-    return page(comparison, rejects, static, cells_folder)
+    return page(comparison, rejects, static, limits, cells_folder, reject_folder)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python study/kit_comparison.py")
     parser.add_argument("--libs", nargs="+", default=[str(path) for path in OWN_LIBS], help="Liberty of every corner")
     parser.add_argument("--cells", default=str(ROOT / "cells"), help="the folder that holds NAME/reject.toml")
+    parser.add_argument("--reject", default=str(REJECT_FIGURES), help="folder of CORNER/NAME.reject.json")
     parser.add_argument("--work", default=str(WORK), help="run folder of the ngspice sweeps")
     parser.add_argument("--out", default=str(PAGE))
     options = parser.parse_args(argv)
     try:
-        text = build(options.libs, options.cells, options.work)
+        text = build(options.libs, options.cells, options.work, reject_folder=options.reject)
     except (StudyError, LibertyError, ngspice.SimulationError, OSError) as error:
         print(f"kit_comparison: FAILED: {error}", file=sys.stderr)
         return 1

@@ -23,11 +23,24 @@ ff = { 300 = 700, 500 = 650 }
 """
 
 
-def reject_file(folder, text=REJECT):
-    path = Path(folder, "npg_or8_1", "reject.toml")
+LIMITS = '{"300": {"limit_mv": 742.4, "worst_start_ps": -175.0}, "500": {"limit_mv": 681.0, "worst_start_ps": 25.0}}'
+
+
+def reject_file(folder, text=REJECT, name="npg_or8_1"):
+    path = Path(folder, name, "reject.toml")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def limit_files(folder, texts=None):
+    """A folder of CORNER/NAME.reject.json for both own cells, as char/reject.py writes them."""
+    for corner in ("tt", "ss", "ff"):
+        for name in kit_comparison.OWN_CELLS:
+            path = Path(folder, corner, f"{name}.reject.json")
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text((texts or {}).get((corner, name), LIMITS))
+    return Path(folder)
 
 
 def kit_library(corner="tt"):
@@ -145,17 +158,146 @@ def test_a_missing_reject_file_fails(tmp_path):
     assert not (tmp_path / "page.md").exists()
 
 
+# Measured limits, as the datasheet reads them
+
+def test_the_limits_pair_each_stated_amplitude_with_its_measurement(tmp_path):
+    for name in kit_comparison.OWN_CELLS:
+        reject_file(tmp_path, name=name)
+    found = kit_comparison.read_limits(kit_comparison.OWN_CELLS, limit_files(tmp_path / "reject"), tmp_path,
+                                       ["tt", "ss", "ff"])
+    assert list(found) == ["npg_or8_1", "fk_or8_1"]
+    assert found["fk_or8_1"]["ss"][300] == (pytest.approx(700), pytest.approx(742.4))
+    assert found["npg_or8_1"]["ff"][500] == (pytest.approx(650), pytest.approx(681.0))
+
+
+@pytest.mark.parametrize("texts, words", [
+    ({("ss", "fk_or8_1"): None}, "missing"),
+    ({("tt", "npg_or8_1"): "{"}, "cannot read"),
+    ({("ff", "fk_or8_1"): LIMITS.replace('"500"', '"400"')}, "cannot read"),
+    ({("tt", "fk_or8_1"): LIMITS.replace("742.4", '"high"')}, "cannot read"),
+    ({("tt", "fk_or8_1"): LIMITS.replace("742.4", "-1")}, "no limit"),
+])
+def test_missing_or_garbled_limits_fail(tmp_path, texts, words):
+    for name in kit_comparison.OWN_CELLS:
+        reject_file(tmp_path, name=name)
+    folder = limit_files(tmp_path / "reject", {key: text for key, text in texts.items() if text is not None})
+    for (corner, name), text in texts.items():
+        if text is None:
+            Path(folder, corner, f"{name}.reject.json").unlink()
+    with pytest.raises(StudyError, match=words):
+        kit_comparison.read_limits(kit_comparison.OWN_CELLS, folder, tmp_path, ["tt", "ss", "ff"])
+
+
+def test_limits_without_a_reject_file_or_of_a_cell_that_is_no_domino_gate_fail(tmp_path):
+    reject_file(tmp_path)
+    folder = limit_files(tmp_path / "reject")
+    with pytest.raises(StudyError, match="fk_or8_1/reject.toml is missing"):
+        kit_comparison.read_limits(kit_comparison.OWN_CELLS, folder, tmp_path, ["tt"])
+    with pytest.raises(StudyError, match="no domino gate"):
+        kit_comparison.read_limits(["npg_dly_1"], folder, tmp_path, ["tt"])
+
+
+def test_the_page_fails_without_the_measured_limits(tmp_path):
+    for name in kit_comparison.OWN_CELLS:
+        reject_file(tmp_path, name=name)
+    assert kit_comparison.main(["--cells", str(tmp_path), "--reject", str(tmp_path / "none"),
+                                "--work", str(tmp_path / "work"), "--out", str(tmp_path / "page.md")]) == 1
+    assert not (tmp_path / "page.md").exists()
+
+
+# Ranking the domino gates
+
+@pytest.mark.parametrize("values, highest, leading", [
+    ({"npg": 642.4, "fk": 701.3}, True, ["fk"]),
+    ({"npg": 701.3, "fk": 642.4}, True, ["npg"]),
+    ({"npg": 398.3, "fk": 402.0}, False, ["npg"]),
+    ({"npg": 402.0, "fk": 398.3}, False, ["fk"]),
+    ({"npg": 610, "fk": 610}, True, ["npg", "fk"]),
+    ({"npg": 610, "fk": 610, "other": 600}, True, ["npg", "fk"]),
+])
+def test_the_leader_is_found_in_either_order(values, highest, leading):
+    assert kit_comparison.leaders(values, highest) == leading
+
+
+@pytest.mark.parametrize("values", [{}, {"npg": 610, "fk": math.nan}, {"npg": "610", "fk": 600}, {"npg": True}])
+def test_ranking_without_figures_fails(values):
+    with pytest.raises(StudyError):
+        kit_comparison.leaders(values)
+
+
+@pytest.mark.parametrize("points, sentence", [
+    ([["fk"]] * 6, "The measured limit is higher for fk at every corner and duration."),
+    ([["npg"]] * 4 + [["fk"]] * 2, "Of the 6 pairs of corner and duration, the measured limit is higher for npg at 4 "
+                                   "and for fk at 2."),
+    ([["fk"]] * 5 + [["npg", "fk"]], "Of the 6 pairs of corner and duration, the measured limit is higher for fk at 5, "
+                                     "and the same for both at 1."),
+    ([["npg", "fk"]] * 6, "The measured limit is the same for npg and fk at every corner and duration."),
+])
+def test_the_ranking_sentence_counts_the_leads(points, sentence):
+    assert kit_comparison.ranking("measured limit", "higher", points, ["npg", "fk"]) == sentence
+
+
+def test_the_ranking_of_three_gates_counts_the_ties():
+    points = [["a"], ["a", "b"], ["b", "c"]]
+    assert kit_comparison.ranking("measured limit", "highest", points, ["a", "b", "c"]) == (
+        "Of the 3 pairs of corner and duration, the measured limit is highest for a at 1, and the same for more than "
+        "one gate at 2.")
+
+
+def side_by_side(npg_limit=642.4, fk_limit=701.3, npg_delay=0.3983, fk_delay=0.4012, fk_margin=30.0):
+    """The side-by-side section of made-up figures: fk_or8_1 states 40 mV more than npg_or8_1 everywhere."""
+    limits = {name: {corner: {duration: (stated, limit) for duration in (300, 500)} for corner in ("tt", "ss", "ff")}
+              for name, stated, limit in (("npg_or8_1", 610, npg_limit), ("fk_or8_1", 650, fk_limit))}
+    own = {name: {"tt": {("delay", 0.1): delay}} for name, delay in (("npg_or8_1", npg_delay), ("fk_or8_1", fk_delay))}
+    comparison = {"own": own, "corners": ["tt", "ss", "ff"]}
+    rejects = {"npg_or8_1": (30.0, {}), "fk_or8_1": (fk_margin, {})}
+    return kit_comparison.side_lines(comparison, rejects, limits)
+
+
+@pytest.mark.parametrize("npg_limit, fk_limit, leader", [(642.4, 701.3, "fk_or8_1"), (701.3, 642.4, "npg_or8_1"),
+                                                         (642.4, 642.4, "equal")])
+def test_the_side_by_side_table_names_the_higher_limit_in_either_order(npg_limit, fk_limit, leader):
+    lines = side_by_side(npg_limit, fk_limit)
+    print("\n".join(lines))
+    rows = [line for line in lines if line.startswith("| tt | 300 ps")]
+    assert rows == [f"| tt | 300 ps | 610 mV | {npg_limit:.1f} mV | 650 mV | {fk_limit:.1f} mV | {leader} |"]
+    assert "The stated amplitude is higher for fk_or8_1 at every corner and duration." in "\n".join(lines)
+
+
+@pytest.mark.parametrize("fk_margin, sentence", [
+    (30.0, "The reject.toml of each gate gives a margin of 30 mV."),
+    (40.0, "The reject.toml of npg_or8_1 gives a margin of 30 mV. "
+           "The reject.toml of fk_or8_1 gives a margin of 40 mV."),
+])
+def test_the_margins_are_given_once_when_they_are_equal(fk_margin, sentence):
+    assert sentence in side_by_side(fk_margin=fk_margin)
+
+
+@pytest.mark.parametrize("npg_delay, fk_delay, sentence", [
+    (0.3983, 0.4012, "npg_or8_1 is faster than fk_or8_1 by 2.9 ps (0.7%)."),
+    (0.4012, 0.3983, "fk_or8_1 is faster than npg_or8_1 by 2.9 ps (0.7%)."),
+    (0.4012, 0.4012, "It is the same for npg_or8_1 and fk_or8_1."),
+])
+def test_the_faster_gate_at_tt_is_named_in_either_order(npg_delay, fk_delay, sentence):
+    lines = side_by_side(npg_delay=npg_delay, fk_delay=fk_delay)
+    assert lines[-1].endswith(sentence)
+    assert f"| CLK to Z at tt, 100 fF | {npg_delay * 1e3:.1f} ps | {fk_delay * 1e3:.1f} ps |" in lines
+
+
 # Liberty
 
 def test_a_garbled_or_partial_own_liberty_fails(tmp_path):
-    reject_file(tmp_path)
+    for name in kit_comparison.OWN_CELLS:
+        reject_file(tmp_path, name=name)
+    figures = limit_files(tmp_path / "reject")
     text = (ROOT / "lib" / "feedforward_domino_tt.lib").read_text()
     garbled = tmp_path / "feedforward_domino_tt.lib"
     garbled.write_text(text[:len(text) // 2])
     with pytest.raises(LibertyError):
-        kit_comparison.build([garbled], tmp_path, tmp_path / "work")
+        kit_comparison.build([garbled], tmp_path, tmp_path / "work", reject_folder=figures)
     with pytest.raises(StudyError, match="ss, ff"):
-        kit_comparison.build([ROOT / "lib" / "feedforward_domino_tt.lib"], tmp_path, tmp_path / "work")
+        kit_comparison.build([ROOT / "lib" / "feedforward_domino_tt.lib"], tmp_path, tmp_path / "work",
+                             reject_folder=figures)
 
 
 def test_a_cell_without_its_clock_arc_fails():
@@ -272,8 +414,10 @@ def test_the_committed_page_is_a_fresh_regeneration(tmp_path):
 
 
 def test_the_datasheet_table_has_a_column_for_each_gate():
+    """The datasheet of npg_or8_1 asks for its own column only."""
     own_files = datasheet.own_libraries(kit_comparison.OWN_LIBS)
-    comparison = kit_comparison.compare(own_files, datasheet.kit_libraries(os.environ["PDK_ROOT"], own_files))
+    comparison = kit_comparison.compare(own_files, datasheet.kit_libraries(os.environ["PDK_ROOT"], own_files),
+                                        ["npg_or8_1"])
     lines = kit_comparison.comparison_lines(comparison)
     assert lines[0].count("|") == 6 and "npg_or8_1, CLK to Z" in lines[0]
     assert all(line.count("|") == 5 for line in lines[lines.index("") + 1:])
