@@ -1,7 +1,7 @@
 # feedforward-domino build
 
-CELLS := npg_dly_1 npg_or8_1
-DOMINO := npg_or8_1
+CELLS := npg_dly_1 npg_or8_1 fk_or8_1
+DOMINO := npg_or8_1 fk_or8_1
 CORNERS := tt ss ff
 CONFIG := signoff/feedforward-domino.toml
 PYTHON := .venv/bin/python
@@ -14,6 +14,7 @@ export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
 GDS := $(CELLS:%=build/gds/%.gds)
+DESCRIPTIONS := $(wildcard char/*.py cells/*/cell.py)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/feedforward_domino_$(corner).lib)
@@ -48,24 +49,25 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice $(CONFIG)
 	signoff extract $(CONFIG) $*
 
 # Characterisation, all cells and corners in one pool of jobs
-$(LIBS) &: $(EXTRACTED) $(LEF) $(wildcard char/*.py) | $(PYTHON)
+$(LIBS) &: $(EXTRACTED) $(LEF) $(DESCRIPTIONS) | $(PYTHON)
 	$(PYTHON) -m char.characterise --cells $(CELLS) --corners $(CORNERS) \
 	  --netlists build/extracted --lef build/lef --work build/char --out build/lib
 
 # Noise limits of the domino gates, for their datasheets
-$(REJECT) &: $(DOMINO:%=build/extracted/%.spice) char/reject.py char/cells.py char/corners.py char/ngspice.py | $(PYTHON)
+$(REJECT) &: $(DOMINO:%=build/extracted/%.spice) $(DOMINO:%=cells/%/cell.py) char/reject.py char/cells.py char/corners.py \
+  char/ngspice.py | $(PYTHON)
 	$(PYTHON) -m char.reject --cells $(DOMINO) --corners $(CORNERS) \
 	  --netlists build/extracted --work build/reject-work --out build/reject
 
-build/verilog/%.v: build/lib/tt/feedforward_domino_tt.lib $(wildcard char/*.py) | $(PYTHON)
+build/verilog/%.v: build/lib/tt/feedforward_domino_tt.lib $(DESCRIPTIONS) | $(PYTHON)
 	$(PYTHON) -m char.verilog --cells $* --lib $< --out build/verilog
 
-build/datasheet/%.md: $(LIBS) $(LEF) $(wildcard char/*.py) | $(PYTHON)
+build/datasheet/%.md: $(LIBS) $(LEF) $(DESCRIPTIONS) | $(PYTHON)
 	$(PYTHON) -m char.datasheet --cell $* --libs $(LIBS) --lef build/lef/$*.lef --out $@
 
 # A domino datasheet also draws one evaluation, build/datasheet/NAME.svg
 $(DOMINO:%=build/datasheet/%.md): build/datasheet/%.md: $(LIBS) $(LEF) $(REJECT) build/extracted/%.spice cells/%/sizing.md \
-  cells/%/reject.toml study/kit_comparison.py $(wildcard char/*.py) | $(PYTHON)
+  cells/%/reject.toml cells/%/sheet.toml study/kit_comparison.py $(DESCRIPTIONS) | $(PYTHON)
 	$(PYTHON) -m char.domino_sheet --cell $* --libs $(LIBS) --lef build/lef/$*.lef --sizing cells/$*/sizing.md \
 	  --reject build/reject --netlist build/extracted/$*.spice --out $@
 
@@ -100,7 +102,7 @@ views: cells
 	$(foreach cell,$(DOMINO),cp build/datasheet/$(cell).svg cells/$(cell)/;)
 
 # Comparison with the kit, from the committed Liberty and the stated reject amplitudes
-study: | $(PYTHON)
+study: $(REJECT) | $(PYTHON)
 	$(PYTHON) study/kit_comparison.py
 
 # Tests: own unit tests, then the whole sign-off
