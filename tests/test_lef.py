@@ -106,3 +106,8 @@ def test_npg_dly_1_generator_directions():
 def test_npg_or8_1_generator_directions():
     pins = generator_pins(os.path.join(ROOT, "cells", "npg_or8_1", "npg_or8_1.py"))
     assert pins == {**{f"A{index}": "input" for index in range(8)}, "CLK": "input", "Z": "output"}
+
+
+def test_fk_or8_1_generator_directions():
+    pins = generator_pins(os.path.join(ROOT, "cells", "fk_or8_1", "fk_or8_1.py"))
+    assert pins == {**{f"A{index}": "input" for index in range(8)}, "CLK": "input", "Z": "output"}
