@@ -165,7 +165,8 @@ def find_limit(sweep, order, vdd, duration, resolution=RESOLUTION, candidates=CA
 
     sweep(amplitude, starts, stop_on_fail) returns {start: highest Z}. The starts are ranked by their Z in a full
     sweep at half VDD, the bisection tries only the leading candidates, and each amplitude taken as the limit is
-    swept again over every start. A start that fails there joins the candidates and the bisection goes on below it."""
+    swept again over every start. Where that sweep fails, the starts are ranked again by their Z in it, which is
+    closer to the limit than half VDD, and the bisection goes on below it."""
     order = check_starts(order, duration)
     count = 0
 
@@ -214,10 +215,10 @@ def find_limit(sweep, order, vdd, duration, resolution=RESOLUTION, candidates=CA
                 if failing(values):
                     raise RejectError("Z rose with no noise on the inputs")
             break
-        values = run(low, rank, True)
+        values = run(low, rank, False)
         if not failing(values):
             break
-        promote(failing(values)[0])
+        rank = sorted(order, key=lambda start: (-values[start], start))
         high, low = low, verified
 
     # pick the worst start among those that fail just above the limit

@@ -1,5 +1,6 @@
 """Noise rejection search, sweep records and stated amplitudes"""
 
+import math
 import pytest
 
 from benches import reject as bench
@@ -224,3 +225,30 @@ def test_a_missing_or_garbled_statement_fails(tmp_path, content, corner, words):
         path.write_text(content)
     with pytest.raises(RejectError, match=words):
         reject.stated(path, corner)
+
+
+def graded_gate(thresholds, calls):
+    """A sweep whose Z rises steadily as the amplitude nears the threshold of the start, as in a keeper gate, and
+    flips to VDD above it."""
+    def sweep(amplitude, tried, stop_on_fail):
+        calls.append(amplitude)
+        found = {}
+        for start in tried:
+            gap = thresholds[start] - amplitude
+            found[start] = VDD if gap < 0 else 0.1 * VDD * math.exp(-gap / 0.01)
+            if stop_on_fail and found[start] >= reject.LOW * VDD:
+                break
+        return found
+    return sweep
+
+
+def test_many_nearly_equal_starts_are_ranked_again_near_the_limit():
+    # every start breaks within 30 mV of the others, and the order at half VDD says nothing about it
+    order = sorted(STARTS, key=lambda start: (round(start * 1e3) * 37) % 101)
+    thresholds = {start: 0.62 - 0.0004 * rank for rank, start in enumerate(order)}
+    calls = []
+    found = reject.find_limit(graded_gate(thresholds, calls), STARTS, VDD, 0.3)
+    worst = min(thresholds, key=thresholds.get)
+    print(f"{len(calls)} sweeps, limit {found['limit'] * 1e3:.2f} mV, worst start {found['worst_start']:g} ns")
+    assert found["worst_start"] == worst and found["limit"] <= thresholds[worst] < found["failing"]
+    assert len(calls) <= 30
