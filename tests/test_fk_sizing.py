@@ -29,6 +29,12 @@ def test_only_the_keeper_changes_and_its_diffusion_scales():
     assert float(words["ad"]) == pytest.approx(0.095e-12) and float(words["ps"]) == pytest.approx(0.38e-6)
 
 
+def test_the_keeper_is_found_with_source_and_drain_either_way_round():
+    turned = KEEPER.replace("X7 g k VDD", "X7 VDD k g")
+    assert sizing.keeper_line(f"{OTHER}\n{turned}\n")[0] == 1
+    assert "w=0.6u" in sizing.with_keeper(turned, 0.6, 0.2)
+
+
 @pytest.mark.parametrize("text", [f"* cell\n{OTHER}\n", f"* cell\n{KEEPER}\n{KEEPER.replace('X7', 'X9')}\n"],
                          ids=["none", "two"])
 def test_a_netlist_without_exactly_one_keeper_fails(text):
@@ -56,8 +62,20 @@ def test_the_slowest_delay_and_lowest_level_are_read_in_either_order(order):
     assert sizing.read_figures(run_text(delays, levels)) == (390.5, 91.5)
 
 
+def test_a_keeper_that_wins_gives_no_delay_and_its_level():
+    text = ("Error: measure  clk_to_z  trig(TARG) : out of interval\n meas tran clk_to_z trig v(clk) val=5.4e-01 rise=2 "
+            "targ v(z) val=5.4e-01 rise=2 failed!\n" + run_text([24541.8] * 9, [99.0] * 8 + [5.9]))
+    assert sizing.read_figures(text) == (float("inf"), 5.9)
+
+
+def test_a_missed_delay_with_every_level_high_fails():
+    text = "Error: measure  clk_to_z  trig(TARG) : out of interval\n" + run_text([380.0] * 9, [90.0] * 9)
+    with pytest.raises(sizing.SizingError):
+        sizing.read_figures(text)
+
+
 @pytest.mark.parametrize("text", [run_text([380.0] * 8, [99.0] * 8), run_text([380.0] * 9, [99.0] * 9).replace(
-    "delay_ps = 380.0", "delay_ps = nan", 1), "Error: measure clk_to_z trig out of interval\n" + run_text(
+    "delay_ps = 380.0", "delay_ps = nan", 1), "Error: no such vector clk_to_z\n" + run_text(
     [380.0] * 9, [99.0] * 9), ""], ids=["short", "not_a_number", "error", "empty"])
 def test_a_short_garbled_or_failing_run_fails(text):
     with pytest.raises(sizing.SizingError):
@@ -97,3 +115,12 @@ def test_a_gap_just_past_three_percent_is_not_equal_delay():
 def test_a_sweep_with_nothing_to_choose_fails(points, target):
     with pytest.raises(sizing.SizingError):
         sizing.choose(points, target)
+
+
+@pytest.mark.parametrize("equal", [True, False])
+def test_the_page_marks_the_choice_and_the_failing_keepers(equal):
+    points = [point(0.6, 0.13, 388.0), point(1.2, 0.13, float("inf"), levels=(5.9, 5.9, 99.0))]
+    page = sizing.text(points, 386.0, points[0], equal, "build/extracted/fk_or8_1.spice")
+    assert "| 0.60 / 0.13 (chosen) | 388.0 ps | 600.0 ps | 250.0 ps | +0.5% |" in page
+    assert "| 1.20 / 0.13 | fails | fails | 250.0 ps | - |" in page
+    assert ("within the 3%" in page) is equal and ("No keeper of the sweep reached equal delay" in page) is not equal

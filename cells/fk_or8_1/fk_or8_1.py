@@ -8,9 +8,9 @@ from layout.template import CONTACT, RowCell, TemplateError
 
 SITES = 15
 
-# Keeper size in nm, to be settled by the keeper sweep on the extracted cell
-KEEPER_W = 1000
-KEEPER_L = 300
+# Keeper size in nm, chosen by the keeper sweep on the extracted cell (cells/fk_or8_1/sizing.md)
+KEEPER_W = 1200
+KEEPER_L = 450
 
 # The keeper grows down from a fixed top and right from a fixed drain column, so a new
 # size moves nothing else. These are the limits that the wiring around it allows.

@@ -17,7 +17,7 @@ MA6 G A6 FOOT VSS sg13_lv_nmos w=0.80u l=0.13u
 MA7 G A7 FOOT VSS sg13_lv_nmos w=0.80u l=0.13u
 
 * feedback keeper and its inverter
-MK G K VDD VDD sg13_lv_pmos w=1.00u l=0.30u
+MK G K VDD VDD sg13_lv_pmos w=1.20u l=0.45u
 MKN K G VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 MKP K G VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 

@@ -20,6 +20,7 @@ TOLERANCE = 0.03  # of the delay of npg_or8_1, the widest gap that counts as equ
 LEVEL = 90.0  # % of VDD that Z must hold at the end of every evaluation
 CYCLES = 9  # evaluations of the evaluate benches, eight single inputs and all eight
 FIGURE = re.compile(r"^(delay_ps|z_end_pct|worst_delay_ps|input_fall_mv) = (\S+)$")
+MISSED = re.compile(r"^(Error: measure\s+clk_to_z\s+trig\(TARG\)\s*:\s*out of interval|meas tran clk_to_z trig .* failed!)$")
 OUT = Path(__file__).resolve().parent / "sizing.md"
 
 
@@ -41,12 +42,14 @@ class Point:
 # Netlists
 
 def keeper_line(text):
-    """Index and words of the one PMOS with drain G, gate K and source VDD in a netlist."""
+    """Index and words of the one PMOS gated by K between G and VDD in a netlist, either way round."""
     found = []
     for index, line in enumerate(text.splitlines()):
         words = line.split()
-        if len(words) >= 6 and words[0][0] in "XxMm" and [word.upper() for word in words[1:4]] == ["G", "K", "VDD"] \
-                and words[5].lower() == "sg13_lv_pmos":
+        if len(words) < 6 or words[0][0] not in "XxMm" or words[5].lower() != "sg13_lv_pmos":
+            continue
+        drain, gate, source = (word.upper() for word in words[1:4])
+        if gate == "K" and {drain, source} == {"G", "VDD"}:
             found.append((index, words))
     if len(found) != 1:
         raise SizingError(f"the netlist has {len(found)} keepers (PMOS from G to VDD gated by K), not one")
@@ -104,9 +107,13 @@ def deck(corner, netlist, bench):
 
 def read_figures(text):
     """(worst delay in ps, lowest Z at the end of an evaluation in % of VDD) of one evaluate run; every cycle must
-    print its figures."""
+    print its figures. A keeper that wins against an input leaves Z low, so its delay cannot be measured; that run
+    gives an infinite delay, and only when it also printed a level below LEVEL."""
+    missed = False
     for line in text.splitlines():
-        if FATAL.search(line):
+        if MISSED.search(line.strip()):
+            missed = True
+        elif FATAL.search(line):
             raise SizingError(f"ngspice said {line.strip()!r}")
     found = {"delay_ps": [], "z_end_pct": []}
     for line in text.splitlines():
@@ -122,6 +129,10 @@ def read_figures(text):
     if any(len(values) != CYCLES for values in found.values()):
         raise SizingError(f"the run printed {len(found['delay_ps'])} delays and {len(found['z_end_pct'])} levels, "
                           f"not {CYCLES} of each")
+    if missed:
+        if min(found["z_end_pct"]) >= LEVEL:
+            raise SizingError("a delay could not be measured although Z ended every evaluation high")
+        return math.inf, min(found["z_end_pct"])
     return max(found["delay_ps"]), min(found["z_end_pct"])
 
 
@@ -157,7 +168,7 @@ def sweep(netlist, work, workers):
             points.append(Point(width, length, {corner: value[0] for corner, value in found.items()},
                                 {corner: value[1] for corner, value in found.items()}))
             print(f"sizing: {width:g} / {length:g} um: " + ", ".join(
-                f"{corner} {value[0]:.1f} ps" for corner, value in found.items()), flush=True)
+                f"{corner} {value[0]:.1f} ps, Z {value[1]:.1f}%" for corner, value in found.items()), flush=True)
     return points
 
 
@@ -202,8 +213,8 @@ def text(points, target, chosen, equal, netlist):
         cells = [f"{point.delays[corner]:.1f} ps" if point.levels[corner] >= LEVEL else "fails"
                  for corner in ("tt", "ss", "ff")]
         mark = " (chosen)" if point == chosen else ""
-        lines.append(f"| {point.width:.2f} / {point.length:.2f}{mark} | {' | '.join(cells)} | "
-                     f"{100 * (point.delays['tt'] - target) / target:+.1f}% |")
+        shown = f"{100 * (point.delays['tt'] - target) / target:+.1f}%" if point.levels["tt"] >= LEVEL else "-"
+        lines.append(f"| {point.width:.2f} / {point.length:.2f}{mark} | {' | '.join(cells)} | {shown} |")
     lines.append("")
     if equal:
         lines.append(f"The chosen keeper is {gap:+.1f}% from npg_or8_1 at tt, within the {TOLERANCE:.0%} that the "
