@@ -111,13 +111,57 @@ Each stated amplitude is the limit that char/reject.py measured on the extracted
 
 At the worst start of either duration the pulse ends 125 ps, 175 ps and 100 ps after CLK rises at tt, ss and ff. It is then at its full height when CLK rises and ends about when P rises. A longer pulse adds nothing once P has risen, and the 300 ps and 500 ps limits differ by at most 2.1 mV.
 
+## fk_or8_1
+
+fk_or8_1 is the footed domino OR8 with a PMOS feedback keeper, Z = CLK & (A0 | ... | A7). The keeper MK holds G high and is driven by K, an inverter of G that drives nothing else. The precharge, footer, inputs and output inverter have the sizes of npg_or8_1, and the rows run on the netlist that `signoff extract` writes with parasitics "c", as for npg_or8_1.
+
+The keeper is sized so that the slowest CLK-to-Z delay of the evaluate bench at tt lies within 3% of that of npg_or8_1, so that a comparison of the two gates changes only the keeping scheme. cells/fk_or8_1/sizing.py ran that bench on the extracted netlist for keeper widths of 0.4 to 1.2 um and lengths of 0.13 to 0.6 um and chose 1.20 / 0.45 um, with 385.3 ps against 385.6 ps for npg_or8_1. The fk_equal_delay row judges the drawn keeper.
+
+### Input contract
+
+fk_or8_1 states the input contract of npg_or8_1 with the same checks, limits and margin, so that the two gates can replace one another in a block. The gate itself also evaluates an input that rises late in evaluation. The characteriser's search found a rising input up to 854 ps after CLK (80 ps slews, tt) that still brought Z above 90% of VDD within the evaluation. A setup stated from that limit would let static timing pass an input that arrives while CLK is high, which npg_or8_1 does not evaluate. So no setup of fk_or8_1 is stated below 0 ns (the input at 50% no later than CLK at 50%), for a rising or a falling input, and where the measured limit with the margin lies before CLK, that figure is stated. The holds and pulse widths are measured and stated as for npg_or8_1. The delay from an input is measured with the input rising 1 ns after CLK, when G has settled behind the keeper.
+
+### Rows
+
+| row | bench | condition | tt | ss | ff | unit |
+|---|---|---|---|---|---|---|
+| fk_evaluate_delay_tt, _ss, _ff | benches/fk_evaluate.sp | CLK to Z at 50%, each input alone and all eight, as in evaluate_delay of npg_or8_1, at most | 433 | 667 | 288 | ps |
+| fk_equal_delay | benches/fk_evaluate.sp | slowest of those delays at tt, at least and at most | 374.1 to 397.1 | - | - | ps |
+| fk_evaluate_level | benches/fk_evaluate.sp | Z at the end of each of those evaluations, at least | 90 | 90 | 90 | % of VDD |
+| fk_monotonic_evaluate | benches/fk_evaluate.sp | fall of any input while CLK is high in that bench, at most | 1 | 1 | 1 | mV |
+| fk_window_*, fk_setup_fall_*, fk_clk_low_width_*, fk_clk_high_width_*, fk_hold_* | benches/constraints.py | the rows of the same names of npg_or8_1, run on fk_or8_1 against its own Liberty | as npg_or8_1 | as npg_or8_1 | as npg_or8_1 | |
+| fk_reject_300, _500, fk_reject_margin_*, fk_reject_above_* | benches/reject.py | the reject rows of npg_or8_1, with the stated amplitudes below | as npg_or8_1 | as npg_or8_1 | as npg_or8_1 | |
+
+The equal-delay bounds are 3% either side of 385.6 ps, the slowest CLK-to-Z delay that benches/evaluate.sp gave for npg_or8_1 at tt in the run of cells/fk_or8_1/sizing.py, rounded inward to 0.1 ps. They must be set again whenever the delay of npg_or8_1 moves.
+
+Because the window rows ask for a rising input 1 ps past the measured limit to leave Z below 90% of VDD, they need the lowest Z over the judged time to include Z at its start. In fk_or8_1 that input still evaluates, only late, so Z is still rising at the start of the judged time, and the bench reads Z there as well as at the time points inside it.
+
+### Hold
+
+| row | bench | condition | tt | ss | ff | unit |
+|---|---|---|---|---|---|---|
+| fk_g_hold | benches/hold.py | lowest G, with all inputs low and CLK held high for 10 us after a 60 ps edge, less the threshold of the output inverter, at least | 0 | 0 | 0 | mV |
+| fk_z_hold | benches/hold.py | as z_hold of npg_or8_1, at least | 90 | 90 | 90 | % of VDD |
+| fk_precharge_hold | benches/hold.py | as precharge_hold of npg_or8_1, at most | 10 | 10 | 10 | % of VDD |
+| fk_precharge_hold_delay_tt, _ss, _ff | benches/hold.py | as precharge_hold_delay of npg_or8_1, at most | 433 | 667 | 288 | ps |
+
+These rows run at 125 C at every corner, as the hold rows of npg_or8_1 do. The threshold is that of the output inverter, whose input is G in this gate, measured on a second instance with G forced.
+
+### Noise rejection
+
+| corner | stated amplitude, 300 ps | stated amplitude, 500 ps |
+|---|---|---|
+| tt | 570 mV | 560 mV |
+| ss | 550 mV | 530 mV |
+| ff | 580 mV | 570 mV |
+
+Each stated amplitude is the limit that char/reject.py measured on the extracted netlist in `make` (608.2, 588.5 and 613.6 mV at 300 ps, 591.2, 563.2 and 602.4 mV at 500 ps, at tt, ss and ff), less a margin of 30 mV, rounded down to 10 mV. cells/fk_or8_1/reject.toml holds the same amplitudes for the bench. The worst starts lie late in evaluation (875 to 1200 ps after CLK), where the whole pulse falls inside the evaluation, and a 500 ps pulse flips the gate at a lower amplitude than a 300 ps one. study/kit_comparison.md sets these figures beside those of npg_or8_1.
+
 ## Rows of cells not built yet
 
 The rows below belong to cells or benches that are not built yet. Each stands in signoff/pending until its cell and bench exist, and its limits will be set here when they are measured. The rules of the window, setup_fall, clk_low_width and reject rows come from the second review of the plan (doc/design_review.rst, cases R2-1 to R2-4).
 
 | row | cells | what it judges |
 |---|---|---|
-| clk_low_width | every domino gate | Liberty gives CLK a minimum low pulse width, measured at each corner as the shortest low phase that, after an evaluation with Z high, keeps Z below 10% of VDD through a following evaluation with all inputs low; the bench runs the stated width, which must pass, and a shorter one below the measured minimum, which must leave Z high |
-| reject | fk_or8_1 | as the reject rows of npg_or8_1 above, with amplitudes of its own; the Monte Carlo reject fraction uses the same sweep |
-| z_hold | fk_or8_1 | the z_hold row of npg_or8_1 (Hold, above), with the same bench conditions and limit |
+| clk_low_width | ck_or8_1 | Liberty gives CLK a minimum low pulse width, measured at each corner as the shortest low phase that, after an evaluation with Z high, keeps Z below 10% of VDD through a following evaluation with all inputs low; the bench runs the stated width, which must pass, and a shorter one below the measured minimum, which must leave Z high |
 | dly | dlyhf4_1 | delay and rise to fall delay ratio within the stated range, the lower bound judged at ff |
