@@ -331,3 +331,71 @@ def test_data_deck_refuses_a_setup_missing_for_a_slew():
 def test_pulse_widths_refuse_a_missing_clock_slew():
     with pytest.raises(SimulationError, match="missing for some clock slews"):
         domino.pulse_widths(CELL, TT, dict.fromkeys(CELL.clock_slews[:2], 0.7), dict.fromkeys(CELL.clock_slews, 0.3), 0.1)
+
+
+# A gate that evaluates later inputs than the contract allows
+
+FK = cells.CELLS["fk_or8_1"]
+
+
+def test_fk_or8_1_states_the_contract_and_measures_its_data_arcs_late():
+    FK.check()
+    assert FK.contract_setup == 0.0 and FK.data_late == 1.0 and FK.kept == "G"
+    assert [pin.name for pin in FK.inputs] == [pin.name for pin in CELL.inputs] and FK.loads == CELL.loads
+
+
+@pytest.mark.parametrize("limit, stated", [(0.0221, 0.0), (0.0219, 0.001), (0.020, 0.002), (0.850, 0.0),
+                                           (-0.010, 0.032)])
+def test_no_setup_is_stated_below_the_contract(limit, stated):
+    # a limit is the latest crossing after the clock; 20 ps of margin and 2 ps of allowance are added to its negative
+    assert domino.stated_setup(FK, limit) == pytest.approx(stated)
+    assert domino.stated_setup(CELL, limit) == pytest.approx(domino.stated(CELL, -limit))
+
+
+def test_the_contract_floor_holds_in_every_table_entry_either_way_round():
+    limits = {"p0_0": 0.85, "p0_1": -0.01, "p0_2": 0.85}
+    limits |= {f"p{i}_{j}": (0.01 if (i + j) % 2 else 0.7) for i in range(1, 4) for j in range(3)}
+    rows = domino.constraint_rows(FK, limits)
+    assert rows[0] == [pytest.approx(0.0), pytest.approx(0.032), pytest.approx(0.0)]
+    assert all(value >= 0 for row in rows for value in row)
+    assert rows[1][0] == pytest.approx(0.012) and rows[1][1] == pytest.approx(0.0)
+
+
+def test_a_late_data_arc_rises_after_the_clock_whatever_the_setups():
+    deck, keys = domino.data_deck(FK, TT, NETLIST, "A2")
+    assert len(keys) == 20 and "A2 rise 1 ns after CLK" in deck
+    waves = re.findall(r"alter @vin_a2\[pwl\] = \[ (.*) \]\nalter @vin_clk\[pwl\] = \[ (.*) \]", deck)
+    stops = [float(stop) for stop in re.findall(r"(?m)^tran \S+ (\S+)$", deck)]
+    for number, (data, clock) in enumerate(waves):
+        data, clock = ([float(word) * 1e9 for word in wave.split()[0::2]] for wave in (data, clock))
+        data_middle, clock_middle = (data[1] + data[2]) / 2, (clock[1] + clock[2]) / 2
+        assert data_middle - clock_middle == pytest.approx(1.0, abs=1e-6)
+        assert stops[number] * 1e9 > data[2] + 0.5
+
+
+@pytest.mark.parametrize("fields, words", [({"contract_setup": 0.2}, "contract setup"),
+                                           ({"data_late": 1.5}, "inside the evaluation"),
+                                           ({"data_late": -0.1}, "inside the evaluation")])
+def test_a_contract_or_late_arc_past_its_limits_is_refused(fields, words):
+    with pytest.raises(CellError, match=words):
+        dataclasses.replace(FK, **fields).check()
+
+
+# Descriptions in the cells' folders
+
+def test_every_cell_folder_with_a_description_is_read():
+    assert {"npg_dly_1", "npg_or8_1", "fk_or8_1"} <= set(cells.CELLS)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("CELL = None\n", "must define CELL"),
+    ("from char.cells import CELLS\nCELL = CELLS['npg_or8_1']\n", "must define CELL"),
+    ("CELL = (\n", "cannot read"),
+    ("from char.cells import nokit\n", "cannot read"),
+], ids=["no_cell", "named_for_another_folder", "garbled", "bad_import"])
+def test_a_missing_garbled_or_misnamed_description_fails(tmp_path, text, words):
+    folder = tmp_path / "probe_cell"
+    folder.mkdir()
+    (folder / "cell.py").write_text(text)
+    with pytest.raises(CellError, match=words):
+        cells.load(tmp_path)

@@ -220,3 +220,15 @@ def test_the_lowest_z_takes_the_window_start_and_any_dip(tmp_path, z, expected):
     print(text[-400:])
     assert code == 0 and len(found) == 1
     assert float(found[0]) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("argv", [[], ["nokit"], ["npg_dly_1"], ["npg_or8_1", "fk_or8_1"]])
+def test_the_bench_refuses_anything_but_one_domino_gate(argv, capsys):
+    assert constraints.main(argv) == 1
+    assert "FAILED" in capsys.readouterr().err
+
+
+def test_a_search_deck_instantiates_the_gate_it_is_given():
+    search = constraints.rise_setup("A0", 2e-11, 8e-11, 1e-11, VDD)
+    assert "Xdut A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS fk_or8_1" in constraints.deck(search, "h", "c", VDD, "fk_or8_1")
+    assert constraints.deck(search, "h", "c", VDD).count(" npg_or8_1") == 2

@@ -299,3 +299,19 @@ def test_the_bisection_matches_a_dc_sweep_of_the_extracted_inverter(tmp_path):
         (forced_levels[index] - forced_levels[index - 1])
     print(f"tt, 125 C: bisection {bisected * 1e3:.3f} mV, DC sweep {swept * 1e3:.3f} mV")
     assert bisected == pytest.approx(swept, abs=2e-3)
+
+
+@pytest.mark.parametrize("argv", [[], ["nokit"], ["npg_dly_1"], ["npg_or8_1", "fk_or8_1"]])
+def test_the_bench_refuses_anything_but_one_domino_gate(argv, capsys):
+    assert hold.main(argv) == 1
+    assert "FAILED" in capsys.readouterr().err
+
+
+def test_the_kept_node_of_the_gate_is_forced_probed_and_named():
+    circuit, source, forced, output, low, high = hold.cell_threshold("h", "c", VDD, "fk_or8_1", "g")
+    assert "Vforce xsecond.g 0 dc 0" in circuit and forced == "xsecond.g" and circuit[2].endswith(" fk_or8_1")
+    deck = hold.transient_deck(hold.cases(VDD)[0], "h", "c", "fk_or8_1", "g")
+    assert "v(xdut.g)" in deck and "Xdut A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS fk_or8_1" in deck
+    names = [name for name, _ in hold.figures(0.6, {"f_hold": (1.1, 1.1, None), "z_hold": VDD, "precharge_low": 0.0,
+                                                  "precharge_a0": (3e-10, VDD)}, VDD, "g")]
+    assert names[1:3] == ["g_low_v", "g_margin_mv"]
