@@ -71,7 +71,7 @@ def plan(cell, corner, netlist):
 def plan_domino(cell, corner, netlist):
     """Every job of a domino gate at one corner, the searches first because they take longest."""
     data = [pin.name for pin in cell.data]
-    clock_jobs = tuple(f"{cell.clock}_{cell.output.name}_{pin}" for pin in data)
+    clock_jobs = tuple(f"{cell.clock}_{cell.output.name}_{side}" for side in domino.sides(cell))
     points = len(cell.constrained_slews) * len(cell.clock_slews)
     jobs = []
 
@@ -86,10 +86,10 @@ def plan_domino(cell, corner, netlist):
                     lambda values, keys=keys: domino.limits(cell, corner, values, keys, "setup fall"), searches=points))
 
     # sweep the clock arc at each side state
-    for pin, name in zip(data, clock_jobs):
-        deck, keys = domino.clock_deck(cell, corner, netlist, pin)
+    for side, name in zip(domino.sides(cell), clock_jobs):
+        deck, keys = domino.clock_deck(cell, corner, netlist, side)
         jobs.append(Job(corner, cell, name, deck, keys, domino.CLOCK_VALUES,
-                        lambda values, pin=pin: domino.clock_values(cell, corner, pin, values), len(keys), len(keys)))
+                        lambda values, side=side: domino.clock_values(cell, corner, side, values), len(keys), len(keys)))
 
     # sweep each data arc at its own setup, or late in evaluation where the cell says so
     for pin in data:
@@ -108,7 +108,7 @@ def plan_domino(cell, corner, netlist):
 
     # search hold and low phase with the slowest input
     def slowest(found):
-        return domino.clock_tables(cell, corner, {pin: found[name] for pin, name in zip(data, clock_jobs)})[1]
+        return domino.clock_tables(cell, corner, {side: found[name] for side, name in zip(domino.sides(cell), clock_jobs)})[1]
     jobs.append(Job(corner, cell, "hold", None, [], domino.SEARCH_VALUES,
                     lambda values: domino.limits(cell, corner, values, ["hold"], "hold"), searches=1,
                     needs=clock_jobs, make=lambda found: domino.hold_deck(cell, corner, netlist, slowest(found))))

@@ -17,6 +17,7 @@ SEARCH_VALUES = ("limit", "count")
 CAPACITANCE_VALUES = ("rise_charge", "rise_current", "fall_charge", "fall_current")
 STEP = 0.02  # ns, the longest time step of a search transient
 GAP = 0.001  # ns, how far before the end of a window its closing values are read
+EVERY = "every"  # the side state of the clock arc with every data input high
 
 
 def seconds(value):
@@ -107,14 +108,22 @@ def clock_window(cell, slew, load):
     return START + window, end(START + 2 * window)
 
 
+def sides(cell):
+    """The side states of the clock arc: each data input alone high, and every data input high. The footer of a
+    domino gate leaves its source node charged through every input that is high, so the precharge can be slowest
+    with all of them high."""
+    return [pin.name for pin in cell.data] + [EVERY]
+
+
 def clock_deck(cell, corner, netlist, side):
-    """A deck that sweeps the grid with side alone high: the clock rises to evaluate, then falls to precharge."""
+    """A deck that sweeps the grid with side alone high, or every input with EVERY: the clock rises to evaluate,
+    then falls to precharge."""
     clock, out = cell.clock.lower(), cell.output.name.lower()
     vdd, middle = corner.vdd, corner.vdd / 2
     function = cell.output.function
-    levels = {pin.name: int(pin.name == side) for pin in cell.data}
+    levels = {pin.name: int(side in (pin.name, EVERY)) for pin in cell.data}
     if (evaluate(function, levels | {cell.clock: 0}), evaluate(function, levels | {cell.clock: 1})) != (0, 1):
-        raise SimulationError(f"{cell.name}: with {side} alone high, {cell.clock} does not make {cell.output.name} rise")
+        raise SimulationError(f"{cell.name}: with {side} high, {cell.clock} does not make {cell.output.name} rise")
     lines = deck(cell, corner, netlist, f"{cell.clock} with {side} high", levels, (cell.clock,), cell.loads[0])
     keys = []
     for i, slew in enumerate(cell.slews):
@@ -178,11 +187,11 @@ def clock_tables(cell, corner, runs):
     """Tables of the clock arc, the slowest side, and the high phase that each clock slew needs.
 
     runs is {side: values of its clock deck}. Each grid point and edge takes the side whose delay is longest there,
-    with that side's transition and energy, because the sides differ only in their wiring and no one side need be
-    the slowest everywhere."""
-    if set(runs) != {pin.name for pin in cell.data}:
+    with that side's transition and energy, because no one side need be the slowest everywhere. The slowest side
+    that the searches take is a single input."""
+    if set(runs) != set(sides(cell)):
         raise SimulationError(f"{cell.name}: clock runs are missing for "
-                              f"{', '.join(sorted({pin.name for pin in cell.data} - set(runs))) or 'no side'}")
+                              f"{', '.join(sorted(set(sides(cell)) - set(runs))) or 'no side'}")
     tables = {edge: {"cell": [], "transition": [], "power": []} for edge in ("rise", "fall")}
     chosen = {}
     for i, slew in enumerate(cell.slews):
@@ -197,10 +206,11 @@ def clock_tables(cell, corner, runs):
                 for kind, value in zip(("cell", "transition", "power"), measured[side][edge]):
                     table[kind][-1].append(value)
 
-    # take the slowest side at the heaviest load and the data arcs' clock slew
+    # take the slowest single input at the heaviest load and the data arcs' clock slew
     heavy = len(cell.loads) - 1
     at = next(i for i, slew in enumerate(cell.slews) if abs(slew - cell.data_clock_slew) < 1e-9)
-    slowest = chosen[f"p{at}_{heavy}", "rise"]
+    key = f"p{at}_{heavy}"
+    slowest = max(sorted(pin.name for pin in cell.data), key=lambda name: runs[name][key]["rise_delay"])
 
     # measure the high phase from the clock at 50% to the output at 90%, heaviest load, every side
     high = {}
@@ -544,12 +554,12 @@ def cell_figures(cell, corner, found, area):
     """(CellFigures, the measured limits for benches) of one corner, from {job name: figures}."""
     clock, out = cell.clock, cell.output.name
     data = [pin.name for pin in cell.data]
-    missing = [name for name in [f"{clock}_{out}_{pin}" for pin in data] + [f"{pin}_{out}_rise" for pin in data]
+    missing = [name for name in [f"{clock}_{out}_{side}" for side in sides(cell)] + [f"{pin}_{out}_rise" for pin in data]
                + [f"setup_rise_{pin}" for pin in data] + ["setup_fall", "hold", "low_width", "leakage", "capacitance"]
                if name not in found]
     if missing:
         raise SimulationError(f"{corner.name} {cell.name}: no figures from {', '.join(missing)}")
-    clock_arc, slowest, high = clock_tables(cell, corner, {pin: found[f"{clock}_{out}_{pin}"] for pin in data})
+    clock_arc, slowest, high = clock_tables(cell, corner, {side: found[f"{clock}_{out}_{side}"] for side in sides(cell)})
     tables = {(f"{clock}_{out}", edge): clock_arc[edge] for edge in ("rise", "fall")}
     tables |= {(f"{pin}_{out}", "rise"): found[f"{pin}_{out}_rise"] for pin in data}
 

@@ -84,7 +84,7 @@ def clock_point(delay, transition=2.0e-11, energy_charge=-2.0e-14, edge_delay=No
 def clock_runs(special=None):
     """{side: values} with every side at 150 ps, but for {(side, key): (rise, fall)} in special."""
     runs = {}
-    for side in SIDES:
+    for side in SIDES + [domino.EVERY]:
         runs[side] = {}
         for i, _ in enumerate(CELL.slews):
             for j, _ in enumerate(CELL.loads):
@@ -105,6 +105,21 @@ def test_each_point_and_edge_takes_the_slowest_side(slow, fast):
 
     # the hold and low phase searches take the slowest side at the heaviest load and the data arcs' clock slew
     assert slowest == slow
+
+
+@pytest.mark.parametrize("rise", [1.4e-10, 1.9e-10], ids=["faster", "slower"])
+def test_every_input_high_counts_for_the_tables_and_never_for_the_searches(rise):
+    heavy = f"p1_{len(CELL.loads) - 1}"
+    special = {(domino.EVERY, heavy): (rise, 1.75e-10), ("A3", heavy): (1.6e-10, 1.5e-10)}
+    tables, slowest, _ = domino.clock_tables(CELL, TT, clock_runs(special))
+    assert tables["fall"]["cell"][1][-1] == pytest.approx(0.175)
+    assert tables["rise"]["cell"][1][-1] == pytest.approx(max(rise, 1.6e-10) * 1e9)
+    assert slowest == "A3"
+
+
+def test_clock_deck_with_every_input_high_holds_them_all_high():
+    deck, _ = domino.clock_deck(CELL, TT, NETLIST, domino.EVERY)
+    assert all(f"vin_a{index} a{index} 0 1.2" in deck for index in range(8)) and "CLK with every high" in deck
 
 
 def test_clock_energy_is_less_the_standing_current_and_the_load():

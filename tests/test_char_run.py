@@ -124,7 +124,7 @@ def test_fake_ngspice_gives_domino_liberty_and_limits(tmp_path, fake):
     assert json.loads(written[1].read_text())["hold_limit"] == pytest.approx(0.12)
 
     # the counts come from the searches' own output, seven transients a point
-    assert "tt npg_or8_1: 320 grid points, 112 searches in 784 transients, 12 other transients" in result.stdout
+    assert "tt npg_or8_1: 340 grid points, 112 searches in 784 transients, 12 other transients" in result.stdout
     assert "tt npg_or8_1 A0_Z_rise: 20 grid points" in result.stdout
 
 
