@@ -18,7 +18,7 @@ module fk_or8_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, Z);
 
   // cell_rise and cell_fall of the feedforward_domino_tt_1p20V_25C Liberty at the grid point nearest to 0.08 ns and 0.005 pF
   specify
-    (CLK => Z) = (0.151, 0.186);
+    (CLK => Z) = (0.151, 0.209);
     // the data inputs reach Z only by rising, so both edges take the rise delay
     (A0 => Z) = (0.144, 0.144);
     (A1 => Z) = (0.144, 0.144);

@@ -22,9 +22,9 @@ The delay of npg_or8_1 and fk_or8_1 is CLK to Z (cell_rise of the CLK arc), a ta
 | area | 52.62 um2 | 27.22 um2 | 38.10 um2 | 54.43 um2 |
 | input capacitance, largest (tt) | 1.11 fF | 1.20 fF | 2.59 fF | 5.76 fF |
 | CLK capacitance (tt) | 7.21 fF | 4.21 fF | - | - |
-| energy per evaluation (tt) | 81.2 fJ | 56.0 fJ | 33.1 fJ | 36.5 fJ |
-| energy per evaluation (ss) | 64.6 fJ | 46.5 fJ | 26.3 fJ | 29.3 fJ |
-| energy per evaluation (ff) | 99.6 fJ | 68.4 fJ | 41.4 fJ | 45.1 fJ |
+| energy per evaluation (tt) | 84.4 fJ | 59.1 fJ | 33.1 fJ | 36.5 fJ |
+| energy per evaluation (ss) | 64.6 fJ | 48.8 fJ | 26.3 fJ | 29.3 fJ |
+| energy per evaluation (ff) | 99.6 fJ | 72.8 fJ | 41.4 fJ | 45.1 fJ |
 | leakage (tt) | 466 pW | 255 pW | 363 pW | 560 pW |
 | leakage (ss) | 2412 pW | 1126 pW | 1618 pW | 2419 pW |
 | leakage (ff) | 890 pW | 550 pW | 884 pW | 1683 pW |

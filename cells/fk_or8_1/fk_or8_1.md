@@ -33,12 +33,12 @@ Every figure below is an entry of the corner's Liberty tables, at a 80 ps slew o
 
 | corner | load on Z | CLK to Z rise | CLK to Z fall | A to Z rise, slowest A |
 | --- | --- | --- | --- | --- |
-| tt | 5 fF | 151.2 ps | 186.2 ps | 143.8 ps |
-| tt | 100 fF | 396.2 ps | 393.9 ps | 388.7 ps |
-| ss | 5 fF | 243.0 ps | 278.3 ps | 224.5 ps |
-| ss | 100 fF | 632.0 ps | 618.1 ps | 613.6 ps |
-| ff | 5 fF | 104.3 ps | 128.3 ps | 104.8 ps |
-| ff | 100 fF | 262.7 ps | 266.5 ps | 262.9 ps |
+| tt | 5 fF | 151.2 ps | 208.9 ps | 143.8 ps |
+| tt | 100 fF | 396.2 ps | 416.6 ps | 388.7 ps |
+| ss | 5 fF | 243.0 ps | 310.3 ps | 224.5 ps |
+| ss | 100 fF | 632.0 ps | 650.2 ps | 613.6 ps |
+| ff | 5 fF | 104.3 ps | 144.7 ps | 104.8 ps |
+| ff | 100 fF | 262.7 ps | 282.9 ps | 262.9 ps |
 
 | corner | rise setup, largest over the inputs | fall setup | hold after CLK falls | CLK high, at least | CLK low, at least |
 | --- | --- | --- | --- | --- | --- |
@@ -97,9 +97,9 @@ The kit has no OR8 cell. The tables below set this cell beside two static OR8 ga
 | area | 27.22 um2 | 38.10 um2 | 54.43 um2 |
 | input capacitance, largest (tt) | 1.20 fF | 2.59 fF | 5.76 fF |
 | CLK capacitance (tt) | 4.21 fF | - | - |
-| energy per evaluation (tt) | 56.0 fJ | 33.1 fJ | 36.5 fJ |
-| energy per evaluation (ss) | 46.5 fJ | 26.3 fJ | 29.3 fJ |
-| energy per evaluation (ff) | 68.4 fJ | 41.4 fJ | 45.1 fJ |
+| energy per evaluation (tt) | 59.1 fJ | 33.1 fJ | 36.5 fJ |
+| energy per evaluation (ss) | 48.8 fJ | 26.3 fJ | 29.3 fJ |
+| energy per evaluation (ff) | 72.8 fJ | 41.4 fJ | 45.1 fJ |
 | leakage (tt) | 255 pW | 363 pW | 560 pW |
 | leakage (ss) | 1126 pW | 1618 pW | 2419 pW |
 | leakage (ff) | 550 pW | 884 pW | 1683 pW |

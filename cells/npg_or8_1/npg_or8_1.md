@@ -33,8 +33,8 @@ Every figure below is an entry of the corner's Liberty tables, at a 80 ps slew o
 
 | corner | load on Z | CLK to Z rise | CLK to Z fall | A to Z rise, slowest A |
 | --- | --- | --- | --- | --- |
-| tt | 5 fF | 165.9 ps | 245.5 ps | 164.9 ps |
-| tt | 100 fF | 398.3 ps | 445.2 ps | 398.3 ps |
+| tt | 5 fF | 165.9 ps | 245.7 ps | 164.9 ps |
+| tt | 100 fF | 398.3 ps | 445.4 ps | 398.3 ps |
 | ss | 5 fF | 254.6 ps | 357.0 ps | 242.8 ps |
 | ss | 100 fF | 626.5 ps | 694.0 ps | 628.1 ps |
 | ff | 5 fF | 111.9 ps | 161.3 ps | 118.3 ps |
@@ -97,7 +97,7 @@ The kit has no OR8 cell. The tables below set this cell beside two static OR8 ga
 | area | 52.62 um2 | 38.10 um2 | 54.43 um2 |
 | input capacitance, largest (tt) | 1.11 fF | 2.59 fF | 5.76 fF |
 | CLK capacitance (tt) | 7.21 fF | - | - |
-| energy per evaluation (tt) | 81.2 fJ | 33.1 fJ | 36.5 fJ |
+| energy per evaluation (tt) | 84.4 fJ | 33.1 fJ | 36.5 fJ |
 | energy per evaluation (ss) | 64.6 fJ | 26.3 fJ | 29.3 fJ |
 | energy per evaluation (ff) | 99.6 fJ | 41.4 fJ | 45.1 fJ |
 | leakage (tt) | 466 pW | 363 pW | 560 pW |
