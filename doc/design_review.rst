@@ -30,7 +30,7 @@ Findings on the plan
      - PK is driven by a small inverter of its own on F, and Z has a max_capacitance. The revised schematic of
        the plan evaluated into 50 fF at every corner, with CLK to Z of 289 ps (tt), 463 ps (ss) and 187 ps (ff).
      - Spec rows evaluate_delay_tt, _ss and _ff and evaluate_level, at the max_capacitance load of 0.1 pF at
-       every corner. fk_or8_1 is pending (cell:fk_or8_1).
+       every corner, and the rows fk_evaluate_* of fk_or8_1 (benches/fk_evaluate.sp) under the same conditions.
    * - DR-2
      - high
      - With A launched on the rising edge of CLK, the old 1 was still on A when the footed gate evaluated, so Z
@@ -40,7 +40,8 @@ Findings on the plan
        max_capacitance, and the block launches into the domino gates and captures from them on the falling edge.
      - Spec rows window_*, the timing report of the routed block (tests/test_block_timing.py), and the copy of
        the block in tests/cases/dr2_same_edge, which OpenSTA flags through hold_rising (tests/test_dr2_same_edge.py,
-       finding B-1 below). fk_or8_1 joins the block when it is built (cell:fk_or8_1).
+       finding B-1 below). fk_or8_1 sits in the block beside npg_or8_1, on the same falling-edge launch and
+       capture.
    * - DR-3
      - high
      - P was taken from G through an inverting delay. A 0.55 V, 300 ps noise pulse on all inputs left G at
@@ -60,8 +61,8 @@ Findings on the plan
        inverter of PK, is planned to meet it.
      - Spec row z_hold (benches/hold.py), at 125 C at every corner. NK is 0.15 / 0.50 um, and the lowest Z over
        10 us with A0 high was 98.0% of VDD at ss and above 99.8% at tt and ff in the run of the README budget
-       table. fk_or8_1
-       takes the row when it is built (spec:z_hold).
+       table. fk_or8_1 has the same row as fk_z_hold, whose lowest Z was 98.1% of VDD at ss in the run of the
+       README budget table.
    * - DR-5
      - high
      - The PK fault can only show through a leakage balance. The PMOS of the kit leak more than its NMOS (15
@@ -178,8 +179,9 @@ R2-2 does not.
        stated amplitude must hold at the worst start. The Monte Carlo reject fraction uses the same sweep.
      - Spec rows reject_*, reject_margin_* and reject_above_* of benches/reject.py on npg_or8_1. On the extracted
        cell the worst 300 ps pulse starts 175 ps before CLK at tt, 125 ps at ss and 200 ps at ff, and a start at
-       the CLK edge is far from the worst (char/reject.py, run by `make`). The same rows on fk_or8_1 and the Monte
-       Carlo study are pending (spec:reject, study:monte_carlo).
+       the CLK edge is far from the worst (char/reject.py, run by `make`). fk_or8_1 has the same rows as
+       fk_reject_*, with its worst starts late in evaluation (875 to 1200 ps after CLK). The Monte Carlo study is
+       pending (study:monte_carlo).
    * - R2-2
      - not held
      - The case said that all eight inputs falling with 200 ps edges and crossing 50% at the CLK edge would
@@ -202,8 +204,8 @@ R2-2 does not.
      - Every domino gate has a minimum low pulse width on CLK in Liberty, measured at each corner from an
        evaluation with Z high to a precharge that leaves Z low through the next evaluation. The constraint bench
        runs it.
-     - Spec rows clk_low_width_* of the constraint bench on npg_or8_1. fk_or8_1 and ck_or8_1 take the same rows
-       when they are built (spec:clk_low_width).
+     - Spec rows clk_low_width_* of the constraint bench on npg_or8_1, and fk_clk_low_width_* on fk_or8_1. ck_or8_1
+       takes the same rows when it is built (spec:clk_low_width).
    * - R2-4
      - medium
      - The window row asked for a clean evaluation at the stated setup and a visible failure 30% later. The
@@ -255,8 +257,9 @@ changed before filing. npg_or8_1 is the first cell that these findings touch.
      - Both domino gates get the constraint rows of the project. Each note in report.json is mapped below to the
        row that covers it, one A-to-Z entry is compared with a second simulation, and `vectors` and `precharge`
        stand in each gate's own [[cell]] entry.
-     - The constraint rows of npg_or8_1, tests/test_data_arc_crosscheck.py and the table of notes below. fk_or8_1
-       is pending (cell:fk_or8_1).
+     - The constraint rows of npg_or8_1 and of fk_or8_1 (fk_window_* and the others), tests/test_data_arc_crosscheck.py
+       and the table of notes below. For fk_or8_1 the arcs check gave neither an item nor a note about its
+       constraints, which stands in signoff/pending (review:fk_or8_1_constraints).
    * - IR-3
      - high
      - The constraint searches were not counted. Per corner, eight rise-setup tables, one fall-setup table and
@@ -273,8 +276,9 @@ changed before filing. npg_or8_1 is the first cell that these findings touch.
        netlists and come out stronger than equal delay calls for, which favours fk_or8_1 in the noise ranking.
      - One parasitics setting for every domino gate, chosen once from measured figures and stated in the
        specification. The keeper of fk_or8_1 is sized on that netlist.
-     - The parasitics section of SPEC.md, from study/parasitics.py. The equal-delay check of fk_or8_1 is pending
-       (cell:fk_or8_1).
+     - The parasitics section of SPEC.md, from study/parasitics.py. The keeper sweep of fk_or8_1
+       (cells/fk_or8_1/sizing.py) and spec row fk_equal_delay run on the netlist of that setting, and
+       tests/test_fk_equal_delay.py checks the choice with a plain transient of both gates.
    * - IR-5
      - medium
      - The fallback for the keeper of fk_or8_1 picked the keeper that holds z_hold with the smallest delay. With an
@@ -282,7 +286,8 @@ changed before filing. npg_or8_1 is the first cell that these findings touch.
        flatters npg_or8_1.
      - Fall back to the keeper closest to equal delay that still evaluates at every corner, and record its delay
        gap and its reject figure.
-     - The keeper sweep in the datasheet of fk_or8_1. Pending (cell:fk_or8_1).
+     - The keeper sweep in the datasheet of fk_or8_1. The fallback was not needed, because eight keepers of the
+       sweep came within 3% of npg_or8_1 at tt, and the closest, 1.20 / 0.45 um, was 0.1% from it.
    * - IR-6
      - low
      - Sharing diffusion wherever possible can leave PK without a contact of its own, so the PK fault would cut
@@ -394,9 +399,9 @@ here with the row or test of the project that covers it.
      - tests/test_block_timing.py reads the flow's final OpenSTA report (setup, hold, slew, fanout and capacitance
        violation counts, at the slow and the fast corner) and the routing log's antenna counts. Density as above.
    * - logic
-     - run with the configured precharge and on the configured vectors only: npg_or8_1
-     - The vectors walk each input alone and two groups of inputs through the contract. Rows evaluate_* cover
-       every single input and all eight on the extracted netlist.
+     - run with the configured precharge: npg_or8_1, fk_or8_1; run on the configured vectors only: npg_or8_1
+     - The vectors walk each input alone and two groups of inputs through the contract. Rows evaluate_* and
+       fk_evaluate_* cover every single input and all eight on the extracted netlists.
    * - arcs
      - constraints were not simulated, which takes a Liberty function that is read here, and no vectors:
        npg_or8_1
@@ -405,15 +410,28 @@ here with the row or test of the project that covers it.
    * - arcs
      - not simulated, since no allowed input sequence shows them: npg_or8_1 A0-Z/rise to A7-Z/rise
      - tests/test_data_arc_crosscheck.py, which times the case that the table defines for A0 and A7 at tt.
+   * - arcs
+     - no note, and no item for the setup, hold and pulse-width tables of fk_or8_1
+     - Rows fk_window_*, fk_setup_fall_*, fk_clk_low_width_*, fk_clk_high_width_* and fk_hold_* of
+       benches/constraints.py run on fk_or8_1. The omission stands in signoff/pending with a reason that starts
+       with 'tool:' (review:fk_or8_1_constraints).
    * - spec
-     - the project's own commands, whose figures are taken as printed: constraints, reject, hold
+     - the project's own commands, whose figures are taken as printed: constraints, reject, hold, fk_constraints,
+       fk_reject, fk_hold
      - tests/test_constraints_bench.py, and the setup cross-check above, which compares the same kind of limit
        with plain transients. tests/test_reject.py, and tests/test_reject_crosscheck.py, which runs a plain
        transient at the measured noise limit of tt and 300 ps and at 5% more. tests/test_hold_bench.py, which
-       also compares the bisected inverter threshold with a DC sweep.
+       also compares the bisected inverter threshold with a DC sweep. The fk_ commands are the same scripts
+       given fk_or8_1, and tests/test_constraints_bench.py and tests/test_hold_bench.py check that each
+       instantiates, forces and probes the gate that it is given.
    * - spec
-     - tau_*, evaluate_delay_*, evaluate_pulse_* and precharge_hold_delay_* are measured only at their own corner
+     - tau_*, evaluate_delay_*, evaluate_pulse_*, precharge_hold_delay_*, fk_evaluate_delay_* and
+       fk_precharge_hold_delay_* are measured only at their own corner
      - Each has a row at every corner.
+   * - spec
+     - fk_equal_delay is measured only at tt
+     - The keeper is sized for equal delay at tt only, as the requirements ask. Rows fk_evaluate_delay_ss and
+       _ff bound the other corners, and the keeper sweep records the delay at every corner.
 
 Planted faults
 --------------
