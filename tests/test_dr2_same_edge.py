@@ -1,4 +1,4 @@
-"""Same-edge launch into npg_or8_1 under OpenSTA"""
+"""Same-edge launch into the domino gates under OpenSTA"""
 
 import os
 import re
@@ -13,6 +13,7 @@ BLOCK = ROOT / "block/feedforward_block.v"
 SAME_EDGE = ROOT / "tests/cases/dr2_same_edge/feedforward_block.v"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib")
 CORNERS = {"ss": "sg13g2_stdcell_slow_1p08V_125C.lib", "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+GATES = ("domino_or", "keeper_or")  # the instances of npg_or8_1 and fk_or8_1 in the block
 
 
 def synthesise(rtl, folder, kit_lib):
@@ -36,7 +37,7 @@ write_verilog -noattr {netlist}
 
 
 def violations(netlist, folder, corner):
-    """{(instance, clock edge of the check): slack} of every violated check at npg_or8_1, from OpenSTA's report."""
+    """{(instance, clock edge of the check): slack} of every violated check at a domino gate, from OpenSTA's report."""
     script = f"""
 read_liberty {KIT_LIB / CORNERS[corner]}
 read_liberty {ROOT / f'lib/feedforward_domino_{corner}.lib'}
@@ -55,7 +56,7 @@ puts "end of checks"
         end = re.search(r"Endpoint: (\S+) \((rising|falling) edge-triggered", block)
         slack = re.search(r"(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)", block)
         assert end and slack, f"cannot read a path of the report: {block[:300]!r}"
-        if slack[2] == "VIOLATED" and end[1].startswith("domino_or"):
+        if slack[2] == "VIOLATED" and end[1].split("/")[0] in GATES:
             found[end[1], end[2]] = min(float(slack[1]), found.get((end[1], end[2]), 0.0))
     return found
 
@@ -78,15 +79,16 @@ def test_sta_flags_the_same_edge_launch_only(corner, tmp_path):
         folder.mkdir()
         print(f"synthesising {rtl.relative_to(ROOT)} and timing it at {corner}")
         found = violations(synthesise(rtl, folder, kit_lib), folder, corner)
-        print(f"{name}: violations at npg_or8_1 {found}")
+        print(f"{name}: violations at the domino gates {found}")
 
         # A same-edge launch is seen by the hold against CLK rising; the hold against CLK falling carries the SDC's
         # 0.1 ns uncertainty against an ideal clock here, which the routed block's own timing report settles
         rising = {key: slack for key, slack in found.items() if key[1] == "rising"}
         if name == "block":
-            assert not rising, f"the block's falling-edge launch violates npg_or8_1's rising-edge checks: {rising}"
+            assert not rising, f"the block's falling-edge launch violates the gates' rising-edge checks: {rising}"
         else:
-            assert rising, "OpenSTA did not flag the rising-edge launch into npg_or8_1"
+            flagged = {gate for gate in GATES if any(key[0].split("/")[0] == gate for key in rising)}
+            assert flagged == set(GATES), f"OpenSTA flagged the rising-edge launch only at {sorted(flagged)}"
 
 
 @pytest.mark.xfail(reason="listed in tests/cases/MISSES.md: hold against CLK falling at ff before clock tree synthesis",
@@ -95,5 +97,5 @@ def test_block_meets_the_falling_edge_hold_before_the_clock_tree(tmp_path):
     # Ideal clocks carry the SDC's 0.1 ns uncertainty into the hold check, against the clock-to-Q of the launching
     # register alone; the routed block meets the same check (tests/test_block_timing.py)
     found = violations(synthesise(BLOCK, tmp_path, KIT_LIB / CORNERS["ff"]), tmp_path, "ff")
-    print(f"block at ff: violations at npg_or8_1 {found}")
+    print(f"block at ff: violations at the domino gates {found}")
     assert not found

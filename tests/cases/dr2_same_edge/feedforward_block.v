@@ -3,7 +3,7 @@
 module feedforward_block (
   input  wire        clk,
   input  wire [12:0] data_in,
-  output reg  [5:0]  data_out
+  output reg  [6:0]  data_out
 );
 
   reg  [3:0] launch;
@@ -12,9 +12,11 @@ module feedforward_block (
   reg        capture;
   reg  [7:0] or_inputs;
   reg        or_capture;
+  reg        keeper_capture;
   wire       clk_late;
   wire       launch_delayed;
   wire       or_out;
+  wire       keeper_out;
 
   // Register the launch words
   always @(posedge clk) begin
@@ -58,12 +60,28 @@ module feedforward_block (
     .Z(or_out)
   );
 
-  // Capture the evaluated word before precharge
-  always @(negedge clk)
-    or_capture <= or_out;
+  // Evaluate the same word in the feedback-keeper gate
+  fk_or8_1 keeper_or (
+    .A0(or_inputs[0]),
+    .A1(or_inputs[1]),
+    .A2(or_inputs[2]),
+    .A3(or_inputs[3]),
+    .A4(or_inputs[4]),
+    .A5(or_inputs[5]),
+    .A6(or_inputs[6]),
+    .A7(or_inputs[7]),
+    .CLK(clk),
+    .Z(keeper_out)
+  );
+
+  // Capture the evaluated words before precharge
+  always @(negedge clk) begin
+    or_capture     <= or_out;
+    keeper_capture <= keeper_out;
+  end
 
   // Register the outputs
   always @(posedge clk)
-    data_out <= {or_capture, capture, second_stage};
+    data_out <= {keeper_capture, or_capture, capture, second_stage};
 
 endmodule
