@@ -38,7 +38,7 @@ $(PYTHON): requirements.txt
 	touch $@
 
 # Layout
-build/gds/%.gds: cells/$$*/$$*.py layout/template.py layout/devices.py | $(PYTHON)
+build/gds/%.gds: cells/$$*/$$*.py layout/template.py layout/devices.py layout/access.py layout/wiring.py | $(PYTHON)
 	$(PYTHON) cells/$*/$*.py $@
 
 build/lef/%.lef: build/gds/%.gds layout/lef.py | $(PYTHON)

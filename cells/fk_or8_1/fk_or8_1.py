@@ -2,9 +2,10 @@
 
 import sys
 
-from layout.access import END, SIDE, TRACK_X, TRACK_Y, VIA
+from layout.access import TRACK_X, TRACK_Y
 from layout.devices import COLUMN_HALF, CONT_TO_GATE, GATE_ENDCAP, Mos, Strip, contact_rows, poly_contact, via1
 from layout.template import CONTACT, RowCell, TemplateError
+from layout.wiring import HALF_BOX, input_pad, metal, poly, rail_strap
 
 SITES = 15
 
@@ -110,7 +111,6 @@ CLK_VIA = 2520
 PIN_Y = 4 * TRACK_Y
 STRAP_TOP = PMOS_TOP - 20
 CLK_PAD = (1470, 1800)
-HALF_BOX = (VIA // 2 + SIDE, VIA // 2 + END)
 
 # Gate contacts beside their poly, clear of the straps next to them
 MKN_CONTACT_X = 830
@@ -121,28 +121,8 @@ MZN_CONTACT_X = 6345
 K_PAD_X = MK_DRAIN - 420
 
 
-def metal(row, left, bottom, right, top):
-    row.box("Metal1", min(left, right), min(bottom, top), max(left, right), max(bottom, top))
 
 
-def poly(row, left, bottom, right, top):
-    row.box("GatPoly", min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-
-
-def rail_strap(row, x, contact, down):
-    """Strap a supply column from its contacts to the rail."""
-    if down:
-        metal(row, x - 130, 0, x + 130, contact + 160)
-    else:
-        metal(row, x - 130, contact, x + 130, 3780)
-
-
-def input_pad(gate):
-    """Metal1 pad over a gate contact that holds a Via1 site on the nearest track."""
-    track = round(gate / TRACK_X) * TRACK_X
-    if abs(gate - track) > 115:
-        raise TemplateError(f"gate at {gate} nm is {gate - track} nm from the Metal1 track at {track} nm")
-    return min(gate - 80, track - HALF_BOX[0]), max(gate + 80, track + HALF_BOX[0])
 
 
 def wire(row, x):

@@ -2,9 +2,10 @@
 
 import sys
 
-from layout.access import END, SIDE, TRACK_X, TRACK_Y, VIA
+from layout.access import TRACK_X, TRACK_Y
 from layout.devices import Mos, Strip, draw_gate, poly_contact, via1
-from layout.template import RowCell, TemplateError
+from layout.template import RowCell
+from layout.wiring import HALF_BOX, input_pad, metal, poly, rail_strap
 
 SITES = 29
 
@@ -112,31 +113,10 @@ K_LOW = 1020
 K_VIA = 2100
 Z_JOG = 2050
 TRACK = 160
-HALF_BOX = (VIA // 2 + SIDE, VIA // 2 + END)
 
 
-def metal(row, left, bottom, right, top):
-    row.box("Metal1", min(left, right), min(bottom, top), max(left, right), max(bottom, top))
 
 
-def poly(row, left, bottom, right, top):
-    row.box("GatPoly", min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-
-
-def rail_strap(row, x, contact, down):
-    """Strap a supply column from its contacts to the rail."""
-    if down:
-        metal(row, x - 130, 0, x + 130, contact + 160)
-    else:
-        metal(row, x - 130, contact, x + 130, 3780)
-
-
-def input_pad(gate):
-    """Metal1 pad over a gate contact that holds a Via1 site on the nearest track."""
-    track = round(gate / TRACK_X) * TRACK_X
-    if abs(gate - track) > 115:
-        raise TemplateError(f"gate at {gate} nm is {gate - track} nm from the Metal1 track at {track} nm")
-    return min(gate - 80, track - HALF_BOX[0]), max(gate + 80, track + HALF_BOX[0])
 
 
 def wire(row, x):
