@@ -50,9 +50,9 @@ A positive setup is a time before CLK rises. The CLK high width is long enough f
 
 ## Held states
 
-MK holds G high against leakage and noise while Z is low, so an evaluation with every input low keeps Z low however long CLK stays high, and MPG holds G high while CLK is low. With an input high, G is held low by that input and the footer, and K keeps MK off. The gate therefore holds its output with the clock stopped in either phase. The z_hold row of the specification judges a hold of 10 us with A0 high at 125 C at every corner, because ff at 125 C is where the devices leak most.
+MK holds G high against leakage and noise while Z is low, so an evaluation with every input low keeps Z low however long CLK stays high, and MPG holds G high while CLK is low. With an input high, G is held low by that input and the footer, and K keeps MK off. The gate therefore holds its output with the clock stopped in either phase. The rows fk_g_hold, fk_z_hold and fk_precharge_hold of the specification judge holds of 10 us at 125 C at every corner, because ff at 125 C is where the devices leak most.
 
-After an evaluation with Z high, K is high and MK is off, so MPG alone must lift G past the threshold of K's inverter, and of the output inverter, within the CLK low phase. The table gives the shortest low phase that does so and keeps Z low through the next evaluation, measured by the characteriser at a CLK slew of 80 ps, beside the minimum low pulse width that Liberty states. The clk_low_width rows of the specification judge it again at every CLK slew.
+After an evaluation with Z high, K is high and MK is off, so MPG alone must lift G past the threshold of K's inverter, and of the output inverter, within the CLK low phase. The table gives the shortest low phase that does so and keeps Z low through the next evaluation, measured by the characteriser at a CLK slew of 80 ps, beside the minimum low pulse width that Liberty states. The fk_clk_low_width rows of the specification judge it again at every CLK slew.
 
 | corner | shortest low phase, measured | CLK low, Liberty |
 | --- | --- | --- |
