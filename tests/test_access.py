@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from layout.access import AccessError, check_pin_access, via_sites
-from layout.template import RowCell
+from layout.template import RowCell, TemplateError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -99,3 +99,20 @@ def test_garbled_metal2_refused():
     row.cell.shapes(row.layers["Metal2"]).insert(db.Polygon(db.Box(0, 1985, 1440, 2185)))
     with pytest.raises(AccessError, match="Metal2 shape"):
         check_pin_access(row)
+
+
+@pytest.mark.parametrize("width, length", [(395, 450), (1205, 450), (1200, 125), (1200, 605)])
+def test_a_keeper_just_past_the_drawn_range_is_refused(width, length, monkeypatch):
+    module = generator("fk_or8_1")
+    monkeypatch.setattr(module, "KEEPER_W", width)
+    monkeypatch.setattr(module, "KEEPER_L", length)
+    with pytest.raises(TemplateError, match="outside the range"):
+        module.build()
+
+
+@pytest.mark.parametrize("width, length", [(400, 130), (1200, 600)])
+def test_a_keeper_at_the_ends_of_the_range_is_drawn(width, length, monkeypatch):
+    module = generator("fk_or8_1")
+    monkeypatch.setattr(module, "KEEPER_W", width)
+    monkeypatch.setattr(module, "KEEPER_L", length)
+    assert module.build().sites == 15
