@@ -61,37 +61,40 @@ You can rerun the reason with `make probe`, which builds the same cells in a vir
 
 ## Measured run times
 
-These figures come from one run of `.ci/run` on a clean clone with an empty HOME (commit "Tau row upper bounds and the pulse rows narrowed to where the reject rows still hold, from the tau window study"), and one run of `make` on another clean clone of the same commit, both made on 2026-12-20 on the build machine of this project (8 cores, `nproc` = 8).
+These figures come from one run of `.ci/run` on a clean clone with an empty HOME (commit "Metal1 and poly helpers of the generators move to layout/wiring.py; both layouts are unchanged shape for shape"), made on 2026-12-20 on the build machine of this project (8 cores, `nproc` = 8). The times of `make` come from the times of the files that it wrote in that run.
 
 | step | figure |
 |---|---|
-| `.ci/run`, wall time | 10 min 37 s |
-| `.ci/run`, CPU time of the whole run (user and system) | 49.9 min |
-| `make` from a clean clone, wall time | 5 min 7 s (24.6 min of CPU time), of which the characterisation took 122 s and the noise limits about 90 s (their longest search) |
-| `signoff run`, slowest checks | spec 210 s, arcs 119 s, faults 15 s |
-| unit tests (`pytest`) | 564 passed and 1 listed miss in 113 s |
+| `.ci/run`, wall time | 18 min 31 s |
+| `.ci/run`, CPU time of the whole run (user and system) | 82.9 min |
+| `make`, wall time | 10 min 28 s, of which the layouts, extraction and characterisation took 5 min 58 s, the noise limits 3 min 6 s and the routed block 1 min 15 s |
+| `signoff run`, slowest checks | spec 348 s, arcs 263 s, logic 114 s, routed 82 s, abutment 74 s |
+| unit tests (`pytest`) | 696 passed and 1 listed miss (passing at present, see tests/cases/MISSES.md) in 117 s |
 
-On a 2-core machine the run takes about its CPU time over two, 25 min, plus the serial steps (routing and the unit tests, about 4 min), so it stays within the 60 minutes that CI allows.
+On a 2-core machine the run takes about its CPU time over two, 41 min, plus the serial steps (routing and the unit tests, about 4 min), so it stays within the 60 minutes that CI allows.
 
 ### Characterisation and benches
 
-The characteriser runs one ngspice process per arc, search table and corner, with one thread each, 8 at a time. char/reject.py runs its six limit searches (three corners, two noise durations) side by side, each as a series of ngspice processes of one sweep each.
+The characteriser runs one ngspice process per arc, search table and corner, with one thread each, 8 at a time. char/reject.py runs its twelve limit searches (two gates, three corners, two noise durations) 8 at a time, each as a series of ngspice processes of one sweep each.
 
 | work in `make` (the `.ci/run` run) | count over three corners | ngspice time |
 |---|---|---|
-| arc grid points (npg_dly_1 150, npg_or8_1 960) | 1,110 | 254 s |
-| characteriser searches (per corner 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 336 searches in 2,709 transients | 558 s |
-| leakage and capacitance runs | 42 transients | 9 s |
-| noise limit searches of npg_or8_1 | 6 searches in 1,229 transients | 480 s |
+| arc grid points (npg_dly_1 150, npg_or8_1 1,020, fk_or8_1 1,020) | 2,190 | 945 s |
+| characteriser searches (per corner and domino gate 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 672 searches in 5,175 transients | 1,684 s |
+| leakage and capacitance runs | 18 processes | 28 s |
+| noise limit searches of npg_or8_1 | 6 searches in 1,361 transients | 863 s |
+| noise limit searches of fk_or8_1 | 6 searches in 1,595 transients | 388 s |
 
-In the `.ci/run` run, the characterisation took 107 s, 0.23 s of ngspice for each arc grid point, against the 0.5 s that the plan allows (review case DR-10), and 0.21 s for each transient with the start of its process.
+In the `.ci/run` run, the characterisation took 342 s, 0.43 s of ngspice for each arc grid point, against the 0.5 s that the plan allows (review case DR-10), and 0.36 s for each transient with the start of its process. The same characterisation in the working copy, with nothing else running, took 151 s and 0.15 s for each transient, so the machine was shared during the CI run.
 
 The benches of the specification run inside `signoff run`, one process per corner, beside the simulations of `signoff` itself. The constraint bench runs 4 searches at a time, and the reject bench its two noise durations side by side. Their wall times below come from the times of the files in their run folders.
 
 | bench | work at each corner | wall time at tt, ss, ff |
 |---|---|---|
-| constraints | 49 searches (30 rise setup, 12 fall setup, 3 low width, 3 high width, 1 hold) | 64, 103, 109 s |
-| reject | two limit searches and the stated and 5% higher sweeps, 537 to 602 transients | 174, 159, 164 s |
-| hold | an inverter threshold search and four transients, two of them 10 us long | 8, 7, 5 s |
-| evaluate | one transient of 27 ns | 29, 44, 42 s |
-| tau | one transient of 5 ns | 8, 7, 13 s |
+| constraints (npg_or8_1) | 49 searches (30 rise setup, 12 fall setup, 3 low width, 3 high width, 1 hold) | 124, 137, 140 s |
+| fk_constraints | the same 49 searches on fk_or8_1 | 114, 74, 83 s |
+| reject (npg_or8_1) | two limit searches and the stated and 5% higher sweeps | 325, 283, 282 s |
+| fk_reject | the same on fk_or8_1 | 139, 130, 116 s |
+| hold, fk_hold | an inverter threshold search and four transients, two of them 10 us long | 25, 32, 15 s and 28, 7, 6 s |
+| evaluate, fk_evaluate | one transient of 27 ns | 64, 111, 30 s and 22, 25, 44 s |
+| tau | one transient of 5 ns | 1, 1, 75 s |
