@@ -240,16 +240,26 @@ def stated(path, corner, durations=DURATIONS):
         text = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise RejectError(f"{path}: {error}") from None
-    table = text.get("amplitude_mv", {}).get(corner)
+    unknown = set(text) - {"margin_mv", "amplitude_mv"}
+    if unknown:
+        raise RejectError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+    amplitudes = text.get("amplitude_mv", {})
+    if not isinstance(amplitudes, dict) or set(amplitudes) - set(CORNERS):
+        raise RejectError(f"{path}: [amplitude_mv] must name corners of char/corners.py only")
+    table = amplitudes.get(corner)
     margin = text.get("margin_mv")
-    if not isinstance(table, dict) or not isinstance(margin, (int, float)) or margin <= 0:
+    if not isinstance(table, dict) or isinstance(margin, bool) or not isinstance(margin, (int, float)) or margin <= 0:
         raise RejectError(f"{path} has no amplitudes for the {corner} corner or no positive margin_mv")
     found = {}
     for duration in durations:
         value = table.get(f"{round(duration * 1e3)}")
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < 2000:
             raise RejectError(f"{path} has no {round(duration * 1e3)} ps amplitude for the {corner} corner")
         found[duration] = value * 1e-3
+    names = {f"{round(duration * 1e3)}" for duration in durations}
+    if set(table) != names:
+        raise RejectError(f"{path}: the {corner} corner gives the durations {', '.join(sorted(table))}, not "
+                          f"{', '.join(sorted(names))} ps")
     return found, margin * 1e-3
 
 

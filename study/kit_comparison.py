@@ -6,7 +6,6 @@ import dataclasses
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -235,61 +234,25 @@ def compare(own_files, kit_files, cells=OWN_CELLS):
 
 # Noise
 
-def read_reject(path, corners=tuple(CORNERS)):
-    """(margin in mV, {corner: {duration ps: amplitude mV}}) of a reject.toml."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path} is missing")
-    try:
-        found = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
-    unknown = set(found) - {"margin_mv", "amplitude_mv"}
-    if unknown:
-        raise StudyError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
-    margin = found.get("margin_mv")
-    if isinstance(margin, bool) or not isinstance(margin, (int, float)):
-        raise StudyError(f"{path} has no number margin_mv")
-    table = found.get("amplitude_mv")
-    if not isinstance(table, dict):
-        raise StudyError(f"{path} has no [amplitude_mv] table")
-    if set(table) - set(CORNERS):
-        raise StudyError(f"{path}: {', '.join(sorted(set(table) - set(CORNERS)))} is no corner of char/corners.py")
-    amplitudes = {}
-    for corner in corners:
-        row = table.get(corner)
-        if not isinstance(row, dict):
-            raise StudyError(f"{path} has no amplitudes for {corner}")
-        if set(row) != {str(duration) for duration in DURATIONS}:
-            raise StudyError(f"{path}: {corner} gives durations {', '.join(sorted(row))}, not "
-                             f"{', '.join(map(str, DURATIONS))}")
-        amplitudes[corner] = {}
-        for duration in DURATIONS:
-            value = row[str(duration)]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 2000:
-                raise StudyError(f"{path}: {corner} {duration} ps amplitude {value!r} is no voltage in mV")
-            amplitudes[corner][duration] = float(value)
-    return float(margin), amplitudes
-
-
 def read_limits(names, folder, cells_folder, corners):
-    """{name: {corner: {duration ps: (stated mV, limit mV)}}} from each cell's reject.toml and the figures that
-    char/reject.py wrote under folder, read as the datasheet reads them."""
+    """({name: {corner: {duration ps: (stated mV, limit mV)}}}, {name: margin mV}) from each cell's reject.toml and
+    the figures that char/reject.py wrote under folder, read as the datasheet reads them."""
     if {round(duration * 1e3) for duration in reject.DURATIONS} != set(DURATIONS):
         raise StudyError(f"char/reject.py measures other durations than {', '.join(map(str, DURATIONS))} ps")
-    found = {}
+    found, margins = {}, {}
     for name in names:
         cell = CELLS.get(name)
         if not isinstance(cell, Domino):
             raise StudyError(f"{name} is no domino gate of cells/")
         try:
-            figures, _ = domino_sheet.read_noise(cell, folder, corners, cells_folder)
+            figures, margin = domino_sheet.read_noise(cell, folder, corners, cells_folder)
         except (CellError, reject.RejectError) as error:
             raise StudyError(str(error)) from None
         found[name] = {corner: {round(duration * 1e3): (stated * 1e3, limit * 1e3)
                                 for duration, (stated, limit, _) in durations.items()}
                        for corner, durations in figures.items()}
-    return found
+        margins[name] = round(margin * 1e3, 6)
+    return found, margins
 
 
 def leaders(values, highest=True):
@@ -522,7 +485,7 @@ def candidate_lines(comparison):
     return lines
 
 
-def side_lines(comparison, rejects, limits):
+def side_lines(comparison, margins, limits):
     """The domino gates side by side: stated amplitude and measured limit at each corner and duration, and the
     worst CLK-to-Z at the pick corner, each with the gate that leads it."""
     own = list(comparison["own"])
@@ -546,11 +509,11 @@ def side_lines(comparison, rejects, limits):
              f"that char/reject.py found to keep Z below {REJECT_LEVEL * 100:g}% of VDD at every start, on the "
              f"gate's extracted netlist, with a {reject.CLK_RAMP * 0.6 * 1e3:g} ps CLK slew and {load} on Z.", ""]
     lines += datasheet.table_lines(heads, rows) + [""]
-    margins = {rejects[name][0] for name in own}
-    if len(own) > 1 and len(margins) == 1:
-        lines.append(f"The reject.toml of each gate gives a margin of {margins.pop():g} mV.")
+    distinct = {margins[name] for name in own}
+    if len(own) > 1 and len(distinct) == 1:
+        lines.append(f"The reject.toml of each gate gives a margin of {distinct.pop():g} mV.")
     else:
-        lines.append(" ".join(f"The reject.toml of {name} gives a margin of {rejects[name][0]:g} mV." for name in own))
+        lines.append(" ".join(f"The reject.toml of {name} gives a margin of {margins[name]:g} mV." for name in own))
     lines += ["", ranking("measured limit", word, limit_points, own) + " "
               + ranking("stated amplitude", word, stated_points, own), ""]
 
@@ -572,12 +535,12 @@ def side_lines(comparison, rejects, limits):
     return lines + [sentence]
 
 
-def noise_lines(comparison, rejects, static, limits):
+def noise_lines(comparison, margins, static, limits):
     pick = comparison["pick"]
     lines = [f"The reject row of the specification requires that a noise pulse of the stated amplitude on all inputs "
              f"tied, {' or '.join(f'{duration} ps' for duration in DURATIONS)} long, keeps Z below "
              f"{REJECT_LEVEL * 100:g}% of VDD for every start time.", ""]
-    lines += side_lines(comparison, rejects, limits) + ["", "### The static gates", ""]
+    lines += side_lines(comparison, margins, limits) + ["", "### The static gates", ""]
     lines += ["The static gates have no pulse row. Their DC margin below comes from one transfer curve each, with "
               f"all eight inputs tied to one level that is swept from 0 V to VDD in {SWEEP_STEP * 1000:g} mV steps. "
               "V_OL is X with every input at 0 V, V_IL is the lowest input level at which the slope of X reaches +1, "
@@ -623,7 +586,7 @@ def source_lines(comparison, cells_folder, reject_folder):
     return lines
 
 
-def page(comparison, rejects, static, limits, cells_folder, reject_folder):
+def page(comparison, margins, static, limits, cells_folder, reject_folder):
     own = list(comparison["own"])
     pick = comparison["pick"]
     lines = [f"# {', '.join(own)} against the kit's static OR8", "",
@@ -657,7 +620,7 @@ def page(comparison, rejects, static, limits, cells_folder, reject_folder):
               "max_capacitance of Z) is picked, and a tie goes to the smaller area.", ""]
     lines += candidate_lines(comparison) + [""]
     lines += ["## Noise", ""]
-    lines += noise_lines(comparison, rejects, static, limits) + [""]
+    lines += noise_lines(comparison, margins, static, limits) + [""]
     lines += ["## Sources", ""]
     lines += source_lines(comparison, cells_folder, reject_folder)
     return "\n".join(lines) + "\n"
@@ -669,8 +632,7 @@ def build(libs, cells_folder, work, cells=OWN_CELLS, reject_folder=REJECT_FIGURE
     """The text of the page from the given Liberty files, reject files and noise figures, and the kit under
     PDK_ROOT."""
     pdk_root = kit_root()
-    rejects = {name: read_reject(Path(cells_folder, name, "reject.toml")) for name in cells}
-    limits = read_limits(cells, reject_folder, cells_folder, list(CORNERS))
+    limits, margins = read_limits(cells, reject_folder, cells_folder, list(CORNERS))
     own_files = datasheet.own_libraries(libs)
     missing = [corner for corner in CORNERS if corner not in own_files]
     if missing:
@@ -678,7 +640,7 @@ def build(libs, cells_folder, work, cells=OWN_CELLS, reject_folder=REJECT_FIGURE
     kit_files = datasheet.kit_libraries(pdk_root, own_files)
     comparison = compare(own_files, kit_files, cells)
     static = noise(comparison, work)
-    return page(comparison, rejects, static, limits, cells_folder, reject_folder)
+    return page(comparison, margins, static, limits, cells_folder, reject_folder)
 
 
 def main(argv=None):

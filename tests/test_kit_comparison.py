@@ -129,12 +129,19 @@ def test_a_garbled_sweep_output_fails():
         kit_comparison.read_curves("", 1)
 
 
-# Stated amplitudes
+# Stated amplitudes, read by char/reject.py as the bench and the datasheet read them
 
-def test_the_stated_amplitudes_are_read(tmp_path):
-    margin, amplitudes = kit_comparison.read_reject(reject_file(tmp_path))
-    assert margin == 30
-    assert amplitudes["ss"] == {300: 700, 500: 650}
+def both_reject_files(folder, npg=REJECT, fk=REJECT):
+    reject_file(folder, npg, "npg_or8_1")
+    reject_file(folder, fk, "fk_or8_1")
+    return limit_files(folder / "reject")
+
+
+def test_the_stated_amplitudes_and_margins_are_read(tmp_path):
+    folder = both_reject_files(tmp_path, fk=REJECT.replace("margin_mv = 30", "margin_mv = 40"))
+    found, margins = kit_comparison.read_limits(kit_comparison.OWN_CELLS, folder, tmp_path, ["tt", "ss", "ff"])
+    assert margins == {"npg_or8_1": 30, "fk_or8_1": 40}
+    assert found["npg_or8_1"]["ss"][300][0] == pytest.approx(700) and found["fk_or8_1"]["ss"][500][0] == pytest.approx(650)
 
 
 @pytest.mark.parametrize("text", [
@@ -146,13 +153,15 @@ def test_the_stated_amplitudes_are_read(tmp_path):
     REJECT.replace("[amplitude_mv]", "amplitude_mv"),
 ])
 def test_a_missing_corner_or_duration_or_a_garbled_file_fails(tmp_path, text):
+    folder = both_reject_files(tmp_path, fk=text)
     with pytest.raises(StudyError):
-        kit_comparison.read_reject(reject_file(tmp_path, text))
+        kit_comparison.read_limits(kit_comparison.OWN_CELLS, folder, tmp_path, ["tt", "ss", "ff"])
 
 
 def test_a_missing_reject_file_fails(tmp_path):
+    folder = limit_files(tmp_path / "reject")
     with pytest.raises(StudyError, match="missing"):
-        kit_comparison.read_reject(tmp_path / "npg_or8_1" / "reject.toml")
+        kit_comparison.read_limits(kit_comparison.OWN_CELLS, folder, tmp_path, ["tt"])
     assert kit_comparison.main(["--cells", str(tmp_path), "--work", str(tmp_path / "work"),
                                 "--out", str(tmp_path / "page.md")]) == 1
     assert not (tmp_path / "page.md").exists()
@@ -163,8 +172,8 @@ def test_a_missing_reject_file_fails(tmp_path):
 def test_the_limits_pair_each_stated_amplitude_with_its_measurement(tmp_path):
     for name in kit_comparison.OWN_CELLS:
         reject_file(tmp_path, name=name)
-    found = kit_comparison.read_limits(kit_comparison.OWN_CELLS, limit_files(tmp_path / "reject"), tmp_path,
-                                       ["tt", "ss", "ff"])
+    found, _ = kit_comparison.read_limits(kit_comparison.OWN_CELLS, limit_files(tmp_path / "reject"), tmp_path,
+                                          ["tt", "ss", "ff"])
     assert list(found) == ["npg_or8_1", "fk_or8_1"]
     assert found["fk_or8_1"]["ss"][300] == (pytest.approx(700), pytest.approx(742.4))
     assert found["npg_or8_1"]["ff"][500] == (pytest.approx(650), pytest.approx(681.0))
@@ -250,8 +259,8 @@ def side_by_side(npg_limit=642.4, fk_limit=701.3, npg_delay=0.3983, fk_delay=0.4
               for name, stated, limit in (("npg_or8_1", 610, npg_limit), ("fk_or8_1", 650, fk_limit))}
     own = {name: {"tt": {("delay", 0.1): delay}} for name, delay in (("npg_or8_1", npg_delay), ("fk_or8_1", fk_delay))}
     comparison = {"own": own, "corners": ["tt", "ss", "ff"]}
-    rejects = {"npg_or8_1": (30.0, {}), "fk_or8_1": (fk_margin, {})}
-    return kit_comparison.side_lines(comparison, rejects, limits)
+    margins = {"npg_or8_1": 30.0, "fk_or8_1": fk_margin}
+    return kit_comparison.side_lines(comparison, margins, limits)
 
 
 @pytest.mark.parametrize("npg_limit, fk_limit, leader", [(642.4, 701.3, "fk_or8_1"), (701.3, 642.4, "npg_or8_1"),

@@ -218,6 +218,11 @@ def test_the_stated_amplitudes_are_read(tmp_path):
     (GOOD.replace("610", "-610"), "tt", "no 300 ps amplitude"),
     (GOOD.replace("610", '"610"'), "tt", "no 300 ps amplitude"),
     (GOOD.replace("{", ""), "tt", "reject.toml"),
+    (GOOD.replace("500 = 560", "500 = 560, 700 = 560"), "tt", "durations"),
+    (GOOD.replace("610", "2000"), "tt", "no 300 ps amplitude"),
+    (GOOD + "nokit = { 300 = 610, 500 = 560 }\n", "tt", "corners of char/corners.py"),
+    (GOOD.replace("margin_mv = 30", "margin_mv = true"), "tt", "margin"),
+    ("stated_mv = 1\n" + GOOD, "tt", "unknown keys"),
 ])
 def test_a_missing_or_garbled_statement_fails(tmp_path, content, corner, words):
     path = tmp_path / "reject.toml"
