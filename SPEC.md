@@ -119,7 +119,7 @@ The keeper is sized so that the slowest CLK-to-Z delay of the evaluate bench at 
 
 ### Input contract
 
-fk_or8_1 states the input contract of npg_or8_1 with the same checks, limits and margin, so that the two gates can replace one another in a block. The gate itself also evaluates an input that rises late in evaluation. The characteriser's search found a rising input up to 854 ps after CLK (80 ps slews, tt) that still brought Z above 90% of VDD within the evaluation. A setup stated from that limit would let static timing pass an input that arrives while CLK is high, which npg_or8_1 does not evaluate. So no setup of fk_or8_1 is stated below 0 ns (the input at 50% no later than CLK at 50%), for a rising or a falling input, and where the measured limit with the margin lies before CLK, that figure is stated. The holds and pulse widths are measured and stated as for npg_or8_1. The delay from an input is measured with the input rising 1 ns after CLK, when G has settled behind the keeper.
+fk_or8_1 states the input contract of npg_or8_1 with the same checks, limits and margin, so that the two gates can replace one another in a block. The gate itself also evaluates an input that rises late in evaluation. The characteriser's rise setup search in `make` found a rising input up to 854 ps after CLK (80 ps slews, tt) that still brought Z above 90% of VDD within the evaluation. A setup stated from that limit would let static timing pass an input that arrives while CLK is high, which npg_or8_1 does not evaluate. So no setup of fk_or8_1 is stated below 0 ns (the input at 50% no later than CLK at 50%), for a rising or a falling input, and where the measured limit with the margin lies before CLK, that figure is stated. The holds and pulse widths are measured and stated as for npg_or8_1. The delay from an input is measured with the input rising 1 ns after CLK, when G has settled behind the keeper.
 
 ### Rows
 
