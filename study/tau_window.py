@@ -8,14 +8,13 @@ import math
 import re
 import shutil
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from char import ngspice, reject  # noqa: E402
+from char import ngspice, reject, spec  # noqa: E402
 from char.cells import CELLS  # noqa: E402
 from char.corners import CORNERS  # noqa: E402
 from char.ngspice import SimulationError  # noqa: E402
@@ -287,18 +286,16 @@ def convert(value, pairs):
 def bounds(config=CONFIG):
     """{corner: (lower, upper) ps} of the tau rows in the sign-off configuration."""
     config = Path(config)
-    if not config.is_file():
-        raise StudyError(f"{config} is missing")
     try:
-        rows = tomllib.loads(config.read_text()).get("spec", [])
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{config}: {error}") from None
+        rows = spec.rows(config)
+    except spec.SpecError as error:
+        raise StudyError(str(error)) from None
     found = {}
     for name in CORNERS:
-        row = [row for row in rows if row.get("name") == f"tau_{name}"]
-        if len(row) != 1 or not all(isinstance(row[0].get(key), (int, float)) for key in ("min", "max")):
-            raise StudyError(f"{config} has no single tau_{name} row with a min and a max")
-        found[name] = (float(row[0]["min"]), float(row[0]["max"]))
+        row = rows.get(f"tau_{name}", {})
+        if not all(isinstance(row.get(key), (int, float)) for key in ("min", "max")):
+            raise StudyError(f"{config} has no tau_{name} row with a min and a max")
+        found[name] = (float(row["min"]), float(row["max"]))
     return found
 
 

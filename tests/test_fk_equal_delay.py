@@ -1,11 +1,11 @@
 """Equal delay of fk_or8_1 and npg_or8_1, checked by a second simulation"""
 
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from char import spec
 from char.corners import CORNERS
 from char.ngspice import launch
 
@@ -57,9 +57,7 @@ def test_the_drawn_keeper_gives_the_delay_of_npg_or8_1(tmp_path):
 
 def test_the_equal_delay_row_is_three_percent_about_the_target():
     target, _ = sizing_figures()
-    with open(ROOT / "signoff/feedforward-domino.toml", "rb") as file:
-        rows = {row["name"]: row for row in tomllib.load(file)["spec"]}
-    row = rows["fk_equal_delay"]
+    row = spec.rows()["fk_equal_delay"]
     print(f"row {row['min']} to {row['max']} ps about {target} ps")
     assert row["corners"] == ["tt"]
     assert 0.97 * target <= row["min"] <= 0.97 * target + 0.1 and 1.03 * target - 0.1 <= row["max"] <= 1.03 * target

@@ -4,13 +4,13 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from benches import hold
 from benches.hold import BenchError
+from char import spec
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/extracted/npg_or8_1.spice"
@@ -18,9 +18,8 @@ VDD = 1.2
 
 
 def rows():
-    """{row name: row} of the sign-off configuration."""
-    with open(ROOT / "signoff/feedforward-domino.toml", "rb") as file:
-        return {row["name"]: row for row in tomllib.load(file)["spec"]}
+    """{row name: row} of the sign-off configuration and its locked limits."""
+    return spec.rows()
 
 
 def hold_wave(f=(), z=(), clk=None, a0=None):

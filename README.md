@@ -2,7 +2,7 @@
 
 feedforward-domino is a 1.2 V row-cell library for IHP SG13G2. Its central cells are wide fan-in domino OR gates in which a narrow pulse generator (NPG) takes the place of the contending keeper, after 'High-Speed, Robust CMOS Dynamic Circuit Design' (Fudan University, section 2). The NPG's delay element is also a cell of its own, beside hold-fix and programmable delay cells built from the same stages. Every cell sits on the kit's CoreSite row (3.78 um high, 0.48 um site) and abuts sg13g2_stdcell.
 
-The specification is in SPEC.md, and what is not met or not built yet is in signoff/pending.
+The specification is in SPEC.md, and what is not met or not built yet is in signoff/pending. The specification's locked part is a copy of the lock: the limits file signoff/feedforward-domino.limits.toml, which the sign-off configuration includes, and the stated noise amplitudes of the domino gates (cells/npg_or8_1/reject.toml and cells/fk_or8_1/reject.toml). You must never edit these files, because `signoff run` compares them with the lock and fails on any difference.
 
 ## Cells
 

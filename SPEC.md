@@ -1,6 +1,6 @@
 # feedforward-domino specification
 
-This is the specification of the feedforward-domino cells. Every limit that a testbench judges is given here, and again, with the same value, as a `[[spec]]` row in the sign-off configuration (signoff/feedforward-domino.toml). Rows are judged on the netlist that `signoff extract` writes, at every corner below unless the row says otherwise. The figures of the source paper ('High-Speed, Robust CMOS Dynamic Circuit Design') come from a 0.18 um, 1.8 V process and are not limits here.
+This is the specification of the feedforward-domino cells. Every limit that a testbench judges is given here, and again, with the same value, as a `[[spec]]` row of the sign-off configuration (signoff/feedforward-domino.toml). The rows of the specification's locked part are in signoff/feedforward-domino.limits.toml, which the configuration includes and which must never be edited, and the rows that are not locked yet are in the configuration itself. Rows are judged on the netlist that `signoff extract` writes, at every corner below unless the row says otherwise. The figures of the source paper ('High-Speed, Robust CMOS Dynamic Circuit Design') come from a 0.18 um, 1.8 V process and are not limits here.
 
 ## Corners
 

@@ -1,6 +1,6 @@
 # Planted faults
 
-Each planted fault is a patch in this folder that `signoff` applies, with `patch -p1`, to a copy of the project, and a `[[fault]]` entry in signoff/feedforward-domino.toml names it with the check that must then fail. The first lines of every patch say that it is a deliberate test bug. A fault is added together with the cell that it tests, and the faults of cells not built yet stand in signoff/pending under their fault: keys.
+Each planted fault is a patch in this folder that `signoff` applies, with `patch -p1`, to a copy of the project, and a `[[fault]]` entry of the sign-off configuration names it with the check that must then fail. The entries of the faults below are in the locked limits file, signoff/feedforward-domino.limits.toml. The first lines of every patch say that it is a deliberate test bug. A fault is added together with the cell that it tests, and the faults of cells not built yet stand in signoff/pending under their fault: keys.
 
 | fault | patch | must fail |
 |---|---|---|
