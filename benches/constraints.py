@@ -384,7 +384,7 @@ def main(argv):
         if not path.is_file():
             raise LibertyError(f"no Liberty for the {corner} corner at {path}")
         searches = plan(liberty.read(path.read_text()), vdd, cell)
-        workers = max(1, min(4, os.cpu_count() or 1))
+        workers = max(1, min(4, len(os.sched_getaffinity(0))))
         print(f"constraints: {cell}, {len(searches)} searches at {corner}, {workers} at a time", file=sys.stderr)
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             futures = [pool.submit(run, search, header, netlist, vdd, folder, cell=cell) for _, _, search in searches]

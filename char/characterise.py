@@ -149,7 +149,7 @@ def arguments(argv):
     parser.add_argument("--out", required=True, help="Liberty goes to OUT/CORNER/feedforward_domino_CORNER.lib")
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--timeout", type=float, default=900, help="seconds that one ngspice process may take")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     return parser.parse_args(argv)
 
 

@@ -313,7 +313,7 @@ def arguments(argv):
     parser.add_argument("--work", required=True, help="folder for the run folders")
     parser.add_argument("--out", required=True, help="figures go to OUT/CORNER/NAME.reject.json")
     parser.add_argument("--ngspice", default="ngspice")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     return parser.parse_args(argv)
 
 
