@@ -1,6 +1,6 @@
 # feedforward-domino build
 
-CELLS := npg_dly_1 npg_or8_1 fk_or8_1
+CELLS := npg_dly_1 npg_or8_1 fk_or8_1 dlyhf4_1
 DOMINO := npg_or8_1 fk_or8_1
 CORNERS := tt ss ff
 CONFIG := signoff/feedforward-domino.toml

@@ -35,7 +35,7 @@ module feedforward_block (
     second_stage <= launch ^ {launch[2:0], launch[3]};
 
   // Delay the short path into the late-clocked register to fix its hold
-  npg_dly_1 hold_delay (
+  dlyhf4_1 hold_delay (
     .A(hold_launch),
     .X(launch_delayed)
   );

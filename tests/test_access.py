@@ -20,7 +20,7 @@ def generator(cell):
     return module
 
 
-@pytest.mark.parametrize("cell", ["npg_dly_1", "npg_or8_1", "fk_or8_1"])
+@pytest.mark.parametrize("cell", ["npg_dly_1", "npg_or8_1", "fk_or8_1", "dlyhf4_1"])
 def test_every_signal_pin_holds_a_via(cell):
     row = generator(cell).build()
     sites = check_pin_access(row)

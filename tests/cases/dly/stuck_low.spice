@@ -1,0 +1,7 @@
+* Stand-in for dlyhf4_1 whose X never leaves VSS
+.subckt dlyhf4_1 A X VDD VSS
+MN1 n1 A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP1 n1 A VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN2 X VDD VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP2 X VDD n1 VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends dlyhf4_1
