@@ -369,6 +369,68 @@ Found while measuring the noise rows
      - study/tau_window.md and tests/test_tau_window.py, which also compares the study's tau in the cell with a
        plain transient.
 
+Review of dlyhf4_1
+------------------
+
+The plan asked for long-channel and stacked devices in the hold-fix cells, so that delay per area is high. In
+the schematic runs of cells/dlyhf4_1/sizing.md a stack of two devices gave 15 to 16% less delay than one long
+device of the same poly span, because a stack needs a 0.18 um gate space (Gat.b) inside it. dlyhf4_1 therefore
+uses one 0.8 um device per side in each of its two middle stages. Since that changes the plan, the cell, its
+bench and its use in the block were given to a reviewer who had no part in them, with the requirements and the
+plan. The reviewer simulated the netlist that `signoff extract` wrote at every corner, and found no fault in the
+change to long single devices. Leakage at 125 C lay within 10% of that of sg13g2_dlygate4sd3_1 at ss and ff, the
+rise over fall ratio stayed between 0.916 and 1.026 over the whole Liberty grid, and the path through the cell
+in the routed block kept 3.765 ns of setup slack at ss and 0.302 ns of hold slack at ff. The four findings below
+concern what the rows can catch and how tools see the library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DLY-1
+     - medium
+     - OpenROAD reads dlyhf4_1 as a buffer with the highest drive resistance of the library (4239 ohm, against
+       4066 ohm for sg13g2_buf_1). `buffer_ports` on the floorplan of the block, with no dont-use list, put 13
+       dlyhf4_1 on the inputs and 7 on the outputs, and the worst setup slack at ss fell from 1.199 ns to
+       0.102 ns. For hold repair OpenROAD still took sg13g2_dlygate4sd3_1.
+     - The README and the datasheets of npg_dly_1 and dlyhf4_1 tell you to list every cell of the library in
+       DONT_USE_CELLS and place it yourself, as block/config.mk does. Liberty does not mark the cells dont_use,
+       because a user's flow may place them on purpose.
+     - The routed block, which lists every row cell in DONT_USE_CELLS (block/config.mk).
+   * - DLY-2
+     - medium
+     - An output stage with its NMOS and PMOS widths exchanged passed the first rows of the dly bench at every
+       corner, because at 4 fF the last stage hardly sets the delay (rise over fall 1.044, 1.008 and 1.077 at
+       tt, ss and ff). At 0.1 pF the same fault gave 1.286, 1.246 and 1.280, against 1.012, 0.978 and 1.017 for
+       the cell.
+     - The dly bench also drives a second instance into the 0.1 pF max_capacitance, and row dly_ratio_max_load
+       holds its rise over fall delay within 0.9 to 1.1.
+     - Row dly_ratio_max_load. tests/test_dly_bench.py runs the bench on a schematic with the output widths
+       exchanged, which must miss the row, and compares the delays of the bench at both loads with the entries
+       of the Liberty tables.
+   * - DLY-3
+     - low
+     - With one delay range for all corners, the lower bound only acted at ff. MN3 alone drawn at 0.13 um passed
+       at tt (594.2 and 618.4 ps, 13% faster than the cell) and ss, and failed at ff by 4.5 ps only.
+     - Each corner has its own delay window, 10% outside the delays that `make` measured at that corner, as the
+       tau rows of npg_dly_1 have. The same fault then fails at every corner.
+     - Rows dly_fast_* and dly_slow_*. tests/test_dly_bench.py runs the bench on a schematic with MN3 at
+       0.13 um, which must miss dly_fast_tt.
+   * - DLY-4
+     - low
+     - The LEF of every cell carries no ANTENNAGATEAREA or ANTENNADIFFAREA, while the kit's LEF gives 0.1092 um2
+       for the same input stage as that of dlyhf4_1. OpenROAD's antenna repair cannot see a long route into A. A
+       120 um Metal2 run onto A failed the kit's antenna deck, and a 90 um run passed.
+     - Not fixed with this cell, because the LEF writer (layout/lef.py) is shared by every cell and the change
+       touches the LEF of each.
+     - Open in signoff/pending as review:lef_antenna. The antenna counts of the routed block cover the pins of
+       the kit's cells only.
+
 Notes of `signoff`
 ------------------
 
@@ -425,8 +487,8 @@ here with the row or test of the project that covers it.
        given fk_or8_1, and tests/test_constraints_bench.py and tests/test_hold_bench.py check that each
        instantiates, forces and probes the gate that it is given.
    * - spec
-     - tau_*, evaluate_delay_*, evaluate_pulse_*, precharge_hold_delay_*, fk_evaluate_delay_* and
-       fk_precharge_hold_delay_* are measured only at their own corner
+     - tau_*, evaluate_delay_*, evaluate_pulse_*, precharge_hold_delay_*, fk_evaluate_delay_*,
+       fk_precharge_hold_delay_*, dly_fast_* and dly_slow_* are measured only at their own corner
      - Each has a row at every corner.
    * - spec
      - fk_equal_delay is measured only at tt

@@ -23,5 +23,7 @@ CELL = Cell(
                "npg_dly_1 is the delay element of the narrow pulse generator (NPG), a chain of four inverters in which "
                "X follows A after a delay tau. Inside npg_or8_1 the same circuit takes CLK on A and drives P, which "
                "carries about 4 fF there. The inverted output of the first stage drives Mr in the gate, and in this "
-               "cell it stays internal."),
+               "cell it stays internal. Because its function is that of a buffer, you must list npg_dly_1 among "
+               "your flow's dont-use cells (DONT_USE_CELLS in OpenROAD-flow-scripts) and place it yourself, or the "
+               "port buffering of OpenROAD takes it for a weak buffer."),
 )

@@ -157,6 +157,26 @@ These rows run at 125 C at every corner, as the hold rows of npg_or8_1 do. The t
 
 Each stated amplitude is the limit that char/reject.py measured on the extracted netlist in `make` (608.2, 588.5 and 613.6 mV at 300 ps, 591.2, 563.2 and 602.4 mV at 500 ps, at tt, ss and ff), less a margin of 30 mV, rounded down to 10 mV. cells/fk_or8_1/reject.toml holds the same amplitudes for the bench. The worst starts lie late in evaluation (875 to 1200 ps after CLK), where the whole pulse falls inside the evaluation, and a 500 ps pulse flips the gate at a lower amplitude than a 300 ps one. study/kit_comparison.md sets these figures beside those of npg_or8_1.
 
+## dlyhf4_1
+
+dlyhf4_1 is the four-stage hold-fix delay, X = A. Its two middle stages are inverters with a 0.8 um channel, which hold most of the delay, between an input inverter and an output inverter of the kit's minimum length. cells/dlyhf4_1/sizing.md records why the middle stages use one long device per side and not a stack.
+
+| pin | limit | value |
+|---|---|---|
+| A | max_transition | 1.0 ns |
+| X | max_capacitance | 0.1 pF |
+
+The characterisation grid ends at these limits, as for npg_dly_1. At every corner the output transition of dlyhf4_1 at 0.1 pF stays below 1.0 ns, so one dlyhf4_1 can drive another.
+
+| row | bench | condition | tt | ss | ff | unit |
+|---|---|---|---|---|---|---|
+| dly_fast_tt, _ss, _ff | benches/dly.sp | faster of the A-to-X rise and fall delays, 50% to 50%, with A switching in a 60 ps (20 to 80%) slew and 4 fF on X, at least | 610 | 960 | 420 | ps |
+| dly_slow_tt, _ss, _ff | benches/dly.sp | slower of the same two delays, at most | 770 | 1240 | 530 | ps |
+| dly_ratio | benches/dly.sp | rise delay over fall delay at the same point | 0.9 to 1.1 | 0.9 to 1.1 | 0.9 to 1.1 | |
+| dly_ratio_max_load | benches/dly.sp | rise delay over fall delay with 0.1 pF on X, the max_capacitance | 0.9 to 1.1 | 0.9 to 1.1 | 0.9 to 1.1 | |
+
+Each corner has its own delay window, which lies 10% outside the delays that the characterisation in `make` measured on the extracted netlist at that corner (685.6 and 693.3 ps at tt, 1073.1 and 1126.6 ps at ss, 478.2 and 468.4 ps at ff, for X rising and falling at 60 ps and 4 fF), rounded outward to 10 ps. The windows must be set again whenever the cell changes. The lower bound at ff is the one that a hold fix relies on, because the cell is fastest there. The slowest edge of sg13g2_dlygate4sd3_1 at ff at the same point is 271.3 ps (the kit's sg13g2_stdcell_fast_1p32V_m40C.lib, interpolated), so one dlyhf4_1 adds more delay to a hold path than one sg13g2_dlygate4sd3_1. The ratio rows keep both edges delayed alike. At 4 fF the last stage hardly sets the delay, so its balance is judged at the max_capacitance, where the same bench drives a second instance (design review case DLY-2). Both loads are points of the Liberty grid, so the delays of the bench equal entries of the Liberty tables.
+
 ## Rows of cells not built yet
 
 The rows below belong to cells or benches that are not built yet. Each stands in signoff/pending until its cell and bench exist, and its limits will be set here when they are measured. The rules of the window, setup_fall, clk_low_width and reject rows come from the second review of the plan (doc/design_review.rst, cases R2-1 to R2-4).
@@ -164,4 +184,3 @@ The rows below belong to cells or benches that are not built yet. Each stands in
 | row | cells | what it judges |
 |---|---|---|
 | clk_low_width | ck_or8_1 | Liberty gives CLK a minimum low pulse width, measured at each corner as the shortest low phase that, after an evaluation with Z high, keeps Z below 10% of VDD through a following evaluation with all inputs low; the bench runs the stated width, which must pass, and a shorter one below the measured minimum, which must leave Z high |
-| dly | dlyhf4_1 | delay and rise to fall delay ratio within the stated range, the lower bound judged at ff |
