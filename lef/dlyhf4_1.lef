@@ -22,7 +22,7 @@ MACRO dlyhf4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.16 0.5 4.425 3.28 ;
+        RECT 4.135 0.5 4.425 3.28 ;
     END
   END X
   PIN VDD
@@ -31,8 +31,8 @@ MACRO dlyhf4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.67 2.37 0.93 3.56 ;
-        RECT 3.6 2.37 3.86 3.56 ;
+        RECT 3.575 2.37 3.835 3.56 ;
+        RECT 0.67 2.97 0.93 3.56 ;
         RECT 0 3.56 4.8 4 ;
     END
   END VDD
@@ -44,23 +44,23 @@ MACRO dlyhf4_1
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
         RECT 0.67 0.22 0.93 0.77 ;
-        RECT 3.6 0.22 3.86 1.05 ;
+        RECT 3.575 0.22 3.835 1.05 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.93 0.53 2.09 3.28 ;
+      RECT 2.16 0.5 2.32 3.18 ;
+      RECT 2.815 0.5 2.975 1.45 ;
       RECT 0.18 0.56 0.34 1.395 ;
-      RECT 2.44 0.56 2.6 1.45 ;
-      RECT 0.34 1.235 1.34 1.395 ;
-      RECT 1.34 1.235 1.5 1.965 ;
-      RECT 2.6 1.29 3.79 1.45 ;
-      RECT 3.79 1.29 3.95 1.98 ;
-      RECT 2.09 1.64 3.24 1.8 ;
+      RECT 0.34 1.235 1.44 1.395 ;
+      RECT 1.44 1.235 1.6 1.965 ;
+      RECT 2.975 1.29 3.765 1.45 ;
+      RECT 3.765 1.29 3.925 1.98 ;
+      RECT 2.32 1.64 3.415 1.8 ;
       RECT 0.18 1.965 0.34 3.22 ;
-      RECT 0.34 1.965 1.5 2.125 ;
-      RECT 2.44 1.98 2.6 3.28 ;
-      RECT 2.6 1.98 3.95 2.14 ;
+      RECT 0.34 1.965 1.6 2.125 ;
+      RECT 2.815 1.98 3.925 2.14 ;
+      RECT 2.815 2.14 2.975 3.28 ;
   END
 END dlyhf4_1
 

@@ -101,17 +101,18 @@ def rows(output, corner):
     return dict(re.findall(rf"(?m)^row (dly_\w+), (met|missed)(?: on the schematic)?: .* at {corner}$", output))
 
 
-@pytest.mark.parametrize("name, missed", [
-    ("output_swapped", {"dly_ratio_max_load"}),
-    ("mn3_short", {"dly_fast_tt"}),
+@pytest.mark.parametrize("name, corner, missed", [
+    ("output_swapped", "tt", {"dly_ratio_max_load"}),
+    ("stage2_short", "ff", {"dly_fast_ff", "dly_ratio"}),
+    ("mn3_short", "ff", {"dly_ratio"}),
 ])
-def test_a_misdrawn_stage_misses_its_row(name, missed):
+def test_a_misdrawn_stage_misses_its_row(name, corner, missed):
     # on the schematic, which runs a few percent faster than the extracted cell
-    _, _, output = sim("tt", stand_in(name), schematic=True)
-    judged = rows(output, "tt")
-    print(f"{name}: {judged}")
+    _, _, output = sim(corner, stand_in(name), schematic=True)
+    judged = rows(output, corner)
+    print(f"{name} at {corner}: {judged}")
     assert missed <= {row for row, verdict in judged.items() if verdict == "missed"}
 
     # the drawn schematic meets the same rows
-    _, _, output = sim("tt", schematic=True)
-    assert all(rows(output, "tt")[row] == "met" for row in missed)
+    _, _, output = sim(corner, schematic=True)
+    assert all(rows(output, corner)[row] == "met" for row in missed)

@@ -8,18 +8,19 @@ from layout.wiring import metal, poly, rail_strap
 
 SITES = 10
 
-# Channel length of the middle stages in nm. It moves the output column, which must still
+# Channel lengths of the middle stages in nm. They move the output column, which must still
 # land on the Metal1 track at x = 4.32 um.
-LONG = 800
+LONG_2 = 1000
+LONG_3 = 400
 
 # Every pull-up channel ends at this height, within the pSD enclosure of a gate
 PMOS_TOP = 3300
 
 # The first drain column sits as far left as the pSD overhang of the row allows, which puts
-# the input gate 35 nm right of the Metal1 track at x = 0.48 um. The second pair starts one
-# Activ space after the first.
+# the input gate 35 nm right of the Metal1 track at x = 0.48 um. The gap between the pairs
+# puts the output column under the landing at x = 4.32 um.
 N1 = 260
-PAIR_GAP = 510
+PAIR_GAP = 655
 
 # Wiring heights in nm. Each drain between two stages splits into a lower and an upper
 # lane around the middle one, so the wire into the next gate crosses it on Metal1.
@@ -30,33 +31,41 @@ LANES_2 = ((1290, 1450), (1980, 2140))
 N2_LANE = (1640, 1800)
 GATE_CONTACT_1 = 1600
 GATE_CONTACT_2 = N2_LANE[0]
-X_LANDING = (4160, 4425)
+X_LANDING = (4135, 4425)
+
+# Contact rows in nm. The second source column keeps its contacts clear of the lanes above
+# and below it.
+N_ROW = [610]
+P_ROWS_S34 = [2370, 2720, 3070]
 
 
 def place(row):
     x = {}
-    p_rows = contact_rows(PMOS_TOP - 1000, PMOS_TOP)
 
-    # Draw the first pair, the input inverter and the first long stage around a shared supply column
+    # Draw the first pair, the input inverter and the first long stage around a shared supply column.
+    # The narrow stage sits 140 nm from the taller contact columns on both sides.
     nmos = Strip(row, "n", N1)
-    nmos.column("n1", [610]).gate("MN1", Mos(420), after=140)
-    nmos.column("s12", [610]).gate("MN2", Mos(360, LONG)).column("n2", [580])
+    nmos.column("n1", N_ROW).gate("MN1", Mos(420), after=140)
+    nmos.column("s12", N_ROW).gate("MN2", Mos(160, LONG_2)).column("n2", [550])
     pmos = Strip(row, "p", N1)
     pmos.column("n1", contact_rows(PMOS_TOP - 420, PMOS_TOP)).gate("MP1", Mos(420, edge=PMOS_TOP))
-    pmos.column("s12", p_rows).gate("MP2", Mos(1000, LONG, edge=PMOS_TOP), before=140).column("n2", p_rows)
+    p_rows_2 = contact_rows(PMOS_TOP - 500, PMOS_TOP)
+    pmos.column("s12", p_rows_2).gate("MP2", Mos(500, LONG_2, edge=PMOS_TOP), before=140, after=140)
+    pmos.column("n2", p_rows_2)
     x.update(aligned(row, nmos.draw(), pmos.draw()))
 
-    # Draw the second pair, the second long stage and the output inverter. The source column
-    # keeps its contacts clear of the lanes above and below it.
+    # Draw the second pair, the short long stage and the output inverter
     left = x["n2"] + PAIR_GAP
     nmos = Strip(row, "n", left)
-    nmos.column("n3", [610]).gate("MN3", Mos(420, LONG))
+    nmos.column("n3", [550]).gate("MN3", Mos(300, LONG_3))
     nmos.column("s34", [550, 890]).gate("MN4", Mos(740)).column("x", contact_rows(480, 1220))
     pmos = Strip(row, "p", left)
-    pmos.column("n3", p_rows).gate("MP3", Mos(1000, LONG, edge=PMOS_TOP))
-    pmos.column("s34", p_rows).gate("MP4", Mos(1120, edge=PMOS_TOP)).column("x", contact_rows(PMOS_TOP - 1120, PMOS_TOP))
+    p_rows_3 = contact_rows(PMOS_TOP - 700, PMOS_TOP)
+    pmos.column("n3", p_rows_3).gate("MP3", Mos(700, LONG_3, edge=PMOS_TOP))
+    p_rows_x = contact_rows(PMOS_TOP - 1120, PMOS_TOP)
+    pmos.column("s34", P_ROWS_S34).gate("MP4", Mos(1120, edge=PMOS_TOP)).column("x", p_rows_x)
     x.update(aligned(row, nmos.draw(), pmos.draw()))
-    x["p_rows"] = p_rows
+    x["p_rows"] = {"s12": p_rows_2, "n2": p_rows_2, "n3": p_rows_3, "s34": P_ROWS_S34, "x": p_rows_x}
     return x
 
 
@@ -78,25 +87,29 @@ def join_gate(row, x, length, bottom, top):
     poly(row, x - length // 2, bottom, x + length // 2, top)
 
 
-def split_drain(row, x, lanes, top):
+def split_drain(row, x, lanes, bottom, top):
     """Strap a drain column up and down to its two lanes, leaving the band between them free."""
-    metal(row, x - 80, 560, x + 80, lanes[0][1])
+    metal(row, x - 80, bottom, x + 80, lanes[0][1])
     metal(row, x - 80, lanes[1][0], x + 80, top)
 
 
+def top_of(rows):
+    return rows[-1] + CONTACT + 50
+
+
 def wire(row, x):
-    p_top = x["p_rows"][-1] + CONTACT + 50
+    p_rows = x["p_rows"]
 
     # Supply straps
-    rail_strap(row, x["s12"], 610, True)
-    rail_strap(row, x["s12"], x["p_rows"][0], False)
+    rail_strap(row, x["s12"], N_ROW[0], True)
+    rail_strap(row, x["s12"], p_rows["s12"][0], False)
     rail_strap(row, x["s34"], 890, True)
-    rail_strap(row, x["s34"], x["p_rows"][0], False)
+    rail_strap(row, x["s34"], p_rows["s34"][0], False)
 
     # Join each gate across the middle band
     join_gate(row, x["G1"], 130, 1080, 2700)
-    join_gate(row, x["G2"], LONG, 1020, 2120)
-    join_gate(row, x["G3"], LONG, 1080, 2120)
+    join_gate(row, x["G2"], LONG_2, 820, 2620)
+    join_gate(row, x["G3"], LONG_3, 960, 2420)
     join_gate(row, x["G4"], 130, 1400, 2000)
 
     # Contact the input gate and widen it into the pin over the track at x = 0.48 um
@@ -106,8 +119,7 @@ def wire(row, x):
     row.pin("A", 335, A_PIN[0], A_PIN_RIGHT, A_PIN[1], "input")
 
     # Carry n1 in two lanes around the input pin to a contact on the first long gate
-    n1_top = contact_rows(PMOS_TOP - 420, PMOS_TOP)[-1] + CONTACT + 50
-    split_drain(row, x["n1"], LANES_1, n1_top)
+    split_drain(row, x["n1"], LANES_1, N_ROW[0] - 50, top_of(contact_rows(PMOS_TOP - 420, PMOS_TOP)))
     g2 = x["G2"]
     for lane in LANES_1:
         metal(row, x["n1"] - 80, lane[0], g2 + 80, lane[1])
@@ -116,13 +128,13 @@ def wire(row, x):
 
     # Strap n2 and carry it between the lanes of n3 to a contact on the second long gate
     n2, g3 = x["n2"], x["G3"]
-    metal(row, n2 - 80, 530, n2 + 80, p_top)
+    metal(row, n2 - 80, 500, n2 + 80, top_of(p_rows["n2"]))
     metal(row, n2 - 80, N2_LANE[0], g3 + 130, N2_LANE[1])
     row.box("Cont", g3 - 80, GATE_CONTACT_2, g3 + 80, GATE_CONTACT_2 + CONTACT)
 
     # Carry n3 in two lanes to a contact on the output gate, beside its poly
     n3, contact = x["n3"], x["s34"] + 140
-    split_drain(row, n3, LANES_2, p_top)
+    split_drain(row, n3, LANES_2, 500, top_of(p_rows["n3"]))
     for lane in LANES_2:
         metal(row, n3 - 80, lane[0], contact + 80, lane[1])
     metal(row, contact - 80, LANES_2[0][0], contact + 80, LANES_2[1][1])
@@ -133,7 +145,7 @@ def wire(row, x):
     out = x["x"]
     if X_LANDING[0] != out - 80:
         raise TemplateError(f"{row.name}: output column at {out} nm misses the landing at x = 4.32 um")
-    row.pin("X", X_LANDING[0], 500, X_LANDING[1], p_top, "output")
+    row.pin("X", X_LANDING[0], 500, X_LANDING[1], top_of(p_rows["x"]), "output")
 
 
 def build():

@@ -1,5 +1,0 @@
-# Global routing layers
-
-# Reserve 30% of each routing layer, not the platform's 5%
-set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
-set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -159,7 +159,7 @@ Each stated amplitude is the limit that char/reject.py measured on the extracted
 
 ## dlyhf4_1
 
-dlyhf4_1 is the four-stage hold-fix delay, X = A. Its two middle stages are inverters with a 0.8 um channel, which hold most of the delay, between an input inverter and an output inverter of the kit's minimum length. cells/dlyhf4_1/sizing.md records why the middle stages use one long device per side and not a stack.
+dlyhf4_1 is the four-stage hold-fix delay, X = A. It takes the place of sg13g2_dlygate4sd3_1 in a hold fix with more delay per area and no more energy per edge. Most of its delay is held by the second stage, a narrow inverter with a 1.0 um channel, which drives the small gate of a third stage with a 0.4 um channel. cells/dlyhf4_1/sizing.md gives the reasons for the sizes.
 
 | pin | limit | value |
 |---|---|---|
@@ -170,12 +170,14 @@ The characterisation grid ends at these limits, as for npg_dly_1. At every corne
 
 | row | bench | condition | tt | ss | ff | unit |
 |---|---|---|---|---|---|---|
-| dly_fast_tt, _ss, _ff | benches/dly.sp | faster of the A-to-X rise and fall delays, 50% to 50%, with A switching in a 60 ps (20 to 80%) slew and 4 fF on X, at least | 610 | 960 | 420 | ps |
-| dly_slow_tt, _ss, _ff | benches/dly.sp | slower of the same two delays, at most | 770 | 1240 | 530 | ps |
+| dly_fast_tt, _ss, _ff | benches/dly.sp | faster of the A-to-X rise and fall delays, 50% to 50%, with A switching in a 60 ps (20 to 80%) slew and 4 fF on X, at least | 400 | 610 | 280 | ps |
+| dly_slow_tt, _ss, _ff | benches/dly.sp | slower of the same two delays, at most | 750 | 1150 | 520 | ps |
 | dly_ratio | benches/dly.sp | rise delay over fall delay at the same point | 0.9 to 1.1 | 0.9 to 1.1 | 0.9 to 1.1 | |
 | dly_ratio_max_load | benches/dly.sp | rise delay over fall delay with 0.1 pF on X, the max_capacitance | 0.9 to 1.1 | 0.9 to 1.1 | 0.9 to 1.1 | |
 
-Each corner has its own delay window, which lies 10% outside the delays that the characterisation in `make` measured on the extracted netlist at that corner (685.6 and 693.3 ps at tt, 1073.1 and 1126.6 ps at ss, 478.2 and 468.4 ps at ff, for X rising and falling at 60 ps and 4 fF), rounded outward to 10 ps. The windows must be set again whenever the cell changes. The lower bound at ff is the one that a hold fix relies on, because the cell is fastest there. The slowest edge of sg13g2_dlygate4sd3_1 at ff at the same point is 271.3 ps (the kit's sg13g2_stdcell_fast_1p32V_m40C.lib, interpolated), so one dlyhf4_1 adds more delay to a hold path than one sg13g2_dlygate4sd3_1. The ratio rows keep both edges delayed alike. At 4 fF the last stage hardly sets the delay, so its balance is judged at the max_capacitance, where the same bench drives a second instance (design review case DLY-2). Both loads are points of the Liberty grid, so the delays of the bench equal entries of the Liberty tables.
+The delay window at each corner follows from what the cell is for. A hold fix that one sg13g2_dlygate4sd3_1 closes must close with one dlyhf4_1, so both edges of dlyhf4_1 must be at least as slow as the slower edge of the kit cell at the same slew and load. One dlyhf4_1 must cost a setup path no more than the two kit cells that it can replace, so both edges must be at most twice as slow as the faster edge of the kit cell. A larger delay is the place of dlyhf8_1. The kit cell's delays, read from the kit's Liberty at 60 ps and 4 fF by bilinear interpolation, are 377.0 and 392.3 ps at tt, 579.3 and 609.2 ps at ss and 264.5 and 271.3 ps at ff (rise and fall), and each bound is rounded inward to 10 ps. The lower bound at ff is the one that a hold fix relies on, because the cell is fastest there.
+
+The ratio rows keep both edges delayed alike, so that a fix sized for one edge holds for the other within 10%. At 4 fF the last stage hardly sets the delay, so its balance is judged again at the max_capacitance, where the same bench drives a second instance (design review case DLY-2). Both loads are points of the Liberty grid, so the delays of the bench equal entries of the Liberty tables.
 
 ## Rows of cells not built yet
 
