@@ -27,8 +27,8 @@ THRESHOLDS = {**{name: 50.0 for name in liberty.THRESHOLDS},
               **{name: float(value) for name, value in liberty.SLEW_THRESHOLDS.items()}}
 EDGES = ("rise", "fall")
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
-KIT_TABLES = [f"cell_{edge}" for edge in EDGES]
-OWN_TABLES = KIT_TABLES + [f"{edge}_{kind}" for kind in ("transition", "power") for edge in EDGES]
+OWN_TABLES = [f"cell_{edge}" for edge in EDGES] + [f"{edge}_{kind}" for kind in ("transition", "power") for edge in EDGES]
+KIT_TABLES = OWN_TABLES
 
 
 # Tables
@@ -257,7 +257,7 @@ def text(cell, size, own, kit, kit_size, sources):
     own_edge, own_delay = slower(tt["arcs"][arc.name, point])
     kit_edge, kit_delay = slower(kit["tt"]["arcs"][arc.name, point])
     lines += [f"## Comparison with {kit_cell}", "",
-              f"{kit_cell} is the nearest cell of the kit. Its delays are read from the kit's tables by bilinear "
+              f"{kit_cell} is the nearest cell of the kit. Its figures are read from the kit's tables by bilinear "
               f"interpolation at the same slew and load. At {' and '.join(point_cells(point))} at tt, the slower "
               f"edge of {cell.name} ({arc.pin} {EDGE_WORDS[own_edge]}) takes {picoseconds(own_delay)}, against "
               f"{picoseconds(kit_delay)} ({arc.pin} {EDGE_WORDS[kit_edge]}) for {kit_cell}.", ""]
@@ -279,6 +279,28 @@ def text(cell, size, own, kit, kit_size, sources):
                             + [picoseconds(theirs[f"cell_{edge}"]) for edge in EDGES])
         lines += table_lines(["corner", f"slew at {arc.related}", f"load on {arc.pin}", "rise delay", "fall delay",
                               "kit rise delay", "kit fall delay"], rows) + [""]
+        rows = []
+        for corner in own:
+            for point in POINTS:
+                ours, theirs = own[corner]["arcs"][arc.name, point], kit[corner]["arcs"][arc.name, point]
+                rows.append([corner] + point_cells(point) + [picoseconds(ours[f"{edge}_transition"]) for edge in EDGES]
+                            + [picoseconds(theirs[f"{edge}_transition"]) for edge in EDGES])
+        lines += table_lines(["corner", f"slew at {arc.related}", f"load on {arc.pin}", "rise transition",
+                              "fall transition", "kit rise transition", "kit fall transition"], rows) + [""]
+
+    # delay per area and energy
+    lines += [f"Delay per area is the slower edge over the cell's area, and the internal energy is given per edge of "
+              f"{arc.pin}, both at {' and '.join(point_cells(energy_point))}.", ""]
+    rows = []
+    for corner in own:
+        ours, theirs = own[corner]["arcs"][arc.name, energy_point], kit[corner]["arcs"][arc.name, energy_point]
+        rows.append([corner, f"{slower(ours)[1] * 1000 / (width * height):.1f} ps/um2",
+                     f"{slower(theirs)[1] * 1000 / (kit_width * kit_height):.1f} ps/um2"]
+                    + [f"{ours[f'{edge}_power'] * 1000:.2f} fJ" for edge in EDGES]
+                    + [f"{theirs[f'{edge}_power'] * 1000:.2f} fJ" for edge in EDGES])
+    lines += table_lines(["corner", "delay per area", "kit delay per area", f"energy, {arc.pin} rising",
+                          f"energy, {arc.pin} falling", f"kit energy, {arc.pin} rising",
+                          f"kit energy, {arc.pin} falling"], rows) + [""]
 
     # source of the figures
     lines += [f"The figures of {cell.name} come from {listing(path.name for path in sources['own'])}, which `make` "

@@ -131,6 +131,11 @@ def test_writes_the_datasheet(tmp_path):
     assert table_row(text, "ss", "150 ps", "35 fF")[3:7] == ["223.0 ps", "273.0 ps", "143.0 ps", "193.0 ps"]
     assert table_row(text, "ff", "157 pW") == ["ff", "157 pW", "219.00 fJ", "269.00 fJ"]
 
+    # delay per area from the slower edge, and the energy of each edge, beside the kit's
+    comparison = text.split("## Comparison")[1]
+    assert table_row(comparison, "tt", "9.9 ps/um2")[3:5] == ["19.00 fJ", "69.00 fJ"]
+    assert table_row(comparison, "tt", "60 ps", "4 fF", "31.0 ps", "81.0 ps")
+
     # no date, machine path or kit folder in the text
     assert str(tmp_path) not in text and os.environ["PDK_ROOT"] not in text and "/work" not in text
     again, second = run(tmp_path, list(paths.values()), out=tmp_path / "again/npg_dly_1.md")
@@ -153,6 +158,28 @@ def test_kit_delay_against_its_table(tmp_path):
     reported = table_row(comparison, "tt", "60 ps", "4 fF")[5]
     print(f"kit rise delay {reported}, by the table {hand * 1000:.2f} ps")
     assert milliunits(reported) == pytest.approx(hand * 1000, abs=0.05)
+
+
+def test_kit_energy_and_transition_against_the_kit_tables(tmp_path):
+    # read the kit's own groups apart from the writer, so that a swapped edge or table shows
+    kit = liberty.read((Path(os.environ["PDK_ROOT"]) / datasheet.KIT_FOLDER / "lib" / datasheet.KIT_LIBRARIES["tt"])
+                       .read_text())
+    pin = kit.one("cell", "sg13g2_dlygate4sd1_1").one("pin", "X")
+    power = pin.one("internal_power")
+    timing = pin.one("timing")
+    wanted = [datasheet.interpolate(*liberty.table(kit, group.one(kind)), 0.06, 0.004)
+              for group, kind in ((power, "rise_power"), (power, "fall_power"), (timing, "rise_transition"),
+                                  (timing, "fall_transition"))]
+    assert wanted[0] != pytest.approx(wanted[1], rel=0.01) and wanted[2] != pytest.approx(wanted[3], rel=0.01)
+
+    result, out = run(tmp_path, library_files(tmp_path).values())
+    assert result.returncode == 0
+    comparison = out.read_text().split("## Comparison")[1]
+    energy = table_row(comparison, "tt", "9.9 ps/um2")[5:7]
+    transition = table_row(comparison, "tt", "60 ps", "4 fF", "31.0 ps")[5:7]
+    print(f"kit energy {energy}, kit transition {transition}, by the tables {wanted}")
+    assert [float(value.split()[0]) for value in energy] == pytest.approx([value * 1000 for value in wanted[:2]], abs=0.005)
+    assert [milliunits(value) for value in transition] == pytest.approx([value * 1000 for value in wanted[2:]], abs=0.05)
 
 
 @pytest.mark.parametrize("case, words", [

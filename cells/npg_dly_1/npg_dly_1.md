@@ -40,7 +40,7 @@ Leakage is the Liberty cell_leakage_power. Internal energy is given per output e
 
 ## Comparison with sg13g2_dlygate4sd1_1
 
-sg13g2_dlygate4sd1_1 is the nearest cell of the kit. Its delays are read from the kit's tables by bilinear interpolation at the same slew and load. At 60 ps and 4 fF at tt, the slower edge of npg_dly_1 (X falling) takes 129.4 ps, against 163.2 ps (X falling) for sg13g2_dlygate4sd1_1.
+sg13g2_dlygate4sd1_1 is the nearest cell of the kit. Its figures are read from the kit's tables by bilinear interpolation at the same slew and load. At 60 ps and 4 fF at tt, the slower edge of npg_dly_1 (X falling) takes 129.4 ps, against 163.2 ps (X falling) for sg13g2_dlygate4sd1_1.
 
 | figure | npg_dly_1 | sg13g2_dlygate4sd1_1 |
 | --- | --- | --- |
@@ -58,5 +58,22 @@ sg13g2_dlygate4sd1_1 is the nearest cell of the kit. Its delays are read from th
 | ss | 150 ps | 35 fF | 366.4 ps | 349.8 ps | 397.9 ps | 413.0 ps |
 | ff | 60 ps | 4 fF | 87.9 ps | 88.9 ps | 97.5 ps | 112.3 ps |
 | ff | 150 ps | 35 fF | 163.2 ps | 154.6 ps | 177.5 ps | 190.0 ps |
+
+| corner | slew at A | load on X | rise transition | fall transition | kit rise transition | kit fall transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 60 ps | 4 fF | 27.4 ps | 24.2 ps | 28.9 ps | 22.7 ps |
+| tt | 150 ps | 35 fF | 150.0 ps | 113.9 ps | 150.3 ps | 113.6 ps |
+| ss | 60 ps | 4 fF | 43.1 ps | 39.3 ps | 45.3 ps | 36.8 ps |
+| ss | 150 ps | 35 fF | 232.5 ps | 188.6 ps | 232.8 ps | 187.6 ps |
+| ff | 60 ps | 4 fF | 18.0 ps | 16.2 ps | 19.1 ps | 15.5 ps |
+| ff | 150 ps | 35 fF | 96.2 ps | 77.6 ps | 96.8 ps | 78.0 ps |
+
+Delay per area is the slower edge over the cell's area, and the internal energy is given per edge of X, both at 60 ps and 4 fF.
+
+| corner | delay per area | kit delay per area | energy, X rising | energy, X falling | kit energy, X rising | kit energy, X falling |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 7.9 ps/um2 | 11.2 ps/um2 | 8.36 fJ | 11.13 fJ | 12.49 fJ | 11.95 fJ |
+| ss | 11.9 ps/um2 | 16.9 ps/um2 | 6.81 fJ | 8.98 fJ | 9.97 fJ | 9.56 fJ |
+| ff | 5.4 ps/um2 | 7.7 ps/um2 | 10.23 fJ | 13.71 fJ | 15.53 fJ | 14.89 fJ |
 
 The figures of npg_dly_1 come from feedforward_domino_tt.lib, feedforward_domino_ss.lib and feedforward_domino_ff.lib, which `make` characterised with ngspice on the netlist that `signoff extract` wrote, and its size from npg_dly_1.lef. The figures of sg13g2_dlygate4sd1_1 come from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib and sg13g2_stdcell_fast_1p32V_m40C.lib, and its size from the kit's sg13g2_stdcell.lef.
