@@ -46,9 +46,10 @@ export DIE_AREA  = 0 0 93.12 94.5
 export CORE_AREA = 17.76 18.9 75.36 75.6
 export PLACE_DENSITY = 0.60
 
-# Tracks and global routing
-export MAKE_TRACKS   = $(BLOCK_DIR)/make_tracks.tcl
-export FASTROUTE_TCL = $(BLOCK_DIR)/fastroute.tcl
+# Tracks
+# The platform's own tracks route this block clean too, but the detailed router then needs 27
+# passes to clear Metal3 spacing between the output pins on the right edge and the VDD ring.
+export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
 
 # Timing corners
 export CORNERS = slow fast

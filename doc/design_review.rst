@@ -374,14 +374,23 @@ Review of dlyhf4_1
 
 The plan asked for long-channel and stacked devices in the hold-fix cells, so that delay per area is high. In
 the schematic runs of cells/dlyhf4_1/sizing.md a stack of two devices gave 15 to 16% less delay than one long
-device of the same poly span, because a stack needs a 0.18 um gate space (Gat.b) inside it. dlyhf4_1 therefore
-uses one 0.8 um device per side in each of its two middle stages. Since that changes the plan, the cell, its
-bench and its use in the block were given to a reviewer who had no part in them, with the requirements and the
-plan. The reviewer simulated the netlist that `signoff extract` wrote at every corner, and found no fault in the
-change to long single devices. Leakage at 125 C lay within 10% of that of sg13g2_dlygate4sd3_1 at ss and ff, the
-rise over fall ratio stayed between 0.916 and 1.026 over the whole Liberty grid, and the path through the cell
-in the routed block kept 3.765 ns of setup slack at ss and 0.302 ns of hold slack at ff. The four findings below
-concern what the rows can catch and how tools see the library.
+device of the same poly span, because a stack needs a 0.18 um gate space (Gat.b) inside it, so dlyhf4_1 uses one
+long device per side in its middle stages. Since that changes the plan, the first drawn cell (both middle stages
+0.8 um long, NMOS 0.36 and 0.42 um and PMOS 1.00 um wide), its bench and its use in the block were given to a
+reviewer who had no part in them, with the requirements and the plan. The reviewer simulated the netlist that
+`signoff extract` wrote at every corner and found no fault in the change to long single devices. Leakage at
+125 C lay within 10% of that of sg13g2_dlygate4sd3_1 at ss and ff, the rise over fall ratio stayed between
+0.916 and 1.026 over the whole Liberty grid, and the path through the cell in the routed block kept 3.765 ns of
+setup slack at ss and 0.302 ns of hold slack at ff. The four findings below concern what the rows can catch and
+how tools see the library.
+
+The same cell drew 26 to 28 fJ per edge of X at tt into 4 fF on the schematic, against 19 to 21 fJ for
+sg13g2_dlygate4sd3_1 (sizing.md), while the cell is meant to draw no more. The delay of a long stage goes as its
+L over its W times the gate area of the stage that it drives, so the middle stages were narrowed: the second
+stage is now 0.16 and 0.50 um wide and 1.0 um long, and the third 0.30 and 0.70 um wide and 0.4 um long, which
+keeps the edge into the output stage sharp. The drawn sizes draw 15.7 to 22.3% less energy than the kit cell on
+every edge at every corner and both loads of sizing.md. The findings DLY-2 and DLY-3 were worked on the first
+cell, and their tests run on the resized one.
 
 .. list-table::
    :header-rows: 1
@@ -398,8 +407,8 @@ concern what the rows can catch and how tools see the library.
        4066 ohm for sg13g2_buf_1). `buffer_ports` on the floorplan of the block, with no dont-use list, put 13
        dlyhf4_1 on the inputs and 7 on the outputs, and the worst setup slack at ss fell from 1.199 ns to
        0.102 ns. For hold repair OpenROAD still took sg13g2_dlygate4sd3_1.
-     - The README and the datasheets of npg_dly_1 and dlyhf4_1 tell you to list every cell of the library in
-       DONT_USE_CELLS and place it yourself, as block/config.mk does. Liberty does not mark the cells dont_use,
+     - doc/user_guide.md and the datasheets of npg_dly_1 and dlyhf4_1 tell you to list every cell of the library
+       in DONT_USE_CELLS and place it yourself, as block/config.mk does. Liberty does not mark the cells dont_use,
        because a user's flow may place them on purpose.
      - The routed block, which lists every row cell in DONT_USE_CELLS (block/config.mk).
    * - DLY-2
@@ -410,17 +419,19 @@ concern what the rows can catch and how tools see the library.
        the cell.
      - The dly bench also drives a second instance into the 0.1 pF max_capacitance, and row dly_ratio_max_load
        holds its rise over fall delay within 0.9 to 1.1.
-     - Row dly_ratio_max_load. tests/test_dly_bench.py runs the bench on a schematic with the output widths
-       exchanged, which must miss the row, and compares the delays of the bench at both loads with the entries
-       of the Liberty tables.
+     - Row dly_ratio_max_load. tests/test_dly_bench.py runs the bench on the resized schematic with the output
+       widths exchanged, which must miss the row, and compares the delays of the bench at both loads with the
+       entries of the Liberty tables.
    * - DLY-3
      - low
      - With one delay range for all corners, the lower bound only acted at ff. MN3 alone drawn at 0.13 um passed
        at tt (594.2 and 618.4 ps, 13% faster than the cell) and ss, and failed at ff by 4.5 ps only.
-     - Each corner has its own delay window, 10% outside the delays that `make` measured at that corner, as the
-       tau rows of npg_dly_1 have. The same fault then fails at every corner.
-     - Rows dly_fast_* and dly_slow_*. tests/test_dly_bench.py runs the bench on a schematic with MN3 at
-       0.13 um, which must miss dly_fast_tt.
+     - Each corner has its own delay window, set from sg13g2_dlygate4sd3_1 at that corner (SPEC.md), because
+       the range must follow from what the cell is for and not from what it measured. A wrong device in the
+       layout alone fails lvs. In the resized schematic MN3 at 0.13 um still lies inside the delay windows, and
+       misses dly_ratio at ff (1.121). A whole middle stage at 0.13 um misses the windows at every corner.
+     - Rows dly_fast_*, dly_slow_* and dly_ratio. tests/test_dly_bench.py runs the bench on the resized
+       schematic with MN3 at 0.13 um and with the second stage at 0.13 um, and each must miss its row at ff.
    * - DLY-4
      - low
      - The LEF of every cell carries no ANTENNAGATEAREA or ANTENNADIFFAREA, while the kit's LEF gives 0.1092 um2

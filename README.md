@@ -19,7 +19,7 @@ Each built cell has a schematic (cells/NAME/NAME.spice), a layout generator (cel
 
 ## Using the cells in a block
 
-You add the cells to a design of OpenROAD-flow-scripts as block/config.mk does, with their LEF from lef/, their Liberty from lib/ and the GDS that `make` writes. List every cell of this library in DONT_USE_CELLS and place it yourself. npg_dly_1 and dlyhf4_1 have the function of a buffer, and without that list the port buffering of OpenROAD takes them for its weakest buffers (case DLY-1 of doc/design_review.rst). The flow also removes cells that do no logic, so mark the instances dont_touch, after the supplies are connected (block/keep_cells.tcl). The domino gates need their inputs launched and captured on the falling edge of CLK, as SPEC.md states in their input contract.
+doc/user_guide.md tells you how to add the library to a design of OpenROAD-flow-scripts on the ihp-sg13g2 platform: which of the platform's variables take the LEF, GDS and Liberty of each corner, why every cell must be on DONT_USE_CELLS and marked dont_touch after the supplies are connected, and how static timing enforces the input contract of the domino gates. The block in block/ is its worked example. It uses all four cells of release 0.1: registers launch words into npg_or8_1 and fk_or8_1 on the falling edge of the clock and capture Z on the falling edge, npg_dly_1 delays the clock of a second register stage, and dlyhf4_1 fixes the hold of the path from the register hold_launch into the late-clocked register capture. block/hold_fix.py times that check at ff on the routed block with OpenSTA, once as routed and once with dlyhf4_1 taken out and its loads joined to its input. On the block that `make` built on 2026-12-20 from the commit that added it, the hold slack was 0.251 ns with dlyhf4_1, which adds 0.400 ns to the path, and -0.153 ns without it. tests/test_block_hold_fix.py fails if the path meets hold without the cell or violates it with the cell.
 
 ## Building and testing
 
@@ -51,7 +51,7 @@ The studies are in study/, each a script and the short report that it writes (st
 
 The keeper of fk_or8_1 is sized by `python cells/fk_or8_1/sizing.py`, which runs the evaluate bench of fk_or8_1 on its extracted netlist for 45 keeper sizes at every corner, beside the evaluate bench of npg_or8_1, and writes cells/fk_or8_1/sizing.md, the sizing section of the datasheet. Its last run, on the netlist of the drawn keeper, took 2 min 58 s with 8 workers and 18 CPU-minutes, and it is not part of `make`. tests/test_fk_equal_delay.py checks the chosen keeper against a plain transient of both gates.
 
-The middle stages of dlyhf4_1 are chosen by `python cells/dlyhf4_1/sizing.py`, which runs the four-stage chain on the schematic at tt with each middle stage drawn as one long device or as a stack of two, and the drawn sizes at every corner, and writes cells/dlyhf4_1/sizing.md. It is not part of `make`, and its run time is in the table below. tests/test_dly_sizing.py checks the drawn sizes of the page against the dly bench run on the schematic.
+The middle stages of dlyhf4_1 are chosen by `python cells/dlyhf4_1/sizing.py`, which runs the four-stage chain on the schematic: stacked against single long devices, the widths and lengths of the middle stages against their energy per edge, and the drawn sizes beside sg13g2_dlygate4sd3_1 at every corner and at 4 fF and 0.1 pF. It writes cells/dlyhf4_1/sizing.md. Its last run took 13 s with 4 workers and 46 CPU-seconds, and it is not part of `make`. tests/test_dly_sizing.py checks the drawn sizes of the page against the dly bench run on the schematic.
 
 ## Generators
 
