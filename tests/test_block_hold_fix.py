@@ -10,7 +10,7 @@ from block.hold_fix import HoldFixError
 ROOT = Path(__file__).resolve().parents[1]
 
 # OpenSTA's output of block/hold_fix.py on a routed block of this project with an earlier dlyhf4_1
-CASE = ROOT / "tests/cases/block/hold_fix_sta.log"
+CASE = ROOT / "tests/cases/block/hold_fix_sta.txt"
 
 
 def case():
