@@ -271,22 +271,16 @@ def text(cell, size, own, kit, kit_size, sources):
              for corner in own]
     lines += table_lines(["figure", cell.name, kit_cell], rows) + [""]
     for arc in cell.arcs:
-        rows = []
-        for corner in own:
-            for point in POINTS:
-                ours, theirs = own[corner]["arcs"][arc.name, point], kit[corner]["arcs"][arc.name, point]
-                rows.append([corner] + point_cells(point) + [picoseconds(ours[f"cell_{edge}"]) for edge in EDGES]
-                            + [picoseconds(theirs[f"cell_{edge}"]) for edge in EDGES])
-        lines += table_lines(["corner", f"slew at {arc.related}", f"load on {arc.pin}", "rise delay", "fall delay",
-                              "kit rise delay", "kit fall delay"], rows) + [""]
-        rows = []
-        for corner in own:
-            for point in POINTS:
-                ours, theirs = own[corner]["arcs"][arc.name, point], kit[corner]["arcs"][arc.name, point]
-                rows.append([corner] + point_cells(point) + [picoseconds(ours[f"{edge}_transition"]) for edge in EDGES]
-                            + [picoseconds(theirs[f"{edge}_transition"]) for edge in EDGES])
-        lines += table_lines(["corner", f"slew at {arc.related}", f"load on {arc.pin}", "rise transition",
-                              "fall transition", "kit rise transition", "kit fall transition"], rows) + [""]
+        for word, table in (("delay", "cell_{edge}"), ("transition", "{edge}_transition")):
+            rows = []
+            for corner in own:
+                for point in POINTS:
+                    ours, theirs = own[corner]["arcs"][arc.name, point], kit[corner]["arcs"][arc.name, point]
+                    rows.append([corner] + point_cells(point)
+                                + [picoseconds(figures[table.format(edge=edge)]) for figures in (ours, theirs)
+                                   for edge in EDGES])
+            lines += table_lines(["corner", f"slew at {arc.related}", f"load on {arc.pin}", f"rise {word}",
+                                  f"fall {word}", f"kit rise {word}", f"kit fall {word}"], rows) + [""]
 
     # delay per area and energy
     lines += [f"Delay per area is the slower edge over the cell's area, and the internal energy is given per edge of "
