@@ -19,7 +19,7 @@ Each built cell has a schematic (cells/NAME/NAME.spice), a layout generator (cel
 
 ## Using the cells in a block
 
-doc/user_guide.md tells you how to add the library to a design of OpenROAD-flow-scripts on the ihp-sg13g2 platform: which of the platform's variables take the LEF, GDS and Liberty of each corner, why every cell must be on DONT_USE_CELLS and marked dont_touch after the supplies are connected, and how static timing enforces the input contract of the domino gates. The block in block/ is its worked example. It uses all four cells of release 0.1: registers launch words into npg_or8_1 and fk_or8_1 on the falling edge of the clock and capture Z on the falling edge, npg_dly_1 delays the clock of a second register stage, and dlyhf4_1 fixes the hold of the path from the register hold_launch into the late-clocked register capture. block/hold_fix.py times that check at ff on the routed block with OpenSTA, once as routed and once with dlyhf4_1 taken out and its loads joined to its input. On the block that `make` built on 2026-12-20 from the commit that added it, the hold slack was 0.251 ns with dlyhf4_1, which adds 0.400 ns to the path, and -0.153 ns without it. tests/test_block_hold_fix.py fails if the path meets hold without the cell or violates it with the cell.
+doc/user_guide.md tells you how to add the library to a design of OpenROAD-flow-scripts on the ihp-sg13g2 platform: which of the platform's variables take the LEF, GDS and Liberty of each corner, why every cell must be on DONT_USE_CELLS and marked dont_touch after the supplies are connected, how static timing enforces the input contract of the domino gates, and why the block keeps tracks of its own although no cell needs them. The block in block/ is its worked example. It uses all four cells of release 0.1: registers launch words into npg_or8_1 and fk_or8_1 on the falling edge of the clock and capture Z on the falling edge, npg_dly_1 delays the clock of a second register stage, and dlyhf4_1 fixes the hold of the path from the register hold_launch into the late-clocked register capture. block/hold_fix.py times that check at ff on the routed block with OpenSTA, once as routed and once with dlyhf4_1 taken out and its loads joined to its input. On the block that `make` built on 2026-12-20 from the commit that added it, the hold slack was 0.251 ns with dlyhf4_1, which adds 0.400 ns to the path, and -0.153 ns without it. tests/test_block_hold_fix.py fails if the path meets hold without the cell or violates it with the cell.
 
 ## Building and testing
 
@@ -68,40 +68,37 @@ You can rerun the reason with `make probe`, which builds the same cells in a vir
 
 ## Measured run times
 
-These figures come from one run of `.ci/run` on a clean clone with an empty HOME (commit "Metal1 and poly helpers of the generators move to layout/wiring.py; both layouts are unchanged shape for shape"), made on 2026-12-20 on the build machine of this project (8 cores, `nproc` = 8). The times of `make` come from the times of the files that it wrote in that run.
+These figures come from one run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1` (`nproc` = 2), at the commit "The OpenSTA output that the hold-fix tests read is committed as text, because logs are not", made on 2026-12-20 on the 8-core build machine of this project with nothing else running. The times of `make` come from the times of the files that it wrote in that run.
 
 | step | figure |
 |---|---|
-| `.ci/run`, wall time | 18 min 31 s |
-| `.ci/run`, CPU time of the whole run (user and system) | 82.9 min |
-| `make`, wall time | 10 min 28 s, of which the layouts, extraction and characterisation took 5 min 58 s, the noise limits 3 min 6 s and the routed block 1 min 15 s |
-| `signoff run`, slowest checks | spec 348 s, arcs 263 s, logic 114 s, routed 82 s, abutment 74 s |
-| unit tests (`pytest`) | 696 passed and 1 listed miss (passing at present, see tests/cases/MISSES.md) in 117 s |
+| `.ci/run`, wall time | 67 min 22 s |
+| `.ci/run`, CPU time of the whole run (user and system) | 125.9 min |
+| `make`, wall time | 29 min 37 s, of which extraction and characterisation took 16 min 58 s, the noise limits 10 min 17 s and the routed block 2 min 2 s |
+| unit tests (`pytest`) | 762 passed and 1 listed miss (passing at present, see tests/cases/MISSES.md) in 272 s |
+| `signoff run` | 33 min 40 s; slowest checks spec 1,956 s, arcs 1,477 s, logic 252 s, abutment 73 s, routed 48 s |
 
-On a 2-core machine the run takes about its CPU time over two, 41 min, plus the serial steps (routing and the unit tests, about 4 min), so it stays within the 60 minutes that CI allows.
+The run takes 7 min 22 s more than the 60 minutes that CI allows on two cores, and this stands in signoff/pending as budget:ci_two_cores. The noise limits that `make` measures for the datasheets (char/reject.py, 10 min 17 s here) repeat the limit searches of the reject benches in `signoff run`, and are the first cut that the budget work has to make.
+
+Each cell's own share of the run, from the same log:
+
+| cell | characterisation (ngspice time) | sign-off benches of its own (wall time at tt, ss, ff) |
+|---|---|---|
+| npg_dly_1 | 150 arc grid points | tau: 76, 38, 9 s |
+| npg_or8_1 | 1,020 arc grid points and the constraint searches, noise limits 816 s | evaluate 51, 74, 86 s; constraints 303, 460, 353 s; reject 478, 376, 351 s |
+| fk_or8_1 | 1,020 arc grid points and the constraint searches, noise limits 359 s | fk_evaluate 30, 34, 27 s; fk_constraints 172, 194, 183 s; fk_reject 193, 132, 128 s |
+| dlyhf4_1 | 150 arc grid points | dly: 6, 7, 7 s |
 
 ### Characterisation and benches
 
-The characteriser runs one ngspice process per arc, search table and corner, with one thread each, 8 at a time. char/reject.py runs its twelve limit searches (two gates, three corners, two noise durations) 8 at a time, each as a series of ngspice processes of one sweep each.
+The characteriser runs one ngspice process per arc, search table and corner, with one thread each, as many at a time as the process has CPUs (two in the run above). char/reject.py runs its twelve limit searches (two gates, three corners, two noise durations) the same way, each as a series of ngspice processes of one sweep each.
 
-| work in `make` (the `.ci/run` run) | count over three corners | ngspice time |
+| work in `make` (the two-core run) | count over three corners | ngspice time |
 |---|---|---|
-| arc grid points (npg_dly_1 150, npg_or8_1 1,020, fk_or8_1 1,020) | 2,190 | 945 s |
-| characteriser searches (per corner and domino gate 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 672 searches in 5,175 transients | 1,684 s |
-| leakage and capacitance runs | 18 processes | 28 s |
-| noise limit searches of npg_or8_1 | 6 searches in 1,361 transients | 863 s |
-| noise limit searches of fk_or8_1 | 6 searches in 1,595 transients | 388 s |
+| arc grid points (npg_dly_1 150, npg_or8_1 1,020, fk_or8_1 1,020, dlyhf4_1 150) | 2,340 | 677 s |
+| characteriser searches (per corner and domino gate 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 5,175 transients | 1,269 s |
+| leakage and capacitance runs | 24 processes | 21 s |
+| noise limit searches of npg_or8_1 | 6 searches in 1,361 transients | 816 s |
+| noise limit searches of fk_or8_1 | 6 searches in 1,595 transients | 359 s |
 
-In the `.ci/run` run, the characterisation took 342 s, 0.43 s of ngspice for each arc grid point, against the 0.5 s that the plan allows (review case DR-10), and 0.36 s for each transient with the start of its process. The same characterisation in the working copy, with nothing else running, took 151 s and 0.15 s for each transient, so the machine was shared during the CI run.
-
-The benches of the specification run inside `signoff run`, one process per corner, beside the simulations of `signoff` itself. The constraint bench runs 4 searches at a time, and the reject bench its two noise durations side by side. Their wall times below come from the times of the files in their run folders.
-
-| bench | work at each corner | wall time at tt, ss, ff |
-|---|---|---|
-| constraints (npg_or8_1) | 49 searches (30 rise setup, 12 fall setup, 3 low width, 3 high width, 1 hold) | 124, 137, 140 s |
-| fk_constraints | the same 49 searches on fk_or8_1 | 114, 74, 83 s |
-| reject (npg_or8_1) | two limit searches and the stated and 5% higher sweeps | 325, 283, 282 s |
-| fk_reject | the same on fk_or8_1 | 139, 130, 116 s |
-| hold, fk_hold | an inverter threshold search and four transients, two of them 10 us long | 25, 32, 15 s and 28, 7, 6 s |
-| evaluate, fk_evaluate | one transient of 27 ns | 64, 111, 30 s and 22, 25, 44 s |
-| tau | one transient of 5 ns | 1, 1, 75 s |
+In that run an arc grid point took 0.29 s of ngspice, against the 0.5 s that the plan allows (review case DR-10). The benches of the specification run inside `signoff run`, one process per corner, beside the simulations of `signoff` itself, and their wall times in the table above come from the times of the files in their run folders.
