@@ -23,7 +23,7 @@ def test_both_reports_are_read():
     assert fixed == ("hold_launch$_DFF_P_", "capture$_DFF_P_", 0.298, 0.442)
     assert bypassed == ("hold_launch$_DFF_P_", "capture$_DFF_P_", -0.149, None)
 
-    # by hand, the slack without the cell is the slack with it less the cell's delay, within the change of the
+    # worked apart, the slack without the cell is the slack with it less the cell's delay, within the change of the
     # register's hold time and the wire
     assert fixed[2] - fixed[3] == pytest.approx(bypassed[2], abs=0.02)
 
