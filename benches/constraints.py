@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char import liberty  # noqa: E402
+from char import domino, liberty  # noqa: E402
 from char.cells import CELLS, Domino  # noqa: E402
 from char.liberty import LibertyError  # noqa: E402
 
@@ -22,14 +22,20 @@ INPUTS = [f"A{index}" for index in range(8)]
 PORTS = " ".join(INPUTS + ["CLK", "Z", "VDD", "VSS"])
 RESOLUTION = 0.5e-12  # s, the width of a resolved bracket
 ITERATIONS = 24  # bisection and widening steps a search may take
+SCAN_STEPS = 100  # steps that a scan may take before its bisection
+SCAN_STEP = 10e-12  # s between the trials of the fall setup's scan
 LIGHT_LOAD = 1e-15  # F on Z for the input window searches, the lightest load of the Liberty grid
 HEAVY_LOAD = 100e-15  # F, the max_capacitance of Z
 CLK_EDGE = 0.8e-9  # s, 50% of the CLK edge that starts the judged evaluation
 HIGH_PHASE = 1.5e-9  # s
 JUDGED = 0.5e-9  # s at the end of the high phase over which Z must stay above 90% of VDD
-FIRST_EVALUATION = 1.0e-9  # s of CLK high before the low phase of the low width search
+FIRST_EVALUATION = 1.0e-9  # s of CLK high before the low phase of the low width and fall setup searches
+REACH = 1.0e-9  # s by which a fall setup search may stretch the low phase
 FLOOR_GUARD = 5e-12  # s above a search's floor inside which a shorter case is no legal waveform and is skipped
 RECORD = re.compile(r"^@(\w+)((?: \S+)*)$")
+
+# Integrate as the characteriser does, so that a limit found here and one found there differ by their decks alone
+OPTIONS = domino.OPTIONS
 
 
 class BenchError(RuntimeError):
@@ -50,6 +56,18 @@ class Search:
     high: float
     checks: tuple = ()  # (name, shift) runs after the search; 'limit' in shift reads the found limit
     floor: float = -1.0  # s, the least legal shift of a search whose high end passes; a check below it is skipped
+    step: float = 0.0  # s; a search whose low end passes scans up from it in such steps instead of widening
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    """One transient at a fixed shift (s), which leaves its score."""
+
+    name: str
+    shift: float
+    sources: tuple
+    stop: float
+    measure: str
 
 
 def ramp(start_50, slew, rising, vdd):
@@ -63,7 +81,7 @@ def deck(search, header, netlist, vdd, cell=CELL):
     """A deck that brackets and bisects one search inside a single ngspice process."""
     lo, hi = (search.low, search.high) if search.passing_low else (search.high, search.low)
     lines = [f"* {cell} constraint search {search.name}", f".include {header}", f".include {netlist}",
-             f".param shift={lo:.6g}", f"Xdut {PORTS} {cell}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
+             f".option {OPTIONS}", f".param shift={lo:.6g}", f"Xdut {PORTS} {cell}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     lines += list(search.sources)
     lines += [".control", "set num_threads=1", f"let good = {lo:.6g}", f"let bad = {hi:.6g}",
               f"let span = {abs(hi - lo):.6g}", "let count = 0"]
@@ -76,10 +94,30 @@ def deck(search, header, netlist, vdd, cell=CELL):
         return [f"alterparam shift = $&{shift}", "reset", f"tran 10p {search.stop:.6g}", *search.measure.splitlines(),
                 "let result = score", "destroy all"]
 
+    # Scan up from the passing low end to the first failure, or double down from it while it fails
+    lines += ["let ends_ok = 0", "let at_floor = 0", f"let floor = {search.floor:.6g}"]
+    if search.step:
+        if not search.passing_low:
+            raise BenchError(f"{search.name}: only a search whose low end passes can scan")
+        lines += ["let scans = 0", "let scanning = 1"]
+        lines += case("good") + [f"let good_ok = {search.passes}", "let count = count + 1", "if good_ok eq 1"]
+        lines += [f"  while scanning eq 1 and scans lt {SCAN_STEPS}", f"    let bad = good + {search.step:.6g}"]
+        lines += ["    " + line for line in case("bad")]
+        lines += [f"    let bad_ok = {search.passes}", "    let scans = scans + 1", "    if bad_ok eq 1",
+                  "      let good = bad", "    else", "      let scanning = 0", "    end", "  end",
+                  "  if scanning eq 1", '    echo "@unresolved scan"', "    quit 1", "  end", "else",
+                  "  let bad = good", f"  let span = {search.step:.6g}",
+                  f"  while scanning eq 1 and count lt {ITERATIONS}", "    let good = bad - span"]
+        lines += ["    " + line for line in case("good")]
+        lines += [f"    let good_ok = {search.passes}", "    let count = count + 1", "    if good_ok eq 1",
+                  "      let scanning = 0", "    else", "      let bad = good", "      let span = 2 * span", "    end",
+                  "  end",
+                  "  if scanning eq 1", '    echo "@unresolved bracket"', "    quit 1", "  end", "end",
+                  "let count = 0", "let ends_ok = 1"]
+
     # Widen the bracket until both ends behave, then halve it. A search whose high end passes stops at its floor,
     # where it reports the floor itself as the limit.
-    lines += ["let ends_ok = 0", "let at_floor = 0", f"let floor = {search.floor:.6g}",
-              f"while ends_ok eq 0 and count lt {ITERATIONS}"]
+    lines += [f"while ends_ok eq 0 and count lt {ITERATIONS}"]
     lines += ["  " + line for line in case("good")]
     lines += [f"  let good_ok = {search.passes}"]
     lines += ["  " + line for line in case("bad")]
@@ -106,6 +144,37 @@ def deck(search, header, netlist, vdd, cell=CELL):
         lines += ["  " + line for line in case("check") + [f'echo "@check {name} $&result"']] + ["end"]
     lines += ['echo "@done"', "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def case_deck(case, header, netlist, vdd, cell=CELL):
+    """A deck that runs one case and prints its score."""
+    lines = [f"* {cell} constraint case {case.name}", f".include {header}", f".include {netlist}",
+             f".option {OPTIONS}", f".param shift={case.shift:.6g}", f"Xdut {PORTS} {cell}", "Vdd VDD 0 {vdd}",
+             "Vss VSS 0 0",
+             *case.sources, ".control", "set num_threads=1", f"tran 10p {case.stop:.6g}", *case.measure.splitlines(),
+             f'echo "@check {case.name} $&score"', 'echo "@done"', "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_case(text, name):
+    """The score of one case run; anything else or nothing fails."""
+    score, done = None, False
+    for line in (line.strip() for line in text.splitlines() if line.startswith("@")):
+        words = line.split()
+        if words == ["@done"]:
+            done = True
+        elif len(words) == 3 and words[:2] == ["@check", name] and score is None:
+            try:
+                score = float(words[2])
+            except ValueError:
+                raise BenchError(f"cannot read the line {line!r}") from None
+        else:
+            raise BenchError(f"cannot read the line {line!r}")
+    if score is None or not done:
+        raise BenchError(f"the case {name} printed no score or did not reach its end")
+    if not math.isfinite(score):
+        raise BenchError(f"the case {name} printed a score that is not finite")
+    return score
 
 
 def read_search(text):
@@ -138,9 +207,9 @@ def read_search(text):
     return limit[0], limit[1], checks
 
 
-def run(search, header, netlist, vdd, folder, ngspice="ngspice", cell=CELL):
-    """(limit, other end, checks) of one search, run in a folder of its own with one thread."""
-    folder = Path(folder, search.name)
+def simulate(name, text, folder, ngspice="ngspice"):
+    """(log text, exit code) of one deck, run in a folder of its own with one thread; a line that voids the run fails."""
+    folder = Path(folder, name)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -148,7 +217,7 @@ def run(search, header, netlist, vdd, folder, ngspice="ngspice", cell=CELL):
     if not init.is_file():
         raise BenchError(f"the kit's .spiceinit is not at {init}")
     shutil.copy(init, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(search, header, netlist, vdd, cell))
+    (folder / "deck.sp").write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
@@ -156,14 +225,32 @@ def run(search, header, netlist, vdd, folder, ngspice="ngspice", cell=CELL):
     text = (folder / "ngspice.log").read_text(errors="replace")
     for line in text.splitlines():
         if re.search(r"(?i)\berror\b|no such vector|not available|non-increasing|singular matrix|timestep too small", line):
-            raise BenchError(f"{search.name}: ngspice said {line.strip()!r}")
+            raise BenchError(f"{name}: ngspice said {line.strip()!r}")
+    return text, result.returncode
+
+
+def run(search, header, netlist, vdd, folder, ngspice="ngspice", cell=CELL):
+    """(limit, other end, checks) of one search."""
+    text, code = simulate(search.name, deck(search, header, netlist, vdd, cell), folder, ngspice)
     try:
         found = read_search(text)
     except BenchError as error:
-        raise BenchError(f"{search.name}: {error} (see {folder / 'ngspice.log'})") from None
-    if result.returncode:
-        raise BenchError(f"{search.name}: ngspice exited with {result.returncode}")
+        raise BenchError(f"{search.name}: {error} (see {Path(folder, search.name, 'ngspice.log')})") from None
+    if code:
+        raise BenchError(f"{search.name}: ngspice exited with {code}")
     return found
+
+
+def run_case(case, header, netlist, vdd, folder, ngspice="ngspice", cell=CELL):
+    """The score of one case."""
+    text, code = simulate(case.name, case_deck(case, header, netlist, vdd, cell), folder, ngspice)
+    try:
+        score = read_case(text, case.name)
+    except BenchError as error:
+        raise BenchError(f"{case.name}: {error} (see {Path(folder, case.name, 'ngspice.log')})") from None
+    if code:
+        raise BenchError(f"{case.name}: ngspice exited with {code}")
+    return score
 
 
 # Searches of the input contract
@@ -195,36 +282,88 @@ def rise_setup(pin, a_slew, clk_slew, setup, vdd):
         checks=(("at_setup", f"{-setup:.6g}"), ("past_limit", f"limit + 1e-12")))
 
 
-def fall_setup(a_slew, clk_slew, setup, vdd):
-    """Latest 50% crossing of all eight inputs falling together that keeps Z below 10% of VDD in evaluation."""
-    sources = [f"V{name} {name} 0 pwl(0 {vdd:g} {ramp(f'{CLK_EDGE:.6g}+shift', a_slew, False, vdd)} 10 0)" for name in INPUTS]
-    end = CLK_EDGE + HIGH_PHASE
+def after_evaluation(a_slew, clk_slew, low, vdd):
+    """Sources and the time of the first CLK fall at 50% of an evaluation with every input high, followed by a CLK
+    low phase of low (s) and all eight inputs falling together at shift from the next CLK rise. An input may first
+    fall as CLK falls, so the low phase is stretched where shift asks for an earlier fall."""
+    fall = CLK_EDGE + FIRST_EVALUATION
+    again = f"{fall:.6g} + max({low:.6g}, {a_slew / 0.6 / 2:.6g} - shift)"
+    clk = (f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(fall, clk_slew, False, vdd)} "
+           f"{ramp(again, clk_slew, True, vdd)} 10 {vdd:g})")
+    inputs = [f"V{name} {name} 0 pwl(0 {vdd:g} {ramp(f'{again} + shift', a_slew, False, vdd)} 10 0)" for name in INPUTS]
+    return (clk, *inputs, f"Cz Z 0 {LIGHT_LOAD:g}"), fall
+
+
+def highest_z(start, stop):
+    """Lines that leave in score the highest Z from start to stop, vectors or numbers in s. meas max reads only the
+    time points inside the window, so Z at its start, interpolated, is taken too; a Z still falling from the
+    evaluation before would otherwise be judged by whichever time point the step control placed after the start."""
+    return [f"meas tran highest max v(z) from={start} to={stop}", f"meas tran opening find v(z) at={start}",
+            "let score = highest", "if opening gt highest", "  let score = opening", "end"]
+
+
+def highest_z_after(fall, vdd):
+    """Lines that leave in score the highest Z over the evaluation after the second CLK rise, or VDD where Z was not
+    high when CLK fell."""
+    return "\n".join([f"meas tran first find v(z) at={fall:.6g}", f"meas tran again when v(clk)={vdd / 2:.6g} rise=2",
+                      f"let until = again + {HIGH_PHASE:.6g}", *highest_z("$&again", "$&until"),
+                      f"if first lt {0.9 * vdd:.6g}", f"  let score = {vdd:g}", "end"])
+
+
+def fall_setup(a_slew, clk_slew, setup, low, vdd):
+    """Latest 50% crossing of all eight inputs falling together that keeps Z below 10% of VDD in evaluation, after an
+    evaluation with every input high and a CLK low phase of low (s), the stated minimum. The search scans up from
+    inputs that fall as CLK falls, because a fall inside the low phase can fail where both a sooner and a later one
+    pass."""
+    sources, fall = after_evaluation(a_slew, clk_slew, low, vdd)
     return Search(
-        name=f"fall_{a_slew * 1e12:g}_{clk_slew * 1e12:g}",
-        sources=(clock(vdd, clk_slew), *sources, f"Cz Z 0 {LIGHT_LOAD:g}"),
-        stop=end, measure=f"meas tran score max v(z) from={CLK_EDGE:.6g} to={end:.6g}", passes=f"result lt {0.1 * vdd:.6g}",
-        passing_low=True, low=-setup - 100e-12, high=200e-12,
+        name=f"fall_{a_slew * 1e12:g}_{clk_slew * 1e12:g}", sources=sources,
+        stop=fall + low + REACH + HIGH_PHASE, measure=highest_z_after(fall, vdd), passes=f"result lt {0.1 * vdd:.6g}",
+        passing_low=True, low=a_slew / 0.6 / 2 - low, high=200e-12, step=SCAN_STEP,
         checks=(("at_setup", f"{-setup:.6g}"), ("past_limit", "limit + 1e-12")))
 
 
+def together(a_slew, clk_slew, setup, low, vdd):
+    """One evaluation with both input constraints at their stated values: after an evaluation with every input high,
+    a CLK low phase of the stated minimum low, and all eight inputs falling at the stated fall setup."""
+    sources, fall = after_evaluation(a_slew, clk_slew, low, vdd)
+    return Case(name=f"together_{a_slew * 1e12:g}_{clk_slew * 1e12:g}", shift=-setup, sources=sources,
+                stop=fall + low + REACH + HIGH_PHASE, measure=highest_z_after(fall, vdd))
+
+
 def low_width(clk_slew, width, vdd):
-    """Shortest CLK low phase after an evaluation with Z high that leaves Z below 10% of VDD in the next one."""
+    """Shortest CLK low phase after an evaluation with every input high that leaves Z below 10% of VDD in the next
+    one, the inputs falling as CLK falls."""
     full_ramp = clk_slew / 0.6
     fall = CLK_EDGE + FIRST_EVALUATION
     end = fall + 800e-12 + HIGH_PHASE
     clk = (f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(fall, clk_slew, False, vdd)} "
            f"{ramp(f'{fall:.6g}+shift', clk_slew, True, vdd)} 10 {vdd:g})")
-    a0 = f"VA0 A0 0 pwl(0 {vdd:g} {ramp(f'{fall + 20e-12 / 0.6 / 2:.6g}', 20e-12, False, vdd)} 10 0)"
-    others = [f"V{name} {name} 0 0" for name in INPUTS[1:]]
+    inputs = [f"V{name} {name} 0 pwl(0 {vdd:g} {ramp(f'{fall + 20e-12 / 0.6 / 2:.6g}', 20e-12, False, vdd)} 10 0)"
+              for name in INPUTS]
 
     # CLK must reach VSS between its edges, so the narrowest low phase tried is one full ramp and a picosecond
     floor = full_ramp + 1e-12
     return Search(
         name=f"low_width_{clk_slew * 1e12:g}",
-        sources=(clk, a0, *others, f"Cz Z 0 {LIGHT_LOAD:g}"), stop=end,
-        measure=f"meas tran again when v(clk)={vdd / 2:.6g} rise=2\nmeas tran score max v(z) from=$&again to={end:.6g}",
+        sources=(clk, *inputs, f"Cz Z 0 {LIGHT_LOAD:g}"), stop=end,
+        measure="\n".join([f"meas tran again when v(clk)={vdd / 2:.6g} rise=2", *highest_z("$&again", f"{end:.6g}")]),
         passes=f"result lt {0.1 * vdd:.6g}", passing_low=False, low=floor, high=800e-12,
         checks=(("at_liberty", f"{width:.6g}"), ("short", "limit - 1e-12")), floor=floor)
+
+
+def low_evaluate(clk_slew, width, vdd):
+    """One evaluation with A0 high after an evaluation with A0 high and a CLK low phase of width (s), judged by the
+    lowest Z over its last 0.5 ns. A low phase shorter than tau ends before P has fallen, and the window of the next
+    evaluation then opens late and short."""
+    fall = CLK_EDGE + FIRST_EVALUATION
+    end = fall + width + HIGH_PHASE
+    clk = (f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(fall, clk_slew, False, vdd)} "
+           f"{ramp(f'{fall:.6g}+shift', clk_slew, True, vdd)} 10 {vdd:g})")
+    others = [f"V{name} {name} 0 0" for name in INPUTS[1:]]
+    return Case(name=f"low_evaluate_{clk_slew * 1e12:g}", shift=width,
+                sources=(clk, f"VA0 A0 0 {vdd:g}", *others, f"Cz Z 0 {LIGHT_LOAD:g}"), stop=end,
+                measure=lowest_z(end - JUDGED, end))
 
 
 def high_width(pin, clk_slew, width, vdd):
@@ -306,11 +445,28 @@ def nearest(index, wanted):
     return min(range(len(index)), key=lambda at: (abs(index[at] - wanted), at))
 
 
-def plan(library, vdd, cell=CELL):
-    """Every search of one corner, with the stated figure that it is judged against.
+def width_at(widths, clk_slew):
+    """The stated pulse width at a CLK slew of another table, which must be one of the width's own slews."""
+    found = [slew for slew in widths if abs(slew - clk_slew) < 1e-15]
+    if len(found) != 1:
+        raise LibertyError(f"no min_pulse_width at the CLK slew of {clk_slew * 1e12:g} ps")
+    return widths[found[0]]
+
+
+def plan(library, vdd, cell=CELL, parts="all"):
+    """Every search and case of one corner, with the stated figure that it is judged against; parts "low" keeps
+    the two low width searches alone.
 
     A0 and A7, at the ends of the input strip, are searched at every point of their rise setup tables, and the
-    other inputs at the point nearest to 80 ps on both axes, which keeps the bench to about 50 searches a corner."""
+    other inputs at the point nearest to 80 ps on both axes, which keeps the bench to about 60 runs a corner."""
+    widths = pulse_widths(library, cell)
+    lows = [(row, widths["low"][clk_slew], make(clk_slew, widths["low"][clk_slew], vdd))
+            for row, make in (("clk_low_width", low_width), ("clk_low_evaluate", low_evaluate))
+            for clk_slew in widths["low"]]
+    if parts == "low":
+        return lows
+    if parts != "all":
+        raise BenchError(f"no part {parts!r} of the bench")
     searches = []
     for pin in INPUTS:
         slews, clocks, rows = constraint_tables(library, pin, "setup_rising", cell)["rise_constraint"]
@@ -320,17 +476,18 @@ def plan(library, vdd, cell=CELL):
         for i, j in points:
             searches.append(("window", rows[i][j], rise_setup(pin, slews[i], clocks[j], rows[i][j], vdd)))
 
-    # Measure the fall table with all eight inputs together, so A0's stands for all
+    # Measure the fall table with all eight inputs together, so A0's stands for all, after an evaluation with every
+    # input high and the shortest low phase that Liberty allows
     slews, clocks, rows = constraint_tables(library, "A0", "setup_rising", cell)["fall_constraint"]
     for i, a_slew in enumerate(slews):
         for j, clk_slew in enumerate(clocks):
-            searches.append(("setup_fall", rows[i][j], fall_setup(a_slew, clk_slew, rows[i][j], vdd)))
+            low = width_at(widths["low"], clk_slew)
+            searches.append(("setup_fall", rows[i][j], fall_setup(a_slew, clk_slew, rows[i][j], low, vdd)))
+            searches.append(("together", None, together(a_slew, clk_slew, rows[i][j], low, vdd)))
 
     # Search the pulse widths at every CLK slew, and the physical hold at the middle one
     hold = constraint_tables(library, "A0", "hold_falling", cell)["fall_constraint"]
-    widths = pulse_widths(library, cell)
-    for clk_slew in widths["low"]:
-        searches.append(("clk_low_width", widths["low"][clk_slew], low_width(clk_slew, widths["low"][clk_slew], vdd)))
+    searches += lows
     for clk_slew in widths["high"]:
         searches.append(("clk_high_width", widths["high"][clk_slew],
                          high_width("A0", clk_slew, widths["high"][clk_slew], vdd)))
@@ -356,11 +513,15 @@ def figures(row, stated, limit, checks, vdd):
         if checks["short"] is not None:
             found.append(("low_short_pct", checks["short"] * percent))
         return found
+    if row == "clk_low_evaluate":
+        return [("low_evaluate_at_liberty_pct", checks["clk_low_evaluate"] * percent)]
     if row == "clk_high_width":
         found = [("high_margin_ps", (stated - limit) * ps), ("high_at_liberty_pct", checks["at_liberty"] * percent)]
         if checks["short"] is not None:
             found.append(("high_short_pct", checks["short"] * percent))
         return found
+    if row == "together":
+        return [("together_pct", checks["together"] * percent)]
     if row == "hold":
         return [("hold_physical_ps", limit * ps), ("hold_inside_contract_ps", (stated - limit) * ps),
                 ("hold_at_contract_pct", checks["at_contract"] * percent)]
@@ -368,9 +529,11 @@ def figures(row, stated, limit, checks, vdd):
 
 
 def main(argv):
-    described = CELLS.get(argv[0]) if len(argv) == 1 else None
-    if not isinstance(described, Domino) or list(described.ports) != PORTS.split():
-        print(f"constraints: FAILED: give the name of one domino gate with the ports {PORTS}", file=sys.stderr)
+    described = CELLS.get(argv[0]) if len(argv) in (1, 2) else None
+    parts = argv[1] if len(argv) == 2 else "all"
+    if not isinstance(described, Domino) or list(described.ports) != PORTS.split() or parts not in ("all", "low"):
+        print(f"constraints: FAILED: give the name of one domino gate with the ports {PORTS}, and 'low' for the low "
+              "width searches alone", file=sys.stderr)
         return 1
     cell = described.name
     try:
@@ -383,19 +546,26 @@ def main(argv):
         path = ROOT / f"lib/feedforward_domino_{corner}.lib"
         if not path.is_file():
             raise LibertyError(f"no Liberty for the {corner} corner at {path}")
-        searches = plan(liberty.read(path.read_text()), vdd, cell)
+        runs = plan(liberty.read(path.read_text()), vdd, cell, parts)
         workers = max(1, min(4, len(os.sched_getaffinity(0))))
-        print(f"constraints: {cell}, {len(searches)} searches at {corner}, {workers} at a time", file=sys.stderr)
+        print(f"constraints: {cell}, {len(runs)} runs at {corner}, {workers} at a time", file=sys.stderr)
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = [pool.submit(run, search, header, netlist, vdd, folder, cell=cell) for _, _, search in searches]
+            futures = [pool.submit(run_case if isinstance(job, Case) else run, job, header, netlist, vdd, folder, cell=cell)
+                       for _, _, job in runs]
             results = [future.result() for future in futures]
     except (LibertyError, BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"constraints: FAILED: {error}", file=sys.stderr)
         return 1
-    for (row, stated, search), (limit, _, checks) in zip(searches, results):
+    for (row, stated, job), result in zip(runs, results):
+        if isinstance(job, Case):
+            for name, value in figures(row, stated, None, {row: result}, vdd):
+                print(f"{name} = {value:.6g}")
+            print(f"constraints: {job.name}: highest Z {result:.4f} V", file=sys.stderr)
+            continue
+        limit, _, checks = result
         for name, value in figures(row, stated, limit, checks, vdd):
             print(f"{name} = {value:.6g}")
-        print(f"constraints: {search.name}: limit {limit * 1e12:.2f} ps, stated {stated * 1e12:.2f} ps", file=sys.stderr)
+        print(f"constraints: {job.name}: limit {limit * 1e12:.2f} ps, stated {stated * 1e12:.2f} ps", file=sys.stderr)
     return 0
 
 

@@ -1,5 +1,6 @@
 """Constraint testbench of npg_or8_1: searches, records and Liberty reading"""
 
+import dataclasses
 import os
 import re
 import sys
@@ -149,7 +150,9 @@ def test_a_check_skipped_at_the_floor_gives_no_short_figure():
 
 
 @pytest.mark.parametrize("search", [constraints.rise_setup("A0", 2e-11, 4e-10, 1e-11, VDD),
-                                    constraints.low_width(4e-10, 7e-10, VDD)], ids=["rise", "low_width"])
+                                    constraints.low_width(4e-10, 7e-10, VDD),
+                                    constraints.fall_setup(2e-11, 8e-11, 1e-11, 2.5e-10, VDD)],
+                         ids=["rise", "low_width", "fall_scan"])
 def test_every_control_vector_is_made_before_it_is_read(search):
     control = constraints.deck(search, "header.spice", "cells.spice", VDD).split(".control")[1].splitlines()
     made = {"result"}
@@ -180,11 +183,11 @@ def pwl_times(line, shift):
     """Time points of a PWL source with shift put in, in s."""
     body = re.search(r"pwl\((.*)\)", line)[1]
     words = re.findall(r"\{[^}]*\}|\S+", body)
-    return [eval(word.strip("{}").replace("shift", repr(shift)), {"__builtins__": {}}) for word in words[::2]]
+    return [eval(word.strip("{}").replace("shift", repr(shift)), {"__builtins__": {}, "max": max}) for word in words[::2]]
 
 
 @pytest.mark.parametrize("search", [
-    constraints.rise_setup("A0", 2e-11, 4e-10, 2e-10, VDD), constraints.fall_setup(4e-10, 2e-11, 1e-10, VDD),
+    constraints.rise_setup("A0", 2e-11, 4e-10, 2e-10, VDD), constraints.fall_setup(4e-10, 2e-11, 1e-10, 2.5e-10, VDD),
     constraints.low_width(2e-11, 3e-10, VDD), constraints.low_width(4e-10, 7e-10, VDD),
     constraints.high_width("A0", 2e-11, 7e-10, VDD), constraints.high_width("A0", 4e-10, 7e-10, VDD),
     constraints.physical_hold("A0", 2e-11, 4e-10, 0.0, VDD)],
@@ -232,3 +235,153 @@ def test_a_search_deck_instantiates_the_gate_it_is_given():
     search = constraints.rise_setup("A0", 2e-11, 8e-11, 1e-11, VDD)
     assert "Xdut A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS fk_or8_1" in constraints.deck(search, "h", "c", VDD, "fk_or8_1")
     assert constraints.deck(search, "h", "c", VDD).count(" npg_or8_1") == 2
+
+
+# The fall setup after an evaluation, and both constraints together
+
+def case_text(*lines):
+    return "\n".join(["ngspice banner", *lines])
+
+
+def test_a_case_score_is_read():
+    assert constraints.read_case(case_text("@check together_20_80 0.0052", "@done"), "together_20_80") == 0.0052
+
+
+@pytest.mark.parametrize("text, words", [
+    (case_text("@check together_20_80 0.0052"), "did not reach its end"),
+    (case_text("@done"), "no score"),
+    (case_text("@check together_20_400 0.0052", "@done"), "cannot read"),
+    (case_text("@check together_20_80 O.0052", "@done"), "cannot read"),
+    (case_text("@check together_20_80 nan", "@done"), "not finite"),
+    (case_text("@check together_20_80 0.1", "@check together_20_80 0.2", "@done"), "cannot read"),
+    ("", "no score"),
+])
+def test_a_garbled_or_missing_case_fails(text, words):
+    with pytest.raises(BenchError, match=words):
+        constraints.read_case(text, "together_20_80")
+
+
+@pytest.mark.parametrize("make", [
+    lambda: constraints.fall_setup(8e-11, 2e-11, -5e-11, 2.5e-10, VDD),
+    lambda: constraints.together(8e-11, 2e-11, -5e-11, 2.5e-10, VDD)], ids=["search", "case"])
+def test_the_fall_follows_an_evaluation_and_the_stated_low_phase(make):
+    job = make()
+    clk = next(line for line in job.sources if line.startswith("Vclk"))
+    times = pwl_times(clk, 5e-11)
+    half = 2e-11 / 0.6 / 2
+    fall, again = constraints.CLK_EDGE + constraints.FIRST_EVALUATION, constraints.CLK_EDGE + constraints.FIRST_EVALUATION + 2.5e-10
+    assert times[1:7] == pytest.approx([constraints.CLK_EDGE - half, constraints.CLK_EDGE + half, fall - half, fall + half,
+                                        again - half, again + half])
+
+    # every input is high until it falls, with its 50% crossing at the shift from the second CLK rise
+    inputs = [line for line in job.sources if line.startswith("VA")]
+    assert len(inputs) == 8
+    for line in inputs:
+        assert f"pwl(0 {VDD:g} " in line
+        start, end = pwl_times(line, 5e-11)[1:3]
+        assert (start + end) / 2 == pytest.approx(again + 5e-11)
+    if isinstance(job, constraints.Case):
+        assert job.shift == pytest.approx(5e-11)
+        text = constraints.case_deck(job, "header.spice", "cells.spice", VDD, "fk_or8_1")
+        assert ".param shift=5e-11" in text and "tran 10p " in text and 'echo "@check together_80_20 $&score"' in text
+        assert "Xdut A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS fk_or8_1" in text
+
+
+@pytest.mark.parametrize("shift", [-1e-9, -2e-10])
+def test_an_earlier_fall_stretches_the_low_phase_and_never_starts_before_clk_falls(shift):
+    search = constraints.fall_setup(8e-11, 2e-11, 1e-10, 2.5e-10, VDD)
+    fall = constraints.CLK_EDGE + constraints.FIRST_EVALUATION
+    clk = next(line for line in search.sources if line.startswith("Vclk"))
+    again = sum(pwl_times(clk, shift)[5:7]) / 2
+    assert again - fall == pytest.approx(max(2.5e-10, 8e-11 / 0.6 / 2 - shift))
+    for line in (line for line in search.sources if line.startswith("VA")):
+        start, end = pwl_times(line, shift)[1:3]
+        assert start >= fall - 1e-15 and (start + end) / 2 == pytest.approx(again + shift)
+    assert search.stop > again + constraints.HIGH_PHASE
+
+
+def test_a_first_evaluation_that_left_z_low_fails_the_trial():
+    search = constraints.fall_setup(8e-11, 2e-11, 1e-10, 2.5e-10, VDD)
+    lines = search.measure.splitlines()
+    assert lines[0] == f"meas tran first find v(z) at={constraints.CLK_EDGE + constraints.FIRST_EVALUATION:.6g}"
+    assert lines[1] == f"meas tran again when v(clk)={VDD / 2:.6g} rise=2"
+    assert lines[-3:] == [f"if first lt {0.9 * VDD:.6g}", f"  let score = {VDD:g}", "end"]
+
+
+def test_the_together_figure_is_the_highest_z_over_vdd():
+    assert constraints.figures("together", None, None, {"together": 0.06}, VDD) == [("together_pct", pytest.approx(5))]
+
+
+def test_the_low_part_plans_the_low_widths_alone():
+    probe = library("constrained_pin_transition", "related_pin_transition", (0.02, 0.08), (0.02, 0.08, 0.4))
+    found = constraints.plan(probe, VDD, parts="low")
+    assert [row for row, _, _ in found] == ["clk_low_width"] * 3 + ["clk_low_evaluate"] * 3
+    assert sorted(stated for _, stated, _ in found) == pytest.approx([0.3e-9, 0.3e-9, 0.32e-9, 0.32e-9, 0.4e-9, 0.4e-9])
+    with pytest.raises(BenchError, match="no part"):
+        constraints.plan(probe, VDD, parts="nokit")
+
+
+def test_a_fall_table_at_a_clk_slew_with_no_low_width_fails():
+    widths = {0.02e-9: 0.3e-9, 0.08e-9: 0.32e-9}
+    assert constraints.width_at(widths, 0.08e-9) == 0.32e-9
+    with pytest.raises(LibertyError, match="0.4 ps"):
+        constraints.width_at(widths, 0.4e-12)
+
+
+def test_the_bench_refuses_an_unknown_part(capsys):
+    assert constraints.main(["npg_or8_1", "nokit"]) == 1
+    assert "FAILED" in capsys.readouterr().err
+
+
+def probe_search(island, step=40e-12):
+    """A search on a source that reads back the shift: it passes below 950 ps, and also fails from 300 to 400 ps
+    with island."""
+    measure = ["meas tran level find v(s) at=1e-10", "let score = 1", "if level gt 9.5e-10", "  let score = 0", "end"]
+    if island:
+        measure += ["if (level gt 3e-10) & (level lt 4e-10)", "  let score = 0", "end"]
+    return constraints.Search("probe", ("Vs s 0 {shift}", "Rs s 0 1k"), 2e-10, "\n".join(measure), "result gt 0.5",
+                              True, low=1e-10, high=2e-9, step=step, checks=(("past_limit", "limit + 1e-12"),))
+
+
+@pytest.mark.parametrize("island, start, expected", [(True, 1e-10, 3e-10), (False, 1e-10, 9.5e-10),
+                                                     (False, 1.2e-9, 9.5e-10)], ids=["island", "plain", "from_above"])
+def test_a_scan_stops_at_the_first_failure_above_its_start(tmp_path, island, start, expected):
+    cell = tmp_path / "cells.spice"
+    cell.write_text(".subckt npg_or8_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS\nR1 A0 VSS 1k\n.ends\n")
+    (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
+    search = dataclasses.replace(probe_search(island), low=start)
+    limit, other, checks = constraints.run(search, tmp_path / "header.spice", cell, VDD, tmp_path / "runs")
+    print(f"limit {limit * 1e12:.2f} ps, other end {other * 1e12:.2f} ps")
+    assert expected - constraints.RESOLUTION - 1e-15 <= limit <= expected + 1e-15
+    assert checks["past_limit"] == 0
+
+
+def test_only_a_search_whose_low_end_passes_can_scan():
+    with pytest.raises(BenchError, match="can scan"):
+        constraints.deck(dataclasses.replace(probe_search(False), passing_low=False), "h", "c", VDD)
+
+
+def test_every_deck_integrates_as_the_characteriser_does():
+    search = constraints.fall_setup(2e-11, 8e-11, 1e-11, 2.5e-10, VDD)
+    case = constraints.together(2e-11, 8e-11, 1e-11, 2.5e-10, VDD)
+    for text in (constraints.deck(search, "h", "c", VDD), constraints.case_deck(case, "h", "c", VDD)):
+        lines = text.splitlines()
+        assert lines[3] == ".option method=gear reltol=1e-4 chgtol=1e-16 seed=1"
+
+
+@pytest.mark.parametrize("z, expected", [
+    ("0 1.2 0.95n 1.2 1.05n 0 2n 0", 0.444),  # still falling at the window's start: Z there, interpolated
+    ("0 0 1.2n 0 1.3n 0.3 1.4n 0 2n 0", 0.3),  # a glitch inside the window: its top
+], ids=["falling_at_start", "glitch_inside"])
+def test_the_highest_z_takes_the_window_start_and_any_glitch(tmp_path, z, expected):
+    """Runs ngspice on a source standing in for Z, with a coarse time step that puts no point at the window's start."""
+    if not Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit").is_file():
+        pytest.fail("PDK_ROOT must name the kit, whose .spiceinit every ngspice run of the project takes")
+    deck = "\n".join(["* highest Z probe", f"vz z 0 pwl({z})", "rz z 0 1k", ".control",
+                      "tran 40p 2n", *constraints.highest_z("1.013e-9", "2e-9"), 'echo "@score $&score"', ".endc", ".end"])
+    from char.ngspice import launch
+    text, code, _ = launch(deck, tmp_path / "probe")
+    found = re.findall(r"(?m)^@score (\S+)$", text)
+    print(text[-400:])
+    assert code == 0 and len(found) == 1
+    assert float(found[0]) == pytest.approx(expected, abs=0.01)
