@@ -170,6 +170,8 @@ class Domino(Cell):
     bracket: float = 0.004  # ns, half-width of the bracket around a neighbour's result
     reach: float = 1.5  # ns from the clock edge beyond which no search looks
     first_bracket: float = 0.032  # ns, half-width of the bracket around a table's first guess
+    scan_step: float = 0.01  # ns between the trials of the fall setup's scan
+    scan_steps: int = 100  # trials that the fall setup's scan may take before its bisection
     guesses: tuple = ()  # (search, ns) where the first point of each search starts
     held: tuple = ()  # leakage states, each (input, level) pairs with every other input low
     hold_time: float = 2000.0  # ns that a leakage state is held before its current is read
@@ -240,7 +242,9 @@ class Domino(Cell):
             raise CellError(f"{self.name}: searches must reach beyond their first bracket and stay inside the evaluation")
         if not 0 < self.judged < self.evaluation:
             raise CellError(f"{self.name}: the judged part of the evaluation must lie inside it")
-        for search in ("rise", "fall", "hold", "low"):
+        if not 2 * self.resolution < self.scan_step < 0.1 or not isinstance(self.scan_steps, int) or self.scan_steps < 1:
+            raise CellError(f"{self.name}: the fall setup scan needs a step of a few tens of picoseconds and a count")
+        for search in ("rise", "hold", "low"):
             self.guess(search)
         if self.contract_setup is not None and not -0.1 < self.contract_setup < 0.1:
             raise CellError(f"{self.name}: the contract setup {self.contract_setup} ns is not a few picoseconds")

@@ -75,15 +75,28 @@ def plan_domino(cell, corner, netlist):
     points = len(cell.constrained_slews) * len(cell.clock_slews)
     jobs = []
 
+    # search the low phase after every input was high, first because the fall setup waits for it
+    low_keys = [f"p{j}" for j, _ in enumerate(cell.clock_slews)]
+    deck, keys = domino.low_deck(cell, corner, netlist)
+    jobs.append(Job(corner, cell, "low_width", deck, keys, domino.SEARCH_VALUES,
+                    lambda values: domino.limits(cell, corner, values, low_keys, "low width"),
+                    searches=len(cell.clock_slews)))
+
     # search each setup table
     for pin in data:
         deck, keys = domino.setup_deck(cell, corner, netlist, pin)
         jobs.append(Job(corner, cell, f"setup_rise_{pin}", deck, keys, domino.SEARCH_VALUES,
                         lambda values, keys=keys, pin=pin: domino.limits(cell, corner, values, keys, f"{pin} setup rise"),
                         searches=points))
-    deck, keys = domino.setup_deck(cell, corner, netlist)
-    jobs.append(Job(corner, cell, "setup_fall", deck, keys, domino.SEARCH_VALUES,
-                    lambda values, keys=keys: domino.limits(cell, corner, values, keys, "setup fall"), searches=points))
+
+    # search the fall setup after the shortest stated low phase
+    fall_keys = [f"p{i}_{j}" for i, j in domino.order(cell)]
+    jobs.append(Job(corner, cell, "setup_fall", None, [], domino.SEARCH_VALUES,
+                    lambda values: domino.limits(cell, corner, values, fall_keys, "setup fall", domino.scan_count(cell)),
+                    searches=points,
+                    needs=("low_width",),
+                    make=lambda found: domino.setup_deck(cell, corner, netlist,
+                                                         lows=domino.stated_lows(cell, found["low_width"]))))
 
     # sweep the clock arc at each side state
     for side, name in zip(domino.sides(cell), clock_jobs):
@@ -106,17 +119,12 @@ def plan_domino(cell, corner, netlist):
             jobs.append(Job(corner, cell, name, deck, keys, domino.DATA_VALUES,
                             lambda values, pin=pin: domino.data_tables(cell, corner, pin, values), count, count))
 
-    # search hold and low phase with the slowest input
+    # search hold with the slowest input
     def slowest(found):
         return domino.clock_tables(cell, corner, {side: found[name] for side, name in zip(domino.sides(cell), clock_jobs)})[1]
     jobs.append(Job(corner, cell, "hold", None, [], domino.SEARCH_VALUES,
                     lambda values: domino.limits(cell, corner, values, ["hold"], "hold"), searches=1,
                     needs=clock_jobs, make=lambda found: domino.hold_deck(cell, corner, netlist, slowest(found))))
-    jobs.append(Job(corner, cell, "low_width", None, [], domino.SEARCH_VALUES,
-                    lambda values: domino.limits(cell, corner, values, [f"p{j}" for j, _ in enumerate(cell.clock_slews)],
-                                                 "low width"),
-                    searches=len(cell.clock_slews), needs=clock_jobs,
-                    make=lambda found: domino.low_deck(cell, corner, netlist, slowest(found))))
 
     deck, keys = domino.leakage_deck(cell, corner, netlist)
     jobs.append(Job(corner, cell, "leakage", deck, keys, domino.leakage_names(cell),

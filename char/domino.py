@@ -311,7 +311,7 @@ def trial_edges(cell, data_slew, clock_slew):
             "let s_far = s_stop + 1e-9"]
 
 
-SCRATCH = ("s_tc", "s_a0", "s_a1", "s_c0", "s_c1", "s_end", "s_from", "s_stop", "s_far", "s_t3")
+SCRATCH = ("s_tc", "s_a0", "s_a1", "s_c0", "s_c1", "s_end", "s_from", "s_stop", "s_far", "s_t3", "s_first")
 
 
 def alter(pin, low, high):
@@ -332,12 +332,46 @@ def judge_high(cell, vdd):
             f"let s_ok = (m_low gt {0.9 * vdd:g}) & (m_open gt {0.9 * vdd:g})"]
 
 
-def setup_deck(cell, corner, netlist, pin=None):
+def fall_trial(cell, data, data_slew, clock_slew, low, vdd):
+    """Trial lines of the fall setup: an evaluation with every data input high, a clock low phase of low (ns), and
+    the data inputs falling together at s_x from the next clock rise at 50%. An input may first fall as the clock
+    falls, so the low phase is stretched where s_x asks for an earlier fall."""
+    clock, out = cell.clock.lower(), cell.output.name.lower()
+    edge, clock_edge = ramp(data_slew), ramp(clock_slew)
+    rises = START + clock_edge / 2
+    falls = rises + cell.first_evaluation
+    wave = points((0, 0), (rises - clock_edge / 2, 0), (rises + clock_edge / 2, vdd), (falls - clock_edge / 2, vdd),
+                  (falls + clock_edge / 2, 0))
+    lines = [f"let s_tc = {seconds(falls + low)}",
+             f"if {seconds(falls + edge / 2)} - s_x gt s_tc",
+             f"  let s_tc = {seconds(falls + edge / 2)} - s_x",
+             "end",
+             f"let s_a0 = s_tc + s_x - {seconds(edge / 2)}",
+             f"let s_a1 = s_a0 + {seconds(edge)}",
+             f"let s_c0 = s_tc - {seconds(clock_edge / 2)}",
+             f"let s_c1 = s_c0 + {seconds(clock_edge)}",
+             f"let s_end = s_tc + {seconds(cell.evaluation)}",
+             f"let s_stop = s_end + {seconds(GAP)}",
+             "let s_far = s_stop + 1e-9",
+             f"alter @vin_{clock}[pwl] = [ {wave} $&s_c0 0 $&s_c1 {vdd:g} $&s_far {vdd:g} ]"]
+    lines += [alter(name, vdd, 0) for name in data]
+    lines += [f"tran {seconds(STEP)} $&s_stop",
+              f"meas tran m_before find v({out}) at={seconds(falls - clock_edge / 2)}",
+              f"meas tran m_high max v({out}) from=$&s_tc to=$&s_end",
+              f"meas tran m_start find v({out}) at=$&s_tc",
+              f"let s_ok = (m_before gt {0.9 * vdd:g}) & (m_high lt {0.1 * vdd:g}) & (m_start lt {0.1 * vdd:g})"]
+    return lines
+
+
+def setup_deck(cell, corner, netlist, pin=None, lows=None):
     """A deck that finds every constraint point of the rise setup of pin, or with no pin the fall setup of all data
-    pins falling together. The limits are the latest crossings at 50% against the clock at 50%."""
+    pins falling together after an evaluation with every data input high and a clock low phase of lows[clock slew]
+    (ns), the stated minimum. The limits are the latest crossings at 50% against the clock at 50%."""
     vdd = corner.vdd
     data = [pin] if pin else [other.name for other in cell.data]
     title = f"{pin} setup rise" if pin else "setup fall"
+    if not pin and (lows is None or sorted(lows) != sorted(cell.clock_slews)):
+        raise SimulationError(f"{cell.name}: the fall setup needs a low phase at each of the clock slews {cell.clock_slews}")
 
     # judge at the lightest load, where a late input glitches Z high and back; at 15 fF and 100 fF on the schematic
     # the same input still evaluated 2 ps later
@@ -345,18 +379,22 @@ def setup_deck(cell, corner, netlist, pin=None):
     keys = [f"p{i}_{j}" for i, j in visited]
     lines = deck(cell, corner, netlist, title, {}, data + [cell.clock], cell.loads[0]) + search.declarations(keys, SCRATCH)
     for number, (key, (i, j)) in enumerate(zip(keys, visited)):
-        trial = trial_edges(cell, cell.constrained_slews[i], cell.clock_slews[j])
         if pin:
+            trial = trial_edges(cell, cell.constrained_slews[i], cell.clock_slews[j])
             trial += [alter(pin, 0, vdd), clock_rise(cell, vdd), f"tran {seconds(STEP)} $&s_stop"] + judge_high(cell, vdd)
-        else:
-            trial += [alter(name, vdd, 0) for name in data] + [clock_rise(cell, vdd), f"tran {seconds(STEP)} $&s_stop",
-                      f"meas tran m_high max v({cell.output.name.lower()}) from=$&s_tc to=$&s_end",
-                      f"let s_ok = m_high lt {0.1 * vdd:g}"]
-        trial.append("destroy all")
-        first = number == 0
-        guess = cell.guess("rise" if pin else "fall") if first else prediction(cell, visited[:number + 1])
-        lines += search.limit(key, trial, cell.resolution, cell.iterations, guess,
-                              cell.first_bracket if first else cell.bracket, (-cell.reach, cell.reach))
+            trial.append("destroy all")
+            first = number == 0
+            guess = cell.guess("rise") if first else prediction(cell, visited[:number + 1])
+            lines += search.limit(key, trial, cell.resolution, cell.iterations, guess,
+                                  cell.first_bracket if first else cell.bracket, (-cell.reach, cell.reach))
+            continue
+
+        # scan up from an input that falls as the clock falls, because a fall inside the low phase can fail where
+        # both a sooner and a later one pass
+        low = lows[cell.clock_slews[j]]
+        trial = fall_trial(cell, data, cell.constrained_slews[i], cell.clock_slews[j], low, vdd) + ["destroy all"]
+        lines += search.scan(key, trial, cell.resolution, cell.scan_step, ramp(cell.constrained_slews[i]) / 2 - low,
+                             cell.iterations, cell.scan_steps, (-cell.reach, cell.reach))
     return finish(lines), keys
 
 
@@ -373,19 +411,28 @@ def hold_deck(cell, corner, netlist, pin):
     return finish(lines), ["hold"]
 
 
-def low_deck(cell, corner, netlist, pin):
-    """A deck that finds, at each clock slew, the shortest low phase (50% to 50%) that precharges the gate after an
-    evaluation with pin high, pin falling as the clock falls. A phase shorter than the clock's own edge never
-    reaches the rail, so it fails without a transient."""
+def low_deck(cell, corner, netlist):
+    """A deck that finds, at each clock slew, the shortest low phase (50% to 50%) after which the gate both
+    precharges and evaluates again. After an evaluation with every data input high, the inputs falling as the clock
+    falls, the next evaluation must keep the output low. After an evaluation with the first data input high, which
+    stays high, the next evaluation must end high, because a low phase that ends before the gate's own internal
+    clocks have settled can shorten the next evaluation. A phase shorter than the clock's own edge never reaches the
+    rail, so it fails without a transient."""
     vdd, clock, out = corner.vdd, cell.clock.lower(), cell.output.name.lower()
+    data = [pin.name for pin in cell.data]
     keys = [f"p{j}" for j, _ in enumerate(cell.clock_slews)]
-    lines = deck(cell, corner, netlist, f"{cell.clock} low phase after {pin}", {}, (pin, cell.clock), cell.loads[0])
+    lines = deck(cell, corner, netlist, f"{cell.clock} low phase after every input", {}, data + [cell.clock],
+                 cell.loads[0])
     lines += search.declarations(keys, SCRATCH)
     data_edge = ramp(cell.constrained_slews[0])
     for j, (key, slew) in enumerate(zip(keys, cell.clock_slews)):
         edge = ramp(slew)
         rises = START + edge / 2
         falls = rises + cell.first_evaluation
+        falling = [f"  alter @vin_{name.lower()}[pwl] = [ {points((0, vdd), (falls, vdd), (falls + data_edge, 0))} "
+                   "$&s_far 0 ]" for name in data]
+        held = [f"  alter @vin_{name.lower()}[pwl] = [ 0 {vdd if name == data[0] else 0:g} $&s_far "
+                f"{vdd if name == data[0] else 0:g} ]" for name in data]
         trial = [f"if s_x le {seconds(edge)}",
                  "  let s_ok = 0",
                  "else",
@@ -393,16 +440,25 @@ def low_deck(cell, corner, netlist, pin):
                  f"  let s_c0 = s_t3 - {seconds(edge / 2)}",
                  f"  let s_c1 = s_t3 + {seconds(edge / 2)}",
                  f"  let s_end = s_t3 + {seconds(cell.evaluation)}",
+                 f"  let s_from = s_end - {seconds(cell.judged)}",
                  f"  let s_stop = s_end + {seconds(GAP)}",
                  "  let s_far = s_stop + 1e-9",
                  f"  alter @vin_{clock}[pwl] = [ {points((0, 0), (rises - edge / 2, 0), (rises + edge / 2, vdd))} "
                  f"{points((falls - edge / 2, vdd), (falls + edge / 2, 0))} $&s_c0 0 $&s_c1 {vdd:g} $&s_far {vdd:g} ]",
-                 f"  alter @vin_{pin.lower()}[pwl] = [ {points((0, vdd), (falls, vdd), (falls + data_edge, 0))} "
-                 "$&s_far 0 ]",
+                 *falling,
                  f"  tran {seconds(STEP)} $&s_stop",
                  f"  meas tran m_before find v({out}) at={seconds(falls - edge / 2)}",
                  f"  meas tran m_high max v({out}) from=$&s_t3 to=$&s_end",
-                 f"  let s_ok = (m_before gt {0.9 * vdd:g}) & (m_high lt {0.1 * vdd:g})",
+                 f"  meas tran m_start find v({out}) at=$&s_t3",
+                 f"  let s_first = (m_before gt {0.9 * vdd:g}) & (m_high lt {0.1 * vdd:g}) & (m_start lt {0.1 * vdd:g})",
+                 "  destroy all",
+                 *held,
+                 f"  tran {seconds(STEP)} $&s_stop",
+                 f"  meas tran m_before find v({out}) at={seconds(falls - edge / 2)}",
+                 f"  meas tran m_low min v({out}) from=$&s_from to=$&s_end",
+                 f"  meas tran m_open find v({out}) at=$&s_from",
+                 f"  let s_ok = s_first & (m_before gt {0.9 * vdd:g}) & (m_low gt {0.9 * vdd:g}) & "
+                 f"(m_open gt {0.9 * vdd:g})",
                  "  destroy all",
                  "end"]
         lines += search.limit(key, trial, cell.resolution, cell.iterations,
@@ -411,12 +467,24 @@ def low_deck(cell, corner, netlist, pin):
     return finish(lines), keys
 
 
-def limits(cell, corner, values, keys, what):
-    """{key: limit in ns} of a search run, each checked to be finite and counted."""
+def stated_lows(cell, found):
+    """{clock slew: stated low width in ns} from the limits of a low width search."""
+    return {slew: stated(cell, found[f"p{j}"]) for j, slew in enumerate(cell.clock_slews)}
+
+
+def scan_count(cell):
+    """The most transients that one point of a scanned search may take: its scan, then its doubling and bisection."""
+    return cell.iterations + cell.scan_steps + 1
+
+
+def limits(cell, corner, values, keys, what, most=None):
+    """{key: limit in ns} of a search run, each checked to be finite and counted; most is the count that a point
+    may take, the cell's iterations unless given."""
     found = {}
+    most = cell.iterations if most is None else most
     for key in keys:
         point = entry(values, key, SEARCH_VALUES, f"{corner.name} {cell.name} {what}")
-        if point["count"] < 1 or point["count"] > cell.iterations:
+        if point["count"] < 1 or point["count"] > most:
             raise SimulationError(f"{corner.name} {cell.name} {what} {key}: {point['count']:g} transients is no count")
         found[key] = point["limit"] * 1e9
     return found

@@ -84,3 +84,50 @@ def limit(key, trial, resolution, iterations, guess, width, bounds, sign=1):
               "  quit",
               "end"]
     return lines
+
+
+
+def scan(key, trial, resolution, step, start, iterations, steps, bounds):
+    """Lines that find the first failure of a trial, scanning up from start (ns) in steps of step (ns), and print
+    the last passing point before it, as limit() prints. Where start fails, the bracket doubles downwards instead.
+    A scan catches a failing stretch inside the passing side that a bisection would step over, so the limit holds
+    at every step between start and it. steps caps the transients of the scan, and iterations those of the
+    doubling and the bisection that follow."""
+    if iterations < 3 or steps < 1 or resolution <= 0 or step <= 2 * resolution or not bounds[0] <= start < bounds[1]:
+        raise ValueError(f"{key}: a scan needs counts, a step wider than the resolution, and a start inside its bounds")
+    most = steps + iterations
+    gone = f'echo "@unresolved {key} after $&s_count transients: it left {bounds[0]:g} to {bounds[1]:g} ns"'
+
+    def run(at):
+        return [f"let s_x = {at}", *trial, "let s_count = s_count + 1"]
+
+    # run the start, then scan up from it while the trial passes
+    lines = [f"* scan {key}", f"let s_lo = {seconds(start)}", f"let s_hi = {seconds(start)}", "let s_count = 0"]
+    lines += run("s_lo")
+    lines += ["if s_ok", f"while s_count le {steps}", f"let s_hi = s_lo + {seconds(step)}",
+              f"if s_hi gt {seconds(bounds[1])}", gone, "quit", "end"]
+    lines += run("s_hi")
+    lines += ["if s_ok", "let s_lo = s_hi", "else", "break", "end", "end",
+              "if s_ok", f'echo "@unresolved {key} after $&s_count transients: the scan found no failure"', "quit", "end"]
+
+    # or double down from it while it fails
+    lines += ["else", f"let s_width = {seconds(step)}", f"while s_count lt {most}", "let s_hi = s_lo",
+              "let s_lo = s_hi - s_width", f"if s_lo lt {seconds(bounds[0])}", gone, "quit", "end"]
+    lines += run("s_lo")
+    lines += ["if s_ok", "break", "end", "let s_width = 2 * s_width", "end",
+              "if s_ok eq 0", f'echo "@unresolved {key} after $&s_count transients: nothing below the start passed"',
+              "quit", "end", "end"]
+
+    # halve the bracket between the last pass and the first failure
+    lines += [f"while (s_hi - s_lo gt {seconds(resolution * 1.001)}) & (s_count lt {most})",
+              "let s_guess = (s_lo + s_hi) / 2"]
+    lines += run("s_guess")
+    lines += ["if s_ok", "let s_lo = s_guess", "else", "let s_hi = s_guess", "end", "end"]
+
+    # print the limit, or stop the run
+    lines += [f"if s_hi - s_lo le {seconds(resolution * 1.001)}",
+              f"let {result(key)} = s_lo", "let s_x = s_lo",
+              f'echo "@value {key} limit $&s_x"', f'echo "@value {key} count $&s_count"',
+              "else", f'echo "@unresolved {key} after $&s_count transients between $&s_lo and $&s_hi"', "quit",
+              "end"]
+    return lines

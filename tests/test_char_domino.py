@@ -223,19 +223,69 @@ def test_setup_deck_runs_every_point_in_one_process():
     assert "let s_guess = 2e-11" in deck
 
 
+LOWS = {0.02: 0.25, 0.08: 0.3, 0.4: 0.7}
+
+
 def test_fall_setup_deck_moves_every_input_together():
-    deck, _ = domino.setup_deck(CELL, TT, NETLIST)
+    deck, _ = domino.setup_deck(CELL, TT, NETLIST, lows=LOWS)
+
+    # each of the twelve scans runs its trial at the start, up, down and in the bisection
     for pin in SIDES:
-        assert deck.count(f"alter @vin_{pin.lower()}[pwl] = [ 0 1.2 $&s_a0 1.2 $&s_a1 0 ") == 12
-    assert "let s_ok = m_high lt 0.12" in deck and "let s_guess = 7e-11" in deck
+        assert deck.count(f"alter @vin_{pin.lower()}[pwl] = [ 0 1.2 $&s_a0 1.2 $&s_a1 0 ") == 48
+    assert deck.count("let s_ok = (m_before gt 1.08) & (m_high lt 0.12)") == 48 and deck.count("* scan p") == 12
+    assert "let s_lo = -2.33333333e-10" in deck
+
+
+@pytest.mark.parametrize("slew, low", [(0.02, 0.25), (0.4, 0.7)])
+def test_fall_setup_follows_an_evaluation_and_the_stated_low_phase(slew, low):
+    lines = domino.fall_trial(CELL, ["A0", "A1"], 0.2, slew, low, TT.vdd)
+    clock = next(line for line in lines if line.startswith("alter @vin_clk[pwl]"))
+    words = clock.split("= [")[1].rstrip(" ]").split()
+    times, levels = [float(word) * 1e9 for word in words[:10:2]], [float(word) for word in words[1:10:2]]
+    edge = slew / 0.6
+    rises = START + edge / 2
+    falls = rises + CELL.first_evaluation
+
+    # CLK rises and falls, 50% to 50%, then rises again at s_tc
+    assert levels == [0, 0, TT.vdd, TT.vdd, 0]
+    assert times[2] - edge / 2 == pytest.approx(rises) and times[4] - edge / 2 == pytest.approx(falls)
+    assert words[10:] == ["$&s_c0", "0", "$&s_c1", f"{TT.vdd:g}", "$&s_far", f"{TT.vdd:g}"]
+    assert lines[0] == f"let s_tc = {domino.seconds(falls + low)}"
+    assert f"meas tran m_before find v(z) at={domino.seconds(falls - edge / 2)}" in lines
+
+    # an input asked to fall earlier than the first CLK fall stretches the low phase instead
+    data_half = 0.2 / 0.6 / 2
+    assert lines[1:4] == [f"if {domino.seconds(falls + data_half)} - s_x gt s_tc",
+                          f"  let s_tc = {domino.seconds(falls + data_half)} - s_x", "end"]
+    assert lines[4] == f"let s_a0 = s_tc + s_x - {domino.seconds(data_half)}"
+
+
+def test_fall_setup_deck_refuses_a_missing_low_phase():
+    with pytest.raises(SimulationError, match="low phase"):
+        domino.setup_deck(CELL, TT, NETLIST)
+    with pytest.raises(SimulationError, match="low phase"):
+        domino.setup_deck(CELL, TT, NETLIST, lows={0.02: 0.25, 0.08: 0.3})
+
+
+def test_stated_lows_carry_the_margin_by_clock_slew():
+    found = {"p0": 0.2, "p1": 0.25, "p2": 0.68}
+    assert domino.stated_lows(CELL, found) == {0.02: 0.222, 0.08: 0.272, 0.4: 0.702}
 
 
 def test_hold_and_low_phase_pass_above_their_limits():
     hold, _ = domino.hold_deck(CELL, TT, NETLIST, "A1")
     assert "alter @vin_a1[pwl] = [ 0 1.2 $&s_a0 1.2 $&s_a1 0 " in hold and "let s_x = -1 * s_x" in hold
-    low, keys = domino.low_deck(CELL, TT, NETLIST, "A1")
+    low, keys = domino.low_deck(CELL, TT, NETLIST)
     assert keys == ["p0", "p1", "p2"] and low.count("let s_x = -1 * s_x") == 6
     assert "if s_x le 6.66666667e-10" in low
+
+    # every input was high in the evaluation before and falls as CLK falls, then A0 alone is held high throughout
+    for pin in SIDES:
+        falls = [line for line in low.splitlines() if line.strip().startswith(f"alter @vin_{pin.lower()}[pwl] = [ 0 1.2 ")
+                 and line.endswith("$&s_far 0 ]")]
+        level = 1.2 if pin == "A0" else 0
+        assert len(falls) == 3 and low.count(f"alter @vin_{pin.lower()}[pwl] = [ 0 {level:g} $&s_far {level:g} ]") == 3
+    assert low.count("let s_ok = s_first & (m_before gt 1.08) & (m_low gt 1.08) & (m_open gt 1.08)") == 3
 
 
 def search_values(limits, count=7):
@@ -414,3 +464,10 @@ def test_a_missing_garbled_or_misnamed_description_fails(tmp_path, text, words):
     (folder / "cell.py").write_text(text)
     with pytest.raises(CellError, match=words):
         cells.load(tmp_path)
+
+
+def test_searches_judged_on_the_highest_output_read_it_at_the_clock_edge_too():
+    fall, _ = domino.setup_deck(CELL, TT, NETLIST, lows=LOWS)
+    low, _ = domino.low_deck(CELL, TT, NETLIST)
+    assert fall.count("meas tran m_start find v(z) at=$&s_tc") == 48 and "(m_start lt 0.12)" in fall
+    assert low.count("meas tran m_start find v(z) at=$&s_t3") == 3 and "(m_start lt 0.12)" in low

@@ -81,3 +81,56 @@ def test_refuses_a_search_without_a_count_bracket_bounds_or_sign(arguments):
 def test_refuses_a_garbled_vector_name(name):
     with pytest.raises(ValueError, match="no vector name"):
         search.declarations(["p0"], [name])
+
+
+# The scan of the fall setup
+
+ISLAND = ["let s_outside = (s_x lt 0.3e-9) | (s_x gt 0.4e-9)"]
+
+
+def scan_deck(start, island=True, steps=40):
+    trial = TRIAL[:-2] + ["let s_ok = (m_v gt 0.5) & s_outside" if island else TRIAL[-2], "destroy all"]
+    lines = ["* scan test", "va a 0 pwl(0 0 1 0)", "r1 a 0 1k", ".control"]
+    lines += search.declarations(["p0"], ["s_t1", "s_outside"]) + ISLAND
+    body = search.scan("p0", ISLAND + trial, 0.0005, 0.04, start, 24, steps, (0, 1.5))
+    return "\n".join(lines + body + ['echo "@done"', "quit", ".endc", ".end"]) + "\n"
+
+
+def scanned(tmp_path, *arguments):
+    text, _ = ngspice.run(scan_deck(*arguments), tmp_path / "run")
+    print(text[-1500:])
+    values = ngspice.read_values(text, ["p0"], ("limit", "count"))
+    return values["p0"]["limit"] * 1e9, values["p0"]["count"]
+
+
+def test_a_scan_stops_at_a_failing_stretch_that_a_bisection_steps_over(tmp_path):
+    limit, count = scanned(tmp_path, 0.1)
+    print(f"scan from 0.1 ns: {limit * 1000:.2f} ps after {count:g} transients")
+    assert 0.3 - 0.0005 - ROUNDING <= limit <= 0.3 + ROUNDING
+
+    # the same trial bisected from inside the stretch's far side finds the ramp's limit instead
+    text, _ = ngspice.run(deck([("p1", 0.5, 0.004, 24, 1)]).replace(
+        "let s_ok = m_v gt 0.5", "let s_ok = (m_v gt 0.5) & ((s_x lt 0.3e-9) | (s_x gt 0.4e-9))"), tmp_path / "bisect")
+    bisected = ngspice.read_values(text, ["p1"], ("limit", "count"))["p1"]["limit"] * 1e9
+    assert LIMIT - 0.0005 - ROUNDING <= bisected <= LIMIT + ROUNDING
+
+
+def test_a_scan_whose_start_fails_doubles_down(tmp_path):
+    limit, count = scanned(tmp_path, 1.2, False)
+    print(f"scan from 1.2 ns: {limit * 1000:.2f} ps after {count:g} transients")
+    assert LIMIT - 0.0005 - ROUNDING <= limit <= LIMIT + ROUNDING
+
+
+def test_a_scan_that_finds_no_failure_within_its_steps_fails(tmp_path):
+    text, _ = ngspice.run(scan_deck(0.1, False, 5), tmp_path / "run")
+    assert "@unresolved p0 after 6 transients: the scan found no failure" in text
+    with pytest.raises(SimulationError, match="did not resolve"):
+        ngspice.read_values(text, ["p0"], ("limit", "count"))
+
+
+@pytest.mark.parametrize("arguments", [(0.0005, 0.04, 0.1, 2, 40), (0.0005, 0.0009, 0.1, 24, 40),
+                                       (0.0005, 0.04, 1.6, 24, 40), (0.0005, 0.04, 0.1, 24, 0)])
+def test_refuses_a_scan_without_counts_a_step_or_a_start_inside_its_bounds(arguments):
+    resolution, step, start, iterations, steps = arguments
+    with pytest.raises(ValueError, match="a scan needs"):
+        search.scan("p0", TRIAL, resolution, step, start, iterations, steps, (0, 1.5))

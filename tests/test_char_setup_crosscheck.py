@@ -17,6 +17,7 @@ BUILT = ROOT / "build/extracted/npg_or8_1.spice"
 NETLIST = BUILT if BUILT.is_file() else ROOT / "tests/cases/char/npg_or8_1.spice"
 TT = CORNERS["tt"]
 SLEW = 0.08  # ns, on both pins: the specify point, a point of the constraint grid
+LOW = 0.35  # ns of CLK low before the fall setup's evaluation, no shorter than a stated low width at tt
 CELL = dataclasses.replace(cells.NPG_OR8_1, constrained_slews=(SLEW,), clock_slews=(SLEW,),
                            arcs=cells.NPG_OR8_1.arcs[:1])
 DATA = [pin.name for pin in CELL.data]
@@ -24,12 +25,12 @@ DATA = [pin.name for pin in CELL.data]
 
 def searched(folder, pin):
     """(limit ns, constraint rows) of one rise setup search of pin, or of the fall setup with no pin."""
-    deck, keys = domino.setup_deck(CELL, TT, NETLIST, pin)
+    deck, keys = domino.setup_deck(CELL, TT, NETLIST, pin, None if pin else {SLEW: LOW})
     text, seconds = ngspice.run(deck, folder)
     values = ngspice.read_values(text, keys, domino.SEARCH_VALUES)
     print(f"{pin or 'fall'}: limit {values['p0_0']['limit'] * 1e12:.2f} ps after {values['p0_0']['count']:g} "
           f"transients, {seconds:.1f} s")
-    limits = domino.limits(CELL, TT, values, keys, "setup")
+    limits = domino.limits(CELL, TT, values, keys, "setup", None if pin else domino.scan_count(CELL))
     return limits["p0_0"], domino.constraint_rows(CELL, limits)
 
 
@@ -58,29 +59,40 @@ def setup(library, edge):
 
 def transient(folder, edge, offset):
     """(lowest Z over the last 0.5 ns, highest Z over the evaluation) in V, the inputs' 50% crossing offset ns after
-    CLK's, with A0 rising alone or all eight falling; a deck of its own, timed as the search times its trials."""
+    CLK's, with A0 rising alone or all eight falling; a deck of its own, timed as the search times its trials. The
+    eight inputs fall after an evaluation with all of them high and a CLK low phase of LOW, and the highest Z takes
+    Z at the CLK edge too."""
     vdd, ramp = TT.vdd, SLEW / 0.6
     clock = ngspice.START + ramp / 2
+    before = []
+    if edge == "fall":
+        falls = clock + CELL.first_evaluation
+        before = [clock - ramp / 2, 0, clock + ramp / 2, vdd, falls - ramp / 2, vdd, falls + ramp / 2, 0]
+        clock = falls + LOW
     stop = clock + CELL.evaluation
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
     moving = ["A0"] if edge == "rise" else DATA
     wave = f"pwl(0 {low} {clock + offset - ramp / 2}n {low} {clock + offset + ramp / 2}n {high} {stop + 1}n {high})"
     sources = [f"v{pin.lower()} {pin.lower()} 0 {wave if pin in moving else 0}" for pin in DATA]
+    edges = " ".join(f"{value}{'n' if index % 2 == 0 else ''}" for index, value in enumerate(before))
     deck = "\n".join([f"* npg_or8_1 setup {edge}, one transient", ".lib cornerMOSlv.lib mos_tt", f'.include "{NETLIST}"',
                       ".temp 25", ".option method=gear reltol=1e-4 chgtol=1e-16 seed=1", "vdd vdd 0 1.2", "vss vss 0 0",
-                      *sources, f"vclk clk 0 pwl(0 0 {clock - ramp / 2}n 0 {clock + ramp / 2}n {vdd} {stop + 1}n {vdd})",
+                      *sources,
+                      f"vclk clk 0 pwl(0 0 {edges} {clock - ramp / 2}n 0 {clock + ramp / 2}n {vdd} {stop + 1}n {vdd})",
                       "cz z 0 1f", "xcell a0 a1 a2 a3 a4 a5 a6 a7 clk z vdd vss npg_or8_1",
                       f".tran 20p {stop + 0.001}n",
                       f".meas tran z_low min v(z) from={stop - CELL.judged}n to={stop}n",
-                      f".meas tran z_high max v(z) from={clock}n to={stop}n", ".end", ""])
+                      f".meas tran z_high max v(z) from={clock}n to={stop}n", f".meas tran z_start find v(z) at={clock}n",
+                      ".end", ""])
     folder.mkdir()
     (folder / "deck.sp").write_text(deck)
     shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
-    found = [re.search(rf"(?m)^{name}\s*=\s*(\S+)", result.stdout) for name in ("z_low", "z_high")]
+    found = [re.search(rf"(?m)^{name}\s*=\s*(\S+)", result.stdout) for name in ("z_low", "z_high", "z_start")]
     assert result.returncode == 0 and all(found), result.stdout + result.stderr
-    return tuple(float(match[1]) for match in found)
+    z_low, z_high, z_start = (float(match[1]) for match in found)
+    return z_low, max(z_high, z_start)
 
 
 def test_liberty_states_each_limit_with_margin_and_allowance(library):
