@@ -17,6 +17,8 @@ module feedforward_block (
   wire       launch_delayed;
   wire       or_out;
   wire       keeper_out;
+  wire       or_late;
+  wire       keeper_late;
 
   // Register the launch words
   always @(posedge clk) begin
@@ -74,10 +76,23 @@ module feedforward_block (
     .Z(keeper_out)
   );
 
+  // Delay each output into its capture register. The falling edge that captures Z also starts
+  // the precharge that takes Z low, and the tools treat Z as part of the clock and add no hold
+  // buffer of their own.
+  dlyhf4_1 or_delay (
+    .A(or_out),
+    .X(or_late)
+  );
+
+  dlyhf4_1 keeper_delay (
+    .A(keeper_out),
+    .X(keeper_late)
+  );
+
   // Capture the evaluated words before precharge
   always @(negedge clk) begin
-    or_capture     <= or_out;
-    keeper_capture <= keeper_out;
+    or_capture     <= or_late;
+    keeper_capture <= keeper_late;
   end
 
   // Register the outputs

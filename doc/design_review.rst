@@ -59,23 +59,25 @@ Findings on the plan
        estimate and after 440 ns in the revised schematic, and no row looked at it.
      - Row z_hold asks for 10 us at the leakage corner (ff, 125 C). A weak NMOS keeper NK on F, gated by the
        inverter of PK, is planned to meet it.
-     - Spec row z_hold (benches/hold.py), at 125 C at every corner. NK is 0.15 / 0.50 um, and the lowest Z over
-       10 us with A0 high was 98.0% of VDD at ss and above 99.8% at tt and ff in the run of the README budget
-       table. fk_or8_1 has the same row as fk_z_hold, whose lowest Z was 98.1% of VDD at ss in the run of the
-       README budget table.
+     - Spec row z_hold (benches/hold.py), at 125 C at every corner. NK is 0.15 / 0.40 um and reaches VSS through
+       MNC, which CLK turns on in evaluation (case U-2). In a `signoff run` of 2026-12-21 on the cell as now
+       drawn, the lowest Z over 10 us with A0 high was 97.9% of VDD at ss and above 99.8% at tt and ff, and the
+       lowest Z of fk_or8_1 in the same row (fk_z_hold) was 98.1% of VDD at ss.
    * - DR-5
      - high
      - The PK fault can only show through a leakage balance. The PMOS of the kit leak more than its NMOS (15
        against 7.1 nA/um at ff, 125 C), so with Mn2 about as wide as Mp2 and PK missing, F settled between
        0.87 V and 1.15 V and f_hold passed on the faulty layout.
-     - Mn2 is at least three times as wide as Mp2, a ratio set by speed because Mn2 must win against PK inside
-       the pulse. The bench runs for 10 us at ff, 125 C. With Mn2 at 1.0 um, Mp2 at 0.3 um and no PK, the
-       revised schematic let F cross the trip after 1.4 us at ff, 125 C, and never at ss, 125 C. If the sized cell
-       does not show the decay, the fault is listed as a miss and the design is left as it is.
+     - The plan made Mn2 at least three times as wide as Mp2, and the bench runs for 10 us at 125 C at every
+       corner. With Mn2 at 1.0 um, Mp2 at 0.3 um and no PK, the revised schematic let F cross the trip after
+       1.4 us at ff, 125 C, and never at ss, 125 C. Mp2 is now 0.9 um against 1.2 um for Mn2 (case U-2), and once
+       F falls past the threshold of its inverter NK pulls it the rest of the way. If the cell does not show the
+       decay, the fault is listed as a miss and the design is left as it is.
      - Spec row f_hold (benches/hold.py) and the fault pk_contact_removed, which the row catches (Planted faults
-       below). With Mn2 at 1.2 um, benches/hold.py run on the netlist that the faults check extracted from the
-       layout without PK's contact let F fall below the output inverter's threshold 153 ns after CLK rose at
-       ff, 125 C (with a 50 ps step), 1.0 us after at tt, 125 C and 9.5 us after at ss, 125 C.
+       below). In the `signoff run` of 2026-12-21 named under DR-4, benches/hold.py on the netlist that the
+       faults check extracted from the layout without PK's contact put F below the output inverter's threshold
+       216 ns after the CLK edge at ff, 125 C and 1.6 us after it at tt, 125 C, and left F at 0.78 V at ss,
+       125 C.
    * - DR-6
      - high
      - Holding U low with Mg on G needed Mg about three times as wide as Mc (U under 0.3 V at ff, 125 C with G at
@@ -442,6 +444,30 @@ cell, and their tests run on the resized one.
      - Open in signoff/pending as review:lef_antenna. The antenna counts of the routed block cover the pins of
        the kit's cells only.
 
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - U-1
+     - high
+     - Both gates evaluated a wrong Z with the low width and fall setup at their stated values, both measured
+       from a best-case previous cycle.
+     - Both are measured after an evaluation with every input high.
+     - constraints_together, fk_constraints_together.
+   * - U-2
+     - high
+     - At 1.08 V, 25 and -40 C, npg_or8_1 held Z high after the ss Liberty's low phase, as Mp2 fought NK.
+     - NK's foot is clocked, Mp2 is 0.9 um, and the low width lets P fall.
+     - clk_low_width_over_temperature, clk_low_evaluate.
+
 Notes of `signoff`
 ------------------
 
@@ -478,29 +504,37 @@ here with the row or test of the project that covers it.
    * - arcs
      - constraints were not simulated, which takes a Liberty function that is read here, and no vectors:
        npg_or8_1
-     - Rows window_*, setup_fall_*, clk_low_width_*, clk_high_width_* and hold_* of benches/constraints.py, and
-       tests/test_char_setup_crosscheck.py.
+     - Rows window_*, setup_fall_*, constraints_together, clk_low_width_*, clk_low_evaluate, clk_high_width_* and
+       hold_* of benches/constraints.py, tests/test_char_setup_crosscheck.py and
+       tests/test_bench_case_crosscheck.py.
    * - arcs
      - not simulated, since no allowed input sequence shows them: npg_or8_1 A0-Z/rise to A7-Z/rise
      - tests/test_data_arc_crosscheck.py, which times the case that the table defines for A0 and A7 at tt.
    * - arcs
      - no note, and no item for the setup, hold and pulse-width tables of fk_or8_1
-     - Rows fk_window_*, fk_setup_fall_*, fk_clk_low_width_*, fk_clk_high_width_* and fk_hold_* of
-       benches/constraints.py run on fk_or8_1. The omission stands in signoff/pending with a reason that starts
-       with 'tool:' (review:fk_or8_1_constraints).
+     - Rows fk_window_*, fk_setup_fall_*, fk_constraints_together, fk_clk_low_width_*, fk_clk_low_evaluate,
+       fk_clk_high_width_* and fk_hold_* of benches/constraints.py run on fk_or8_1. The omission stands in
+       signoff/pending with a reason that starts with 'tool:' (review:fk_or8_1_constraints).
    * - spec
      - the project's own commands, whose figures are taken as printed: constraints, reject, hold, fk_constraints,
-       fk_reject, fk_hold
+       fk_reject, fk_hold, low_width, fk_low_width
      - tests/test_constraints_bench.py, and the setup cross-check above, which compares the same kind of limit
-       with plain transients. tests/test_reject.py, and tests/test_reject_crosscheck.py, which runs a plain
-       transient at the measured noise limit of tt and 300 ps and at 5% more. tests/test_hold_bench.py, which
-       also compares the bisected inverter threshold with a DC sweep. The fk_ commands are the same scripts
+       with plain transients, as tests/test_bench_case_crosscheck.py compares the single cases. low_width and
+       fk_low_width are the constraint bench's low width part alone. tests/test_reject.py, and
+       tests/test_reject_crosscheck.py, which runs a plain transient at the measured noise limit of tt and 300 ps
+       and at 5% more. tests/test_hold_bench.py, which also compares the bisected inverter threshold with a DC
+       sweep. The fk_ commands are the same scripts
        given fk_or8_1, and tests/test_constraints_bench.py and tests/test_hold_bench.py check that each
        instantiates, forces and probes the gate that it is given.
    * - spec
      - tau_*, evaluate_delay_*, evaluate_pulse_*, precharge_hold_delay_*, fk_evaluate_delay_*,
        fk_precharge_hold_delay_*, dly_fast_* and dly_slow_* are measured only at their own corner
      - Each has a row at every corner.
+   * - spec
+     - clk_low_width_over_temperature, clk_low_evaluate_over_temperature and their fk_ twins are measured only at
+       ss
+     - Static timing signs off slow silicon with the ss Liberty, whose low width the rows judge from -40 to 125 C.
+       Rows clk_low_width_*, clk_low_evaluate and their fk_ twins judge each corner's own Liberty.
    * - spec
      - fk_equal_delay is measured only at tt
      - The keeper is sized for equal delay at tt only, as the requirements ask. Rows fk_evaluate_delay_ss and
@@ -529,9 +563,8 @@ Planted faults
        spec were not run on that copy.
    * - pk_contact_removed
      - spec row f_hold
-     - Caught in the run of the README budget table, at every corner at 125 C. The hold bench run on the netlist
-       that the faults check extracted put F below the output inverter's threshold 153 ns after CLK rose at ff,
-       125 C (a 50 ps step over the first 300 ns), and left F at 75 uV after 10 us.
+     - Caught in the `signoff run` of 2026-12-21 named under DR-4, at ff and tt at 125 C (f_hold -725 mV at ff),
+       and not at ss, 125 C, where F stayed at 0.78 V (case DR-5).
 
 Rough schematic of the second review
 ------------------------------------

@@ -7,7 +7,7 @@ from layout.devices import Mos, Strip, draw_gate, poly_contact, via1
 from layout.template import RowCell
 from layout.wiring import HALF_BOX, input_pad, metal, poly, rail_strap
 
-SITES = 29
+SITES = 30
 
 # Mc grows upward from a fixed bottom edge, so a wider Mc moves nothing else. Its top
 # must stay below 3.3 um to keep the pSD enclosure of its gate.
@@ -16,6 +16,12 @@ MC_BOTTOM = 2060
 
 # Mn keeps its slot in the pulse generator strip but is drawn in a block of its own
 MN = Mos(300)
+
+# Mp2 grows down from the top of the band, and its gate contact sits below its channel
+MP2_WIDTH = 900
+
+# NK keeps its source strap clear of the K pad over its gate
+NK_LENGTH = 400
 
 # Input strip columns
 S1_LEFT = 570
@@ -69,9 +75,10 @@ def place(row):
     strip.gate("MC", Mos(MC_WIDTH, edge=MC_BOTTOM + MC_WIDTH)).column("mc_u", [2170])
     x.update(strip.draw())
 
-    # Draw the output keeper and the output pull-down in one strip
+    # Draw the clocked output keeper and the output pull-down in one strip
     strip = Strip(row, "n", x["mkn_k"] + PITCH)
-    strip.column("mnk_f", [515]).gate("MNK", Mos(150, 500)).column("mnk_vss", [550, 890])
+    strip.column("mnk_f", [515]).gate("MNC", Mos(150)).column("nk_mid", [])
+    strip.gate("MNK", Mos(150, NK_LENGTH), after=180).column("mnk_vss", [550, 890])
     strip.gate("MZN", Mos(900)).column("z_n", [550, 890])
     x.update(strip.draw())
 
@@ -79,11 +86,11 @@ def place(row):
     # PK's spacing is given explicitly, so that its contact does not decide where the strip's devices sit.
     strip = Strip(row, "p", x["mc_u"] + PITCH)
     strip.column("mpk_vdd", [3080]).gate("MPK", Mos(150), before=140, after=140).column("mp2_f", [3070])
-    strip.gate("MP2", Mos(300)).column("mp2_vdd", [3070]).gate("MKP", Mos(300)).column("mkp_k", [3070])
+    strip.gate("MP2", Mos(MP2_WIDTH)).column("mp2_vdd", [3070]).gate("MKP", Mos(300)).column("mkp_k", [3070])
     x.update(strip.draw())
 
     # Draw the output pull-up
-    strip = Strip(row, "p", x["mkp_k"] + PITCH)
+    strip = Strip(row, "p", x["mkp_k"] + 2 * PITCH)
     strip.column("mzp_vdd_a", [2900]).gate("MZPa", Mos(680)).column("z_p", [2900])
     strip.gate("MZPb", Mos(680)).column("mzp_vdd_b", [2900])
     x.update(strip.draw())
@@ -97,7 +104,8 @@ A_CONTACT = 1600
 A_PAD = (1535, 1965)
 CLK_CONTACT = 2350
 CLK_VIA = 2520
-MP2_CONTACT = 2380
+MP2_CONTACT = 2100
+MNC_CONTACT = 2100
 CHAIN_LOW = 1040
 CHAIN_MID = 1600
 CHAIN_HIGH = 2230
@@ -278,7 +286,7 @@ def wire(row, x):
     poly_contact(row, mnk, K_LOW)
     via1(row, mnk, K_LOW + 80)
     metal(row, mnk - 145, K_LOW, mnk + 145, K_LOW + 310)
-    poly(row, mnk - 250, 810, mnk + 250, 1100)
+    poly(row, mnk - NK_LENGTH // 2, 810, mnk + NK_LENGTH // 2, 1100)
     poly(row, x["MPK"] - 65, K_VIA - 80, x["MPK"] + 65, 2970)
     poly_contact(row, mpk, K_VIA - 80)
     via1(row, mpk, K_VIA)
@@ -290,11 +298,19 @@ def wire(row, x):
     # Contact Mp2 beside its drain strap and bring the clock to it on Metal2
     mp2 = x["MP2"]
     clk_via = mp2 + 115
-    poly(row, mp2 - 65, MP2_CONTACT - 70, mp2 + 65, 2820)
+    poly(row, mp2 - 65, MP2_CONTACT - 70, mp2 + 65, 3300 - MP2_WIDTH - 180)
     poly_contact(row, clk_via, MP2_CONTACT, "along")
     via1(row, clk_via, CLK_VIA, "along")
-    metal(row, clk_via - 105, MP2_CONTACT - 150, clk_via + 105, CLK_VIA + 145)
-    row.box("Metal2", clk_start - 145, CLK_VIA - 100, clk_via + 145, CLK_VIA + 100)
+    metal(row, clk_via - 105, MP2_CONTACT - 50, clk_via + 105, CLK_VIA + 145)
+
+    # Contact MNC right of its gate, clear of the K via, and carry the clock on to it
+    mnc = x["MNC"]
+    mnc_via = mnc + 115
+    poly(row, mnc - 65, 810, mnc + 65, MNC_CONTACT + 230)
+    poly_contact(row, mnc_via, MNC_CONTACT, "along")
+    via1(row, mnc_via, CLK_VIA, "along")
+    metal(row, mnc_via - 105, MNC_CONTACT - 50, mnc_via + 105, CLK_VIA + 145)
+    row.box("Metal2", clk_start - 145, CLK_VIA - 100, mnc_via + 145, CLK_VIA + 100)
 
     # Strap Z and widen it into the output pin
     z, z_top = x["z_n"], x["z_p"]

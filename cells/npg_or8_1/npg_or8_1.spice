@@ -1,7 +1,8 @@
 * npg_or8_1 schematic
 * Footed domino OR8 with the narrow pulse generator of 'High-Speed, Robust CMOS Dynamic
 * Circuit Design' (section 2, Fig. 4). G has no keeper. P is CLK delayed by tau, n1 is the
-* inverted clock that holds U low through precharge, and F is kept by PK and NK.
+* inverted clock that holds U low through precharge, and F is kept by PK and by NK, whose
+* foot is clocked by CLK.
 .subckt npg_or8_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS
 
 * precharge, footer and input stack
@@ -34,9 +35,10 @@ MR U n1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * output node and its keepers
 MN2 F U VSS VSS sg13_lv_nmos w=1.20u l=0.13u
-MP2 F CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+MP2 F CLK VDD VDD sg13_lv_pmos w=0.90u l=0.13u
 MPK F K VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-MNK F K VSS VSS sg13_lv_nmos w=0.15u l=0.50u
+MNC F CLK NKC VSS sg13_lv_nmos w=0.15u l=0.13u
+MNK NKC K VSS VSS sg13_lv_nmos w=0.15u l=0.40u
 MKN K F VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 MKP K F VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 

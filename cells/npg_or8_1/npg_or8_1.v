@@ -18,52 +18,52 @@ module npg_or8_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, Z);
 
   // cell_rise and cell_fall of the feedforward_domino_tt_1p20V_25C Liberty at the grid point nearest to 0.08 ns and 0.005 pF
   specify
-    (CLK => Z) = (0.166, 0.246);
+    (CLK => Z) = (0.168, 0.097);
     // the data inputs reach Z only by rising, so both edges take the rise delay
-    (A0 => Z) = (0.165, 0.165);
-    (A1 => Z) = (0.165, 0.165);
-    (A2 => Z) = (0.165, 0.165);
-    (A3 => Z) = (0.165, 0.165);
-    (A4 => Z) = (0.165, 0.165);
-    (A5 => Z) = (0.165, 0.165);
-    (A6 => Z) = (0.165, 0.165);
-    (A7 => Z) = (0.165, 0.165);
+    (A0 => Z) = (0.167, 0.167);
+    (A1 => Z) = (0.167, 0.167);
+    (A2 => Z) = (0.167, 0.167);
+    (A3 => Z) = (0.167, 0.167);
+    (A4 => Z) = (0.167, 0.167);
+    (A5 => Z) = (0.167, 0.167);
+    (A6 => Z) = (0.167, 0.167);
+    (A7 => Z) = (0.167, 0.167);
 
     // setup_rising, hold_falling, hold_rising and min_pulse_width entries nearest to 0.08 ns on every pin
-    $setup (posedge A0, posedge CLK, -0.002, notifier);
-    $setup (negedge A0, posedge CLK, -0.038, notifier);
+    $setup (posedge A0, posedge CLK, -0.001, notifier);
+    $setup (negedge A0, posedge CLK, 0.119, notifier);
     $hold (negedge CLK, A0, 0.000, notifier);
     $hold (posedge CLK, A0, 0.734, notifier);
-    $setup (posedge A1, posedge CLK, -0.002, notifier);
-    $setup (negedge A1, posedge CLK, -0.038, notifier);
+    $setup (posedge A1, posedge CLK, -0.001, notifier);
+    $setup (negedge A1, posedge CLK, 0.119, notifier);
     $hold (negedge CLK, A1, 0.000, notifier);
     $hold (posedge CLK, A1, 0.734, notifier);
-    $setup (posedge A2, posedge CLK, -0.002, notifier);
-    $setup (negedge A2, posedge CLK, -0.038, notifier);
+    $setup (posedge A2, posedge CLK, -0.001, notifier);
+    $setup (negedge A2, posedge CLK, 0.119, notifier);
     $hold (negedge CLK, A2, 0.000, notifier);
     $hold (posedge CLK, A2, 0.734, notifier);
-    $setup (posedge A3, posedge CLK, -0.002, notifier);
-    $setup (negedge A3, posedge CLK, -0.038, notifier);
+    $setup (posedge A3, posedge CLK, -0.001, notifier);
+    $setup (negedge A3, posedge CLK, 0.119, notifier);
     $hold (negedge CLK, A3, 0.000, notifier);
     $hold (posedge CLK, A3, 0.734, notifier);
-    $setup (posedge A4, posedge CLK, -0.002, notifier);
-    $setup (negedge A4, posedge CLK, -0.038, notifier);
+    $setup (posedge A4, posedge CLK, -0.001, notifier);
+    $setup (negedge A4, posedge CLK, 0.119, notifier);
     $hold (negedge CLK, A4, 0.000, notifier);
     $hold (posedge CLK, A4, 0.734, notifier);
-    $setup (posedge A5, posedge CLK, -0.002, notifier);
-    $setup (negedge A5, posedge CLK, -0.038, notifier);
+    $setup (posedge A5, posedge CLK, -0.001, notifier);
+    $setup (negedge A5, posedge CLK, 0.119, notifier);
     $hold (negedge CLK, A5, 0.000, notifier);
     $hold (posedge CLK, A5, 0.734, notifier);
-    $setup (posedge A6, posedge CLK, -0.002, notifier);
-    $setup (negedge A6, posedge CLK, -0.038, notifier);
+    $setup (posedge A6, posedge CLK, -0.001, notifier);
+    $setup (negedge A6, posedge CLK, 0.119, notifier);
     $hold (negedge CLK, A6, 0.000, notifier);
     $hold (posedge CLK, A6, 0.734, notifier);
-    $setup (posedge A7, posedge CLK, -0.002, notifier);
-    $setup (negedge A7, posedge CLK, -0.038, notifier);
+    $setup (posedge A7, posedge CLK, -0.001, notifier);
+    $setup (negedge A7, posedge CLK, 0.119, notifier);
     $hold (negedge CLK, A7, 0.000, notifier);
     $hold (posedge CLK, A7, 0.734, notifier);
     $width (posedge CLK, 0.734, 0, notifier);
-    $width (negedge CLK, 0.310, 0, notifier);
+    $width (negedge CLK, 0.156, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,6 @@
 """npg_or8_1 sizing runs on the schematic"""
 
+import concurrent.futures
 import os
 import re
 import shutil
@@ -9,6 +10,9 @@ import tempfile
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+
+from benches import constraints  # noqa: E402
 CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125), "ff": ("mos_ff", 1.32, -40)}
 
 # Widths tried, in um, against the committed schematic; each row changes only what it names
@@ -20,16 +24,45 @@ VARIANTS = [
 ]
 
 
+# Keepers of F tried for the CLK low width at 1.08 V, against the committed schematic
+KEEPERS = [
+    ("Mp2 0.30, NK to VSS", {"MP2": 0.30, "unclocked": True}),
+    ("Mp2 0.90, NK to VSS", {"unclocked": True}),
+    ("Mp2 0.90, NK through MNC (as drawn)", {}),
+]
+TEMPERATURES = (-40, 25, 125)
+CLOCK_SLEWS = (20e-12, 80e-12)  # s; at 0.4 ns the clock's own edge sets the low width
+
+
 def netlist(widths):
-    """The schematic as ngspice reads the kit's devices, with some widths replaced."""
+    """The schematic as ngspice reads the kit's devices, with some widths replaced. With "unclocked", NK goes to VSS
+    directly and MNC is left out."""
     lines = []
     for line in (HERE / "npg_or8_1.spice").read_text().splitlines():
         name = line.split()[0] if line.strip() else ""
         key = "MA" if re.fullmatch(r"MA\d", name) else name
+        if widths.get("unclocked") and name == "MNC":
+            continue
+        if widths.get("unclocked") and name == "MNK":
+            line = line.replace("MNK NKC ", "MNK F ")
         if key in widths:
             line = re.sub(r"\bw=\S+", f"w={widths[key]}u", line)
         lines.append("X" + line if line.startswith("M") else line)
     return "\n".join(lines)
+
+
+def low_width(folder, label, widths, temperature, slew):
+    """The shortest CLK low phase in ps at ss, 1.08 V, after an evaluation with every input high, by the search of
+    the constraint bench."""
+    models, vdd, _ = CORNERS["ss"]
+    case = folder / f"{KEEPERS.index((label, widths))}_{temperature}"
+    case.mkdir(parents=True, exist_ok=True)
+    (case / "header.spice").write_text(f".lib cornerMOSlv.lib {models}\n.temp {temperature}\n.param vdd={vdd}\n"
+                                       ".option method=gear reltol=1e-4 chgtol=1e-16\n")
+    (case / "cell.spice").write_text(netlist(widths) + "\n")
+    search = constraints.low_width(slew, 1e-9, vdd)
+    limit, _, _ = constraints.run(search, case / "header.spice", case / "cell.spice", vdd, case)
+    return limit * 1e12
 
 
 def deck(corner, widths, load):
@@ -78,6 +111,19 @@ def main():
                 light, heavy = (run(corner, widths, load, folder) for load in ("5f", "100f"))
                 print(f"| {label} | {corner} | {light['clk_to_z'] * 1e12:.0f} ps | {heavy['clk_to_z'] * 1e12:.0f} ps "
                       f"| {heavy['u_peak']:.2f} V | {heavy['u_width'] * 1e12:.0f} ps |", flush=True)
+
+        # Search the low width of each keeper of F at ss, 1.08 V, over temperature
+        print()
+        print("| keeper of F | CLK slew | " + " | ".join(f"{temperature} C" for temperature in TEMPERATURES) + " |")
+        print("| --- | --- |" + " --- |" * len(TEMPERATURES))
+        jobs = [(label, widths, temperature, slew) for label, widths in KEEPERS for slew in CLOCK_SLEWS
+                for temperature in TEMPERATURES]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+            found = list(pool.map(lambda job: low_width(folder / "low", *job), jobs))
+        for row in range(0, len(jobs), len(TEMPERATURES)):
+            label, _, _, slew = jobs[row]
+            print(f"| {label} | {slew * 1e12:.0f} ps | "
+                  + " | ".join(f"{value:.0f} ps" for value in found[row:row + len(TEMPERATURES)]) + " |", flush=True)
 
 
 if __name__ == "__main__":

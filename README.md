@@ -19,7 +19,7 @@ Each built cell has a schematic (cells/NAME/NAME.spice), a layout generator (cel
 
 ## Using the cells in a block
 
-doc/user_guide.md tells you how to add the library to a design of OpenROAD-flow-scripts on the ihp-sg13g2 platform: which of the platform's variables take the LEF, GDS and Liberty of each corner, why every cell must be on DONT_USE_CELLS and marked dont_touch after the supplies are connected, how static timing enforces the input contract of the domino gates, and why the block keeps tracks of its own although no cell needs them. The block in block/ is its worked example. It uses all four cells of release 0.1: registers launch words into npg_or8_1 and fk_or8_1 on the falling edge of the clock and capture Z on the falling edge, npg_dly_1 delays the clock of a second register stage, and dlyhf4_1 fixes the hold of the path from the register hold_launch into the late-clocked register capture. block/hold_fix.py times that check at ff on the routed block with OpenSTA, once as routed and once with dlyhf4_1 taken out and its loads joined to its input. On the block that `make` built on 2026-12-20 from the commit that added it, the hold slack was 0.251 ns with dlyhf4_1, which adds 0.400 ns to the path, and -0.153 ns without it. tests/test_block_hold_fix.py fails if the path meets hold without the cell or violates it with the cell.
+doc/user_guide.md tells you how to add the library to a design of OpenROAD-flow-scripts on the ihp-sg13g2 platform: which of the platform's variables take the LEF, GDS and Liberty of each corner, why every cell must be on DONT_USE_CELLS and marked dont_touch after the supplies are connected, how static timing enforces the input contract of the domino gates, and why the block keeps tracks of its own although no cell needs them. The block in block/ is its worked example. It uses all four cells of release 0.1. Registers launch words into npg_or8_1 and fk_or8_1 on the falling edge of the clock and capture Z on the falling edge, each through a dlyhf4_1, because the same edge starts the precharge that takes Z low. npg_dly_1 delays the clock of a second register stage, and a third dlyhf4_1 fixes the hold of the path from the register hold_launch into the late-clocked register capture. block/hold_fix.py times that check at ff on the routed block with OpenSTA, once as routed and once with dlyhf4_1 taken out and its loads joined to its input. On the block that `make` built on 2026-12-20 from the commit that added it, the hold slack was 0.251 ns with dlyhf4_1, which adds 0.400 ns to the path, and -0.153 ns without it. tests/test_block_hold_fix.py fails if the path meets hold without the cell or violates it with the cell.
 
 ## Building and testing
 
@@ -48,6 +48,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the library is 
 ## Studies
 
 The studies are in study/, each a script and the short report that it writes (study/README.md lists them). study/kit_comparison.md sets npg_or8_1 and fk_or8_1 beside static OR8 gates built from sg13g2_stdcell, in delay, area, energy, leakage and noise margin, and the two domino gates side by side in noise. Its tables are quoted in the datasheets of both. `make study` writes it again from the committed Liberty files and the noise limits under build/reject/, and tests/test_kit_comparison.py fails when the committed page is out of date. study/tau_window.md measures the noise limit of npg_or8_1 with tau stretched, which sets the upper bound of the tau row. Its run takes about 35 minutes and is not part of `make`, so its figures are kept in study/tau_window.csv, from which `python study/tau_window.py --from-csv` writes the page again.
+
+The sizes of npg_or8_1 are chosen by `python cells/npg_or8_1/sizing.py`, which runs one evaluation of the schematic for four sets of widths at every corner, and the low width search of the constraint bench on the schematic for three keepers of F at ss and 1.08 V from -40 to 125 C. It prints the tables of cells/npg_or8_1/sizing.md, the sizing section of the datasheet. Its last run took 10 min 41 s on two cores and 12.5 CPU-minutes, and it is not part of `make`.
 
 The keeper of fk_or8_1 is sized by `python cells/fk_or8_1/sizing.py`, which runs the evaluate bench of fk_or8_1 on its extracted netlist for 45 keeper sizes at every corner, beside the evaluate bench of npg_or8_1, and writes cells/fk_or8_1/sizing.md, the sizing section of the datasheet. Its last run, on the netlist of the drawn keeper, took 2 min 58 s with 8 workers and 18 CPU-minutes, and it is not part of `make`. tests/test_fk_equal_delay.py checks the chosen keeper against a plain transient of both gates.
 

@@ -51,6 +51,8 @@ An input may change only while CLK is low, must be set up before CLK rises, and 
 
 The margin is 20 ps. The characteriser measures each limit by bisection to 0.5 ps and adds 20 ps, rounded up to a whole picosecond, and the constraint bench measures the limit again and requires the stated figure to keep at least 20 ps from it.
 
+The low width and the fall setup are measured from the worst legal previous cycle, because static timing checks them one at a time and a user may meet both at their stated values. That cycle evaluates with every input high, so that G and FOOT start the low phase at VSS. The low width is the shortest low phase after which, with every input falling as CLK falls, the next evaluation keeps Z low, and after which, with A0 high throughout, the next evaluation still ends with Z high. The second case matters for npg_or8_1: a low phase shorter than tau ends before P has fallen, so the next window opens late and short, and Z can rise and fall back. The fall setup follows the same evaluation and a low phase of the stated minimum low width, and an input that falls earlier than the low phase allows stretches the low phase instead, because no input may fall before CLK does. A fall inside the low phase can fail where both an earlier and a later one pass, so the fall setup is not bisected from both ends. It is scanned up in 10 ps steps from inputs that fall as CLK falls, and the first failure is then bisected to 0.5 ps. The highest Z of an evaluation includes Z at the CLK edge that starts it, where Z may still be falling from the evaluation before.
+
 The hold against CLK falling has no failing case in the transistors. Once P has risen, an edge on A no longer reaches Z, so a search for a physical limit never resolves. The 0 ns figure keeps the Verilog model Z = CLK & OR(A) exact, and its bench runs the passing case only. The physical limit that does exist is the earliest fall of a high input after CLK rises that still evaluates, and the hold row shows that it lies inside the shortest legal high phase. OpenSTA pairs a rising launch with the next rising edge for setup and with the previous falling edge for hold_falling, so neither check can see an input launched on the same rising edge of CLK. hold_rising, equal to the shortest legal high phase, is the check that reports such a launch.
 
 ### Rows
@@ -63,10 +65,14 @@ The hold against CLK falling has no failing case in the transistors. Once P has 
 | monotonic_evaluate | benches/evaluate.sp | fall of any input while CLK is high in that bench, at most | 1 | 1 | 1 | mV |
 | window_margin | benches/constraints.py | latest single rising input that keeps Z above 90% of VDD over the last 0.5 ns of a 1.5 ns evaluation, less the stated rise setup, at least | 20 | 20 | 20 | ps |
 | window_at_setup, window_past_limit | benches/constraints.py | lowest Z over that time with the input at the stated setup (at least), and 1 ps past the measured limit (at most) | 90 | 90 | 90 | % of VDD |
-| setup_fall_margin | benches/constraints.py | latest 50% crossing of all eight inputs falling together that keeps Z below 10% of VDD through evaluation, less the stated fall setup, at least | 20 | 20 | 20 | ps |
+| setup_fall_margin | benches/constraints.py | latest 50% crossing of all eight inputs falling together that keeps Z below 10% of VDD through evaluation, after an evaluation with every input high and a low phase of the stated minimum, scanned up from inputs that fall as CLK falls, less the stated fall setup, at least | 20 | 20 | 20 | ps |
 | setup_fall_at_setup, setup_fall_past_limit | benches/constraints.py | highest Z in evaluation with the fall at the stated setup (at most), and 1 ps past the measured limit (at least) | 10 | 10 | 10 | % of VDD |
-| clk_low_width_margin | benches/constraints.py | stated min_pulse_width low less the shortest CLK low phase that, after an evaluation with Z high, keeps Z below 10% of VDD through an evaluation with all inputs low, at least | 20 | 20 | 20 | ps |
+| constraints_together | benches/constraints.py | highest Z in evaluation with every input low, after an evaluation with every input high, a low phase of the stated minimum and all eight inputs falling at the stated fall setup, at every point of the fall setup table, at most | 10 | 10 | 10 | % of VDD |
+| clk_low_width_margin | benches/constraints.py | stated min_pulse_width low less the shortest CLK low phase that, after an evaluation with every input high, keeps Z below 10% of VDD through an evaluation with all inputs low, the inputs falling as CLK falls, at least | 20 | 20 | 20 | ps |
 | clk_low_width_at_liberty, clk_low_width_short | benches/constraints.py | highest Z in that evaluation after the stated low phase (at most), and after one 1 ps shorter than the measured minimum (at least) | 10 | 10 | 10 | % of VDD |
+| clk_low_width_over_temperature | benches/constraints.py, low width part | highest Z in that evaluation after the low phase of the ss Liberty, at 1.08 V and -40, 25 and 125 C, at most | - | 10 | - | % of VDD |
+| clk_low_evaluate | benches/constraints.py | lowest Z over the last 0.5 ns of an evaluation with A0 high, after an evaluation with A0 high and a low phase of the stated minimum, at least | 90 | 90 | 90 | % of VDD |
+| clk_low_evaluate_over_temperature | benches/constraints.py, low width part | the same after the low phase of the ss Liberty, at 1.08 V and -40, 25 and 125 C, at least | - | 90 | - | % of VDD |
 | clk_high_width_margin | benches/constraints.py | stated min_pulse_width high less the shortest high phase in which Z reaches 90% of VDD into 0.1 pF, at least | 20 | 20 | 20 | ps |
 | clk_high_width_at_liberty, clk_high_width_short | benches/constraints.py | highest Z in a high phase of the stated width (at least), and of one 1 ps shorter than the measured minimum (at most) | 90 | 90 | 90 | % of VDD |
 | hold_inside_contract | benches/constraints.py | stated min_pulse_width high less the earliest fall of a high input after CLK rises that still evaluates, at least | 0 | 0 | 0 | ps |
@@ -74,7 +80,7 @@ The hold against CLK falling has no failing case in the transistors. Once P has 
 
 The delay limit at each corner is the slowest rising path of the kit's sg13g2_or4_1 into sg13g2_or2_1, read from the kit's Liberty at the same slew and load by `python -m char.kit_pair --slew 0.06 --load 0.1` (433.0 ps at tt, 667.6 ps at ss, 288.1 ps at ff, rounded down). The pulse at U is reset by Mn once P rises, a time tau after CLK, so it must end within the longest window that the tau row of npg_dly_1 allows at that corner. With Mn missing, U stays high until the next precharge.
 
-The constraint bench searches A0 and A7, the inputs at the two ends of the input strip, at every point of their rise setup tables, and the other six inputs at the point nearest to 80 ps on both axes. The fall setup is searched at every point of its table, and the pulse widths at every CLK slew. A CLK low phase shorter than the clock's own edge (50% to 50%) never reaches VSS and is no legal clock, so where the shortest low phase lies within 5 ps of that edge the shorter case is not run and clk_low_width_short has no figure at that slew.
+The constraint bench searches A0 and A7, the inputs at the two ends of the input strip, at every point of their rise setup tables, and the other six inputs at the point nearest to 80 ps on both axes. The fall setup is searched at every point of its table, and the pulse widths at every CLK slew. The low width part of the bench (`python3 benches/constraints.py npg_or8_1 low`) runs the three low width searches and the three evaluations after the stated low phase alone, for the temperature rows. A CLK low phase shorter than the clock's own edge (50% to 50%) never reaches VSS and is no legal clock, so where the shortest low phase lies within 5 ps of that edge the shorter case is not run and clk_low_width_short has no figure at that slew.
 
 ### Hold
 
@@ -89,7 +95,7 @@ The hold rows judge the dynamic nodes of the gate when the clock stops for the s
 
 The threshold of the output inverter is measured and not taken as half VDD. The bench forces F of a second instance of the cell and bisects the level at which Z equals F between VSS and VDD, to 10 uV in at most 24 steps, on the same netlist at the same corner and temperature. A search that cannot bracket the crossing, or that does not resolve within its steps, fails the bench. The delay limits are those of the evaluate rows at each corner. The hold transients take time steps of at most 5 ns, and of at most 10 ps from just before the CLK edge to the end of the evaluation.
 
-NK must stay weak enough that Mp2 lifts F past the threshold of PK's inverter within the minimum CLK low width at ss. In the rough schematic of the second review (doc/design_review.rst), NK at 0.15/0.13 um never let Mp2 lift F above 0.24 V at ss. The clk_low_width bench catches that fault because it starts from Z high, and precharge_hold does not.
+After an evaluation with Z high, Mp2 must lift F past the threshold of PK's inverter within the CLK low phase. NK reaches VSS through MNC, whose gate is CLK, so NK cannot hold F low against Mp2 while CLK is low. Without MNC the restore is a ratioed fight between Mp2 and NK that grows slower as the temperature falls at 1.08 V, so the ss corner at 125 C was not its slowest point. Static timing signs off all slow silicon with the ss Liberty, so clk_low_width_over_temperature and clk_low_evaluate_over_temperature judge the low width of the ss Liberty at 1.08 V from -40 to 125 C. The tt and ff corners run at higher supplies and are not repeated there. The clk_low_width rows catch a restore that is too slow because they start from Z high, and precharge_hold does not.
 
 ### Noise rejection
 
@@ -129,7 +135,7 @@ fk_or8_1 states the input contract of npg_or8_1 with the same checks, limits and
 | fk_equal_delay | benches/fk_evaluate.sp | slowest of those delays at tt, at least and at most | 374.1 to 397.1 | - | - | ps |
 | fk_evaluate_level | benches/fk_evaluate.sp | Z at the end of each of those evaluations, at least | 90 | 90 | 90 | % of VDD |
 | fk_monotonic_evaluate | benches/fk_evaluate.sp | fall of any input while CLK is high in that bench, at most | 1 | 1 | 1 | mV |
-| fk_window_*, fk_setup_fall_*, fk_clk_low_width_*, fk_clk_high_width_*, fk_hold_* | benches/constraints.py | the rows of the same names of npg_or8_1, run on fk_or8_1 against its own Liberty | as npg_or8_1 | as npg_or8_1 | as npg_or8_1 | |
+| fk_window_*, fk_setup_fall_*, fk_constraints_together, fk_clk_low_width_*, fk_clk_low_evaluate*, fk_clk_high_width_*, fk_hold_* | benches/constraints.py | the rows of the same names of npg_or8_1, run on fk_or8_1 against its own Liberty | as npg_or8_1 | as npg_or8_1 | as npg_or8_1 | |
 | fk_reject_300, _500, fk_reject_margin_*, fk_reject_above_* | benches/reject.py | the reject rows of npg_or8_1, with the stated amplitudes below | as npg_or8_1 | as npg_or8_1 | as npg_or8_1 | |
 
 The equal-delay bounds are 3% either side of 385.6 ps, the slowest CLK-to-Z delay that benches/evaluate.sp gave for npg_or8_1 at tt in the run of cells/fk_or8_1/sizing.py, rounded inward to 0.1 ps. They must be set again whenever the delay of npg_or8_1 moves.

@@ -60,6 +60,8 @@ npg_or8_1 and fk_or8_1 evaluate while CLK is high and precharge while it is low.
 
 OpenSTA pairs a rising launch with the next rising edge for setup, so a register that launches on the rising edge of CLK shows up as a violation of hold_rising. SPEC.md gives the figures behind each check.
 
+The falling edge that captures Z also starts the precharge, which takes Z low a CLK-to-Z fall delay later, so the capture is a hold race. OpenSTA times it, but CLK reaches Z through the gate's combinational CLK-to-Z arc, so the tree builder and the hold repair take Z for part of the clock and add no buffer on it. The ff Liberty gives npg_or8_1 a CLK-to-Z fall of 40 ps with a 20 ps CLK and 1 fF, and in a build of the block on 2026-12-21 without the delay, the capture of its Z missed hold at ff by 0.05 ns. The block therefore puts a dlyhf4_1 between each Z and its capture register, and you should give the capture of Z a delay of your own in the same way.
+
 ## Hold fixing with dlyhf4_1
 
-dlyhf4_1 adds at every corner at least the delay of sg13g2_dlygate4sd3_1 and at most twice that (rows dly_fast_* and dly_slow_* of SPEC.md). You insert it in the netlist on a path whose hold fails, ahead of the capturing register. In the block it fixes the path from the register hold_launch, clocked by clk, to the register capture, clocked by the clock that npg_dly_1 delays. block/hold_fix.py times that hold check at ff on the routed block with and without the cell.
+dlyhf4_1 adds at every corner at least the delay of sg13g2_dlygate4sd3_1 and at most twice that (rows dly_fast_* and dly_slow_* of SPEC.md). You insert it in the netlist on a path whose hold fails, ahead of the capturing register. In the block it fixes the path from the register hold_launch, clocked by clk, to the register capture, clocked by the clock that npg_dly_1 delays, and the captures of Z of both domino gates. block/hold_fix.py times the first of these hold checks at ff on the routed block with and without the cell.

@@ -10,24 +10,24 @@ The delay of npg_or8_1 and fk_or8_1 is CLK to Z (cell_rise of the CLK arc), a ta
 
 | corner | load | npg_or8_1, CLK to Z | fk_or8_1, CLK to Z | two sg13g2_or4_1 into sg13g2_or2_1, A to X | two sg13g2_nor4_2 into sg13g2_nand2_2, A to X |
 | --- | --- | --- | --- | --- | --- |
-| tt | 5 fF | 165.9 ps | 151.2 ps | 177.5 ps | 98.8 ps |
-| tt | 100 fF | 398.3 ps | 396.2 ps | 444.3 ps | 238.1 ps |
-| ss | 5 fF | 254.6 ps | 243.0 ps | 263.1 ps | 139.4 ps |
-| ss | 100 fF | 626.5 ps | 632.0 ps | 680.2 ps | 353.9 ps |
-| ff | 5 fF | 111.9 ps | 104.3 ps | 126.7 ps | 72.1 ps |
-| ff | 100 fF | 255.2 ps | 262.7 ps | 296.8 ps | 163.2 ps |
+| tt | 5 fF | 167.6 ps | 151.2 ps | 177.5 ps | 98.8 ps |
+| tt | 100 fF | 398.1 ps | 396.2 ps | 444.3 ps | 238.1 ps |
+| ss | 5 fF | 257.5 ps | 243.0 ps | 263.1 ps | 139.4 ps |
+| ss | 100 fF | 625.6 ps | 632.0 ps | 680.2 ps | 353.9 ps |
+| ff | 5 fF | 113.0 ps | 104.3 ps | 126.7 ps | 72.1 ps |
+| ff | 100 fF | 255.4 ps | 262.7 ps | 296.8 ps | 163.2 ps |
 
 | figure | npg_or8_1 | fk_or8_1 | two sg13g2_or4_1 into sg13g2_or2_1 | two sg13g2_nor4_2 into sg13g2_nand2_2 |
 | --- | --- | --- | --- | --- |
-| area | 52.62 um2 | 27.22 um2 | 38.10 um2 | 54.43 um2 |
+| area | 54.43 um2 | 27.22 um2 | 38.10 um2 | 54.43 um2 |
 | input capacitance, largest (tt) | 1.11 fF | 1.20 fF | 2.59 fF | 5.76 fF |
-| CLK capacitance (tt) | 7.21 fF | 4.21 fF | - | - |
-| energy per evaluation (tt) | 84.4 fJ | 59.1 fJ | 33.1 fJ | 36.5 fJ |
-| energy per evaluation (ss) | 64.6 fJ | 48.8 fJ | 26.3 fJ | 29.3 fJ |
-| energy per evaluation (ff) | 99.6 fJ | 72.8 fJ | 41.4 fJ | 45.1 fJ |
-| leakage (tt) | 466 pW | 255 pW | 363 pW | 560 pW |
-| leakage (ss) | 2412 pW | 1126 pW | 1618 pW | 2419 pW |
-| leakage (ff) | 890 pW | 550 pW | 884 pW | 1683 pW |
+| CLK capacitance (tt) | 8.59 fF | 4.21 fF | - | - |
+| energy per evaluation (tt) | 78.1 fJ | 59.1 fJ | 33.1 fJ | 36.5 fJ |
+| energy per evaluation (ss) | 62.7 fJ | 48.8 fJ | 26.3 fJ | 29.3 fJ |
+| energy per evaluation (ff) | 96.2 fJ | 72.8 fJ | 41.4 fJ | 45.1 fJ |
+| leakage (tt) | 458 pW | 255 pW | 363 pW | 560 pW |
+| leakage (ss) | 2397 pW | 1126 pW | 1618 pW | 2419 pW |
+| leakage (ff) | 875 pW | 550 pW | 884 pW | 1683 pW |
 
 Note that npg_or8_1 and fk_or8_1 draw their CLK energy in every cycle, evaluating or not, while a static gate draws energy only when an input moves.
 
@@ -64,12 +64,12 @@ The stated amplitude is that of the gate's reject.toml, and the measured limit i
 
 | corner | noise | npg_or8_1, stated | npg_or8_1, measured limit | fk_or8_1, stated | fk_or8_1, measured limit | higher limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 300 ps | 610 mV | 642.4 mV | 570 mV | 608.2 mV | npg_or8_1 |
-| tt | 500 ps | 610 mV | 642.0 mV | 560 mV | 591.2 mV | npg_or8_1 |
-| ss | 300 ps | 560 mV | 596.4 mV | 550 mV | 588.5 mV | npg_or8_1 |
-| ss | 500 ps | 560 mV | 594.3 mV | 530 mV | 563.2 mV | npg_or8_1 |
-| ff | 300 ps | 620 mV | 653.5 mV | 580 mV | 613.6 mV | npg_or8_1 |
-| ff | 500 ps | 620 mV | 653.5 mV | 570 mV | 602.4 mV | npg_or8_1 |
+| tt | 300 ps | 610 mV | 644.1 mV | 570 mV | 608.2 mV | npg_or8_1 |
+| tt | 500 ps | 610 mV | 644.2 mV | 560 mV | 591.2 mV | npg_or8_1 |
+| ss | 300 ps | 560 mV | 598.4 mV | 550 mV | 588.5 mV | npg_or8_1 |
+| ss | 500 ps | 560 mV | 595.8 mV | 530 mV | 563.2 mV | npg_or8_1 |
+| ff | 300 ps | 620 mV | 655.4 mV | 580 mV | 613.6 mV | npg_or8_1 |
+| ff | 500 ps | 620 mV | 655.4 mV | 570 mV | 602.4 mV | npg_or8_1 |
 
 The reject.toml of each gate gives a margin of 30 mV.
 
@@ -77,9 +77,9 @@ The measured limit is higher for npg_or8_1 at every corner and duration. The sta
 
 | figure | npg_or8_1 | fk_or8_1 |
 | --- | --- | --- |
-| CLK to Z at tt, 100 fF | 398.3 ps | 396.2 ps |
+| CLK to Z at tt, 100 fF | 398.1 ps | 396.2 ps |
 
-The worst CLK-to-Z delay at tt is that of the slowest input high alone into 100 fF, as in the delay table above. fk_or8_1 is faster than npg_or8_1 by 2.1 ps (0.5%).
+The worst CLK-to-Z delay at tt is that of the slowest input high alone into 100 fF, as in the delay table above. fk_or8_1 is faster than npg_or8_1 by 1.9 ps (0.5%).
 
 ### The static gates
 

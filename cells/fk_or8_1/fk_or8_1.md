@@ -42,23 +42,23 @@ Every figure below is an entry of the corner's Liberty tables, at a 80 ps slew o
 
 | corner | rise setup, largest over the inputs | fall setup | hold after CLK falls | CLK high, at least | CLK low, at least |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.0 ps | 0.0 ps | 0.0 ps | 723.0 ps | 194.0 ps |
-| ss | 0.0 ps | 0.0 ps | 0.0 ps | 1117.0 ps | 267.0 ps |
-| ff | 0.0 ps | 0.0 ps | 0.0 ps | 482.0 ps | 156.0 ps |
+| tt | 0.0 ps | 191.0 ps | 0.0 ps | 723.0 ps | 231.0 ps |
+| ss | 0.0 ps | 288.0 ps | 0.0 ps | 1117.0 ps | 327.0 ps |
+| ff | 0.0 ps | 130.0 ps | 0.0 ps | 482.0 ps | 174.0 ps |
 
-A positive setup is a time before CLK rises. The CLK high width is long enough for Z to reach 90% of VDD into 0.1 pF, and the low width for G and Z to be restored after an evaluation.
+A positive setup is a time before CLK rises. The CLK high width is long enough for Z to reach 90% of VDD into 0.1 pF, and the low width for G and Z to be restored after an evaluation. The low width and the fall setup are measured after an evaluation with every input high, the fall setup after the shortest low phase, so that both hold together at their stated values.
 
 ## Held states
 
 MK holds G high against leakage and noise while Z is low, so an evaluation with every input low keeps Z low however long CLK stays high, and MPG holds G high while CLK is low. With an input high, G is held low by that input and the footer, and K keeps MK off. The gate therefore holds its output with the clock stopped in either phase. The rows fk_g_hold, fk_z_hold and fk_precharge_hold of the specification judge holds of 10 us at 125 C at every corner, because ff at 125 C is where the devices leak most.
 
-After an evaluation with Z high, K is high and MK is off, so MPG alone must lift G past the threshold of K's inverter, and of the output inverter, within the CLK low phase. The table gives the shortest low phase that does so and keeps Z low through the next evaluation, measured by the characteriser at a CLK slew of 80 ps, beside the minimum low pulse width that Liberty states. The fk_clk_low_width rows of the specification judge it again at every CLK slew.
+After an evaluation with Z high, K is high and MK is off, so MPG alone must lift G past the threshold of K's inverter, and of the output inverter, within the CLK low phase. The table gives the shortest low phase that does so and keeps Z low through the next evaluation, after an evaluation with every input high, and after which an evaluation with an input high still ends high, measured by the characteriser at a CLK slew of 80 ps, beside the minimum low pulse width that Liberty states. The fk_clk_low_width rows of the specification judge it again at every CLK slew, and at ss from -40 to 125 C against the ss figure.
 
 | corner | shortest low phase, measured | CLK low, Liberty |
 | --- | --- | --- |
-| tt | 171.5 ps | 194.0 ps |
-| ss | 244.5 ps | 267.0 ps |
-| ff | 133.5 ps | 156.0 ps |
+| tt | 208.5 ps | 231.0 ps |
+| ss | 305.0 ps | 327.0 ps |
+| ff | 152.0 ps | 174.0 ps |
 
 ## Noise rejection
 

@@ -6,7 +6,7 @@ npg_or8_1 is a footed domino OR of eight inputs in which a narrow pulse generato
 
 | function | area | size |
 | --- | --- | --- |
-| Z = CLK & (A0 \| ... \| A7) | 52.62 um2 | 13.92 um wide, 3.78 um high |
+| Z = CLK & (A0 \| ... \| A7) | 54.43 um2 | 14.4 um wide, 3.78 um high |
 
 ## Pins
 
@@ -20,7 +20,7 @@ npg_or8_1 is a footed domino OR of eight inputs in which a narrow pulse generato
 | A5 | input | 1.09 fF | max_transition 0.4 ns |
 | A6 | input | 1.11 fF | max_transition 0.4 ns |
 | A7 | input | 1.08 fF | max_transition 0.4 ns |
-| CLK | input, clock | 7.21 fF | max_transition 0.4 ns |
+| CLK | input, clock | 8.59 fF | max_transition 0.4 ns |
 | Z | output | - | max_capacitance 0.1 pF |
 
 ## Input contract
@@ -33,32 +33,32 @@ Every figure below is an entry of the corner's Liberty tables, at a 80 ps slew o
 
 | corner | load on Z | CLK to Z rise | CLK to Z fall | A to Z rise, slowest A |
 | --- | --- | --- | --- | --- |
-| tt | 5 fF | 165.9 ps | 245.7 ps | 164.9 ps |
-| tt | 100 fF | 398.3 ps | 445.4 ps | 398.3 ps |
-| ss | 5 fF | 254.6 ps | 357.0 ps | 242.8 ps |
-| ss | 100 fF | 626.5 ps | 694.0 ps | 628.1 ps |
-| ff | 5 fF | 111.9 ps | 161.3 ps | 118.3 ps |
-| ff | 100 fF | 255.2 ps | 291.4 ps | 262.1 ps |
+| tt | 5 fF | 167.6 ps | 96.5 ps | 166.9 ps |
+| tt | 100 fF | 398.1 ps | 272.4 ps | 397.7 ps |
+| ss | 5 fF | 257.5 ps | 135.0 ps | 246.2 ps |
+| ss | 100 fF | 625.6 ps | 426.5 ps | 626.1 ps |
+| ff | 5 fF | 113.0 ps | 70.4 ps | 119.9 ps |
+| ff | 100 fF | 255.4 ps | 188.0 ps | 262.1 ps |
 
 | corner | rise setup, largest over the inputs | fall setup | hold after CLK falls | CLK high, at least | CLK low, at least |
 | --- | --- | --- | --- | --- | --- |
-| tt | -2.0 ps | -38.0 ps | 0.0 ps | 734.0 ps | 310.0 ps |
-| ss | -19.0 ps | -60.0 ps | 0.0 ps | 1130.0 ps | 438.0 ps |
-| ff | 6.0 ps | -17.0 ps | 0.0 ps | 481.0 ps | 218.0 ps |
+| tt | -1.0 ps | 119.0 ps | 0.0 ps | 734.0 ps | 156.0 ps |
+| ss | -17.0 ps | 159.0 ps | 0.0 ps | 1130.0 ps | 168.0 ps |
+| ff | 7.0 ps | 3.0 ps | 0.0 ps | 481.0 ps | 156.0 ps |
 
-A positive setup is a time before CLK rises. The CLK high width is long enough for Z to reach 90% of VDD into 0.1 pF, and the low width for F and Z to be restored after an evaluation.
+A positive setup is a time before CLK rises. The CLK high width is long enough for Z to reach 90% of VDD into 0.1 pF, and the low width for F and Z to be restored after an evaluation. The low width and the fall setup are measured after an evaluation with every input high, the fall setup after the shortest low phase, so that both hold together at their stated values.
 
 ## Held states
 
-F is kept high by PK while Z is low and kept low by NK while Z is high, so the gate holds its output with the clock stopped in either phase. The specification judges holds of 10 us at 125 C at every corner (rows precharge_hold, f_hold and z_hold), because ff at 125 C is where the devices leak most.
+F is kept high by PK while Z is low and kept low by NK while Z is high, so the gate holds its output with the clock stopped in either phase. NK reaches VSS through MNC, which CLK turns off in the low phase. The specification judges holds of 10 us at 125 C at every corner (rows precharge_hold, f_hold and z_hold), because ff at 125 C is where the devices leak most.
 
-After an evaluation with Z high, Mp2 must lift F past the threshold of PK's inverter against NK within the CLK low phase. The table gives the shortest low phase that does so and keeps Z low through the next evaluation, measured by the characteriser at a CLK slew of 80 ps, beside the minimum low pulse width that Liberty states. The clk_low_width rows of the constraint bench measure it again at every CLK slew.
+After an evaluation with Z high, Mp2 must lift F past the threshold of PK's inverter within the CLK low phase, and MNC keeps NK from holding F low meanwhile. The table gives the shortest low phase that does so and keeps Z low through the next evaluation, after an evaluation with every input high, and after which an evaluation with an input high still ends high, because P must have fallen again for the next window to open in time, measured by the characteriser at a CLK slew of 80 ps, beside the minimum low pulse width that Liberty states. The clk_low_width rows of the constraint bench measure it again at every CLK slew, and at ss from -40 to 125 C against the ss figure.
 
 | corner | shortest low phase, measured | CLK low, Liberty |
 | --- | --- | --- |
-| tt | 288.0 ps | 310.0 ps |
-| ss | 415.5 ps | 438.0 ps |
-| ff | 195.5 ps | 218.0 ps |
+| tt | 133.5 ps | 156.0 ps |
+| ss | 145.5 ps | 168.0 ps |
+| ff | 133.5 ps | 156.0 ps |
 
 ## Noise rejection
 
@@ -66,18 +66,18 @@ A noise pulse on all inputs tied, 300 ps or 500 ps wide at half height with 50 p
 
 | corner | noise | stated amplitude | measured limit | worst start | worst pulse ends |
 | --- | --- | --- | --- | --- | --- |
-| tt | 300 ps | 610 mV | 642.4 mV | -175 ps | 125 ps |
-| tt | 500 ps | 610 mV | 642.0 mV | -375 ps | 125 ps |
-| ss | 300 ps | 560 mV | 596.4 mV | -125 ps | 175 ps |
-| ss | 500 ps | 560 mV | 594.3 mV | -325 ps | 175 ps |
-| ff | 300 ps | 620 mV | 653.5 mV | -200 ps | 100 ps |
-| ff | 500 ps | 620 mV | 653.5 mV | -400 ps | 100 ps |
+| tt | 300 ps | 610 mV | 644.1 mV | -175 ps | 125 ps |
+| tt | 500 ps | 610 mV | 644.2 mV | -375 ps | 125 ps |
+| ss | 300 ps | 560 mV | 598.4 mV | -125 ps | 175 ps |
+| ss | 500 ps | 560 mV | 595.8 mV | -325 ps | 175 ps |
+| ff | 300 ps | 620 mV | 655.4 mV | -200 ps | 100 ps |
+| ff | 500 ps | 620 mV | 655.4 mV | -400 ps | 100 ps |
 
 The worst pulse is at full height when CLK rises and ends about when P rises (P rose 143 ps after CLK in the drawn run at tt), so the footer discharges G through the inputs from the first moment of evaluation and Mc charges U for the whole window. For the same reason a 500 ps pulse breaks the gate at about the amplitude of a 300 ps one.
 
 ![One evaluation of npg_or8_1 at tt, then rejected noise](npg_or8_1.svg)
 
-The figure shows CLK, G, P, U, F and Z at tt on the extracted netlist, first in an evaluation with A0 alone high, then with noise of the stated 610 mV, 300 ps wide, on every input from the worst start (-175 ps). The noise discharges G, but U peaks at 0.62 V for a moment only, so F falls no lower than 1.13 V before PK restores it, and Z rises no higher than 1.3 mV. It is drawn by char/domino_sheet.py from one ngspice run of char/waveform.py with 5 fF on Z.
+The figure shows CLK, G, P, U, F and Z at tt on the extracted netlist, first in an evaluation with A0 alone high, then with noise of the stated 610 mV, 300 ps wide, on every input from the worst start (-175 ps). The noise discharges G, but U peaks at 0.62 V for a moment only, so F falls no lower than 1.14 V before PK restores it, and Z rises no higher than 1.2 mV. It is drawn by char/domino_sheet.py from one ngspice run of char/waveform.py with 5 fF on Z.
 
 ## Comparison with the kit
 
@@ -85,61 +85,73 @@ The kit has no OR8 cell. The tables below set this cell beside two static OR8 ga
 
 | corner | load | npg_or8_1, CLK to Z | two sg13g2_or4_1 into sg13g2_or2_1, A to X | two sg13g2_nor4_2 into sg13g2_nand2_2, A to X |
 | --- | --- | --- | --- | --- |
-| tt | 5 fF | 165.9 ps | 177.5 ps | 98.8 ps |
-| tt | 100 fF | 398.3 ps | 444.3 ps | 238.1 ps |
-| ss | 5 fF | 254.6 ps | 263.1 ps | 139.4 ps |
-| ss | 100 fF | 626.5 ps | 680.2 ps | 353.9 ps |
-| ff | 5 fF | 111.9 ps | 126.7 ps | 72.1 ps |
-| ff | 100 fF | 255.2 ps | 296.8 ps | 163.2 ps |
+| tt | 5 fF | 167.6 ps | 177.5 ps | 98.8 ps |
+| tt | 100 fF | 398.1 ps | 444.3 ps | 238.1 ps |
+| ss | 5 fF | 257.5 ps | 263.1 ps | 139.4 ps |
+| ss | 100 fF | 625.6 ps | 680.2 ps | 353.9 ps |
+| ff | 5 fF | 113.0 ps | 126.7 ps | 72.1 ps |
+| ff | 100 fF | 255.4 ps | 296.8 ps | 163.2 ps |
 
 | figure | npg_or8_1 | two sg13g2_or4_1 into sg13g2_or2_1 | two sg13g2_nor4_2 into sg13g2_nand2_2 |
 | --- | --- | --- | --- |
-| area | 52.62 um2 | 38.10 um2 | 54.43 um2 |
+| area | 54.43 um2 | 38.10 um2 | 54.43 um2 |
 | input capacitance, largest (tt) | 1.11 fF | 2.59 fF | 5.76 fF |
-| CLK capacitance (tt) | 7.21 fF | - | - |
-| energy per evaluation (tt) | 84.4 fJ | 33.1 fJ | 36.5 fJ |
-| energy per evaluation (ss) | 64.6 fJ | 26.3 fJ | 29.3 fJ |
-| energy per evaluation (ff) | 99.6 fJ | 41.4 fJ | 45.1 fJ |
-| leakage (tt) | 466 pW | 363 pW | 560 pW |
-| leakage (ss) | 2412 pW | 1618 pW | 2419 pW |
-| leakage (ff) | 890 pW | 884 pW | 1683 pW |
+| CLK capacitance (tt) | 8.59 fF | - | - |
+| energy per evaluation (tt) | 78.1 fJ | 33.1 fJ | 36.5 fJ |
+| energy per evaluation (ss) | 62.7 fJ | 26.3 fJ | 29.3 fJ |
+| energy per evaluation (ff) | 96.2 fJ | 41.4 fJ | 45.1 fJ |
+| leakage (tt) | 458 pW | 363 pW | 560 pW |
+| leakage (ss) | 2397 pW | 1618 pW | 2419 pW |
+| leakage (ff) | 875 pW | 884 pW | 1683 pW |
 
 Note that npg_or8_1 draws its CLK energy in every cycle, evaluating or not, while a static gate draws energy only when an input moves. The study also gives the static gates' DC noise margins.
 
 ## Device sizes
 
-Every width below was chosen from ngspice runs of the schematic with the kit's models. The table at the end of this section is printed by cells/npg_or8_1/sizing.py, which you can rerun to see each choice again.
+Every width below was chosen from ngspice runs of the schematic with the kit's models. The tables at the end of this section are printed by cells/npg_or8_1/sizing.py, which you can rerun to see each choice again.
 
 | device | W / L (um) | reason |
 | --- | --- | --- |
-| MA0 to MA7 (inputs) | 0.80 / 0.13 | At 0.5 um with a 0.9 um footer, CLK to Z into 0.1 pF was 463 ps at tt, slower than the kit's OR8 pair (433 ps). |
+| MA0 to MA7 (inputs) | 0.80 / 0.13 | At 0.5 um with a 0.9 um footer, CLK to Z into 0.1 pF was 480 ps at tt, slower than the kit's OR8 pair (433 ps). |
 | MF (footer) | 1.60 / 0.13 | Twice one input, so that a single input sees the footer as a small series resistance. Drawn as two fingers. |
-| MPG (precharge of G) | 0.60 / 0.13 | The size of the rough schematic of the design review. The CLK low width that Liberty states is set by F, not by G, in the constraint bench. |
+| MPG (precharge of G) | 0.60 / 0.13 | The size of the rough schematic of the design review. Since F is restored by a wide Mp2 without NK against it, the precharge of G sets the CLK low width at ss and 125 C. |
 | delay element | as npg_dly_1 | P is CLK delayed by the tau of npg_dly_1, so the tau rows of npg_dly_1 also set the window of this cell. |
-| Mpc, Mc | 1.20 / 0.13 | At 1.0 um the pulse at U fell to 0.91 V at ss and CLK to Z into 0.1 pF slowed by 7 to 37 ps. |
+| Mpc, Mc | 1.20 / 0.13 | At 1.0 um the pulse at U fell to 0.92 V at ss and CLK to Z into 0.1 pF slowed by 7 to 51 ps. |
 | Mn | 0.30 / 0.13 | Ends the pulse at U once P has risen. |
 | Mr | 0.30 / 0.13 | Holds U low through precharge. It is gated by n1, the inverted clock, and is off in evaluation. |
-| Mn2 | 1.20 / 0.13 | Four times Mp2. Going from 0.9 um to 1.2 um (with the larger output inverter) took 49 ps off CLK to Z at tt. |
-| Mp2 | 0.30 / 0.13 | Has the whole precharge phase to restore F, against NK. |
-| PK, NK | 0.15 / 0.13, 0.15 / 0.50 | The smallest width the kit allows. NK is long so that Mp2 overcomes it at the start of precharge, because at 0.15 / 0.13 it kept F low at ss in the rough schematic of the design review. Their hold over 10 us is judged by the f_hold and z_hold rows. |
+| Mn2 | 1.20 / 0.13 | Going from 0.9 um to 1.2 um (with the larger output inverter) took 49 ps off CLK to Z at tt. |
+| Mp2 | 0.90 / 0.13 | Restores F in the CLK low phase. At 0.30 um against an unclocked NK the shortest low phase at ss grew from 387 ps at 125 C to 628 ps at -40 C (second table), and the ss Liberty states the figure at 125 C. |
+| PK, NK | 0.15 / 0.13, 0.15 / 0.40 | The smallest width the kit allows. NK is long enough that CLK to Z at tt stays that of the gate with an unclocked NK of 0.50 um, for which the keeper of fk_or8_1 was sized. Their hold over 10 us is judged by the f_hold and z_hold rows. |
+| MNC | 0.15 / 0.13 | The foot of NK, gated by CLK, so that NK cannot hold F low while Mp2 restores it. With it, the shortest low phase at ss is longest at 125 C. |
 | inverter of F (for PK and NK) | 0.15 / 0.13 and 0.30 / 0.13 | Drives only the two keepers, so it does not load F. |
 | output inverter | 0.90 / 0.13 and 1.36 / 0.13 | The widest single fingers that the row's diffusion bands hold, for the 0.1 pF max_capacitance. |
 
-The table below is generated by `python cells/npg_or8_1/sizing.py`. A0 alone is high, CLK has a 60 ps slew, and the U figures are taken with 0.1 pF on Z.
+The first table below is generated by `python cells/npg_or8_1/sizing.py`. A0 alone is high, CLK has a 60 ps slew, and the U figures are taken with 0.1 pF on Z.
 
 | widths | corner | CLK to Z, 5 fF | CLK to Z, 0.1 pF | U peak | U width |
 | --- | --- | --- | --- | --- | --- |
-| inputs 0.5, footer 0.9, Mn2 0.9, output 0.74/1.12 | tt | 175 ps | 463 ps | 1.05 V | 61 ps |
-| inputs 0.5, footer 0.9, Mn2 0.9, output 0.74/1.12 | ss | 306 ps | 804 ps | 0.93 V | 92 ps |
-| inputs 0.5, footer 0.9, Mn2 0.9, output 0.74/1.12 | ff | 116 ps | 292 ps | 1.17 V | 43 ps |
-| inputs 0.8, footer 1.6, Mn2 0.9, output 0.74/1.12 | tt | 157 ps | 425 ps | 1.12 V | 78 ps |
-| inputs 0.8, footer 1.6, Mn2 0.9, output 0.74/1.12 | ss | 242 ps | 666 ps | 1.00 V | 120 ps |
-| inputs 0.8, footer 1.6, Mn2 0.9, output 0.74/1.12 | ff | 107 ps | 275 ps | 1.23 V | 55 ps |
-| inputs 0.8, footer 1.6, Mn2 1.2, output 0.9/1.36 (as drawn) | tt | 155 ps | 376 ps | 1.05 V | 75 ps |
-| inputs 0.8, footer 1.6, Mn2 1.2, output 0.9/1.36 (as drawn) | ss | 239 ps | 591 ps | 0.95 V | 114 ps |
-| inputs 0.8, footer 1.6, Mn2 1.2, output 0.9/1.36 (as drawn) | ff | 106 ps | 244 ps | 1.17 V | 53 ps |
-| as drawn with Mpc and Mc at 1.0 | tt | 160 ps | 391 ps | 1.02 V | 65 ps |
-| as drawn with Mpc and Mc at 1.0 | ss | 250 ps | 628 ps | 0.91 V | 100 ps |
-| as drawn with Mpc and Mc at 1.0 | ff | 108 ps | 251 ps | 1.13 V | 47 ps |
+| inputs 0.5, footer 0.9, Mn2 0.9, output 0.74/1.12 | tt | 181 ps | 480 ps | 1.05 V | 61 ps |
+| inputs 0.5, footer 0.9, Mn2 0.9, output 0.74/1.12 | ss | 341 ps | 864 ps | 0.93 V | 92 ps |
+| inputs 0.5, footer 0.9, Mn2 0.9, output 0.74/1.12 | ff | 118 ps | 298 ps | 1.17 V | 43 ps |
+| inputs 0.8, footer 1.6, Mn2 0.9, output 0.74/1.12 | tt | 159 ps | 427 ps | 1.12 V | 78 ps |
+| inputs 0.8, footer 1.6, Mn2 0.9, output 0.74/1.12 | ss | 246 ps | 671 ps | 1.01 V | 120 ps |
+| inputs 0.8, footer 1.6, Mn2 0.9, output 0.74/1.12 | ff | 108 ps | 277 ps | 1.24 V | 55 ps |
+| inputs 0.8, footer 1.6, Mn2 1.2, output 0.9/1.36 (as drawn) | tt | 157 ps | 378 ps | 1.06 V | 74 ps |
+| inputs 0.8, footer 1.6, Mn2 1.2, output 0.9/1.36 (as drawn) | ss | 243 ps | 596 ps | 0.95 V | 114 ps |
+| inputs 0.8, footer 1.6, Mn2 1.2, output 0.9/1.36 (as drawn) | ff | 107 ps | 245 ps | 1.17 V | 53 ps |
+| as drawn with Mpc and Mc at 1.0 | tt | 163 ps | 396 ps | 1.02 V | 65 ps |
+| as drawn with Mpc and Mc at 1.0 | ss | 257 ps | 647 ps | 0.92 V | 100 ps |
+| as drawn with Mpc and Mc at 1.0 | ff | 110 ps | 252 ps | 1.13 V | 46 ps |
+
+The second table is generated by the same script. It gives the shortest CLK low phase at ss and 1.08 V, after an evaluation with every input high, found by the low width search of the constraint bench on the schematic with the keeper of F changed as named. At a 0.4 ns CLK slew the clock's own edge sets the low width, so that slew is not run.
+
+| keeper of F | CLK slew | -40 C | 25 C | 125 C |
+| --- | --- | --- | --- | --- |
+| Mp2 0.30, NK to VSS | 20 ps | 578 ps | 469 ps | 344 ps |
+| Mp2 0.30, NK to VSS | 80 ps | 628 ps | 517 ps | 387 ps |
+| Mp2 0.90, NK to VSS | 20 ps | 131 ps | 129 ps | 138 ps |
+| Mp2 0.90, NK to VSS | 80 ps | 182 ps | 176 ps | 176 ps |
+| Mp2 0.90, NK through MNC (as drawn) | 20 ps | 105 ps | 105 ps | 137 ps |
+| Mp2 0.90, NK through MNC (as drawn) | 80 ps | 166 ps | 170 ps | 175 ps |
 
 The figures of npg_or8_1 come from feedforward_domino_tt.lib, feedforward_domino_ss.lib, feedforward_domino_ff.lib, which `make` characterised with ngspice on the netlist that `signoff extract` wrote, its noise limits from the npg_or8_1.reject.json of each corner, which char/reject.py measured on the same netlist, and its size from npg_or8_1.lef. The kit's figures come from its sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib, sg13g2_stdcell_fast_1p32V_m40C.lib.
