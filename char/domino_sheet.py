@@ -120,6 +120,7 @@ def noise_lines(cell, noise, texts, fields):
                          f"{start * 1e3:g} ps", f"{(start + duration) * 1e3:g} ps"])
     lines += table_lines(["corner", "noise", "stated amplitude", "measured limit", "worst start",
                           "worst pulse ends"], rows) + [""]
+    lines += ["The amplitudes hold at the three corners only. Fast silicon at 125 C rejects less than any of them.", ""]
     lines += [prose.fill(texts, "noise", fields)[0], ""]
 
     # the drawn run, in the cell's own words between the settings and the source
@@ -246,6 +247,7 @@ def text(cell, size, own, comparison, noise, sources, sizing, texts):
     rows += [["CLK", "input, clock", femtofarads(tt["capacitance"]["CLK"]), "max_transition 0.4 ns"],
              ["Z", "output", "-", "max_capacitance 0.1 pF"]]
     lines += table_lines(["pin", "direction", "capacitance (tt)", "limit"], rows) + [""]
+    lines += ["CLK capacitance is measured with every input low. An evaluating cycle draws more.", ""]
 
     # contract
     lines += ["## Input contract", "",
@@ -258,7 +260,9 @@ def text(cell, size, own, comparison, noise, sources, sizing, texts):
 
     # timing and constraints
     lines += ["## Timing", "", f"Every figure below is an entry of the corner's Liberty tables, at a {SLEW * 1000:g} ps "
-              "slew on every input. The CLK delays are taken at the slowest input that is high alone. "
+              "slew on every input. The CLK delays are taken at the slowest input state, one input alone high or "
+              "every input high. Other input states are faster, and the Liberty gives no minimum delay, so a hold "
+              "check on a path from Z is optimistic and needs its own margin. "
               + prose.fill(texts, "data_arcs", fields)[0], ""]
     rows = []
     for corner, found in own.items():
@@ -288,7 +292,8 @@ def text(cell, size, own, comparison, noise, sources, sizing, texts):
               "energy that charges the load.", ""]
     lines += kit_study.comparison_lines(comparison) + [""]
     lines += [f"Note that {cell.name} draws its CLK energy in every cycle, evaluating or not, while a static gate "
-              "draws energy only when an input moves. The study also gives the static gates' DC noise margins.", ""]
+              "draws energy only when an input moves. CLK capacitance is measured with every input low, and an "
+              "evaluating cycle draws more. The study also gives the static gates' DC noise margins.", ""]
 
     lines += [sizing.strip(), ""]
     lines += [f"The figures of {cell.name} come from {', '.join(path.name for path in sources['own'])}, which `make` "

@@ -609,7 +609,8 @@ def page(comparison, margins, static, limits, cells_folder, reject_folder):
              f"a static gate, at {LOADS[0] * 1000:g} fF and without the energy that charges the load.", ""]
     lines += comparison_lines(comparison) + [""]
     lines += [f"Note that {datasheet.listing(own)} {'draws its' if len(own) == 1 else 'draw their'} CLK energy in "
-              "every cycle, evaluating or not, while a static gate draws energy only when an input moves.", "",
+              "every cycle, evaluating or not, while a static gate draws energy only when an input moves. CLK "
+              "capacitance is measured with every input low, and an evaluating cycle draws more.", "",
               "## NOR and NAND candidates", "",
               "Each candidate is a first stage of NOR cells, all of one drive strength, into one NAND cell, with "
               "first-stage cell k on input k of the NAND in pin order. The candidates are these gates in every drive "

@@ -42,7 +42,7 @@ CELL = Domino(
                "and noise until an input wins against it. Its precharge, footer, inputs and output inverter have the "
                "sizes of npg_or8_1, and its keeper is sized for the same worst CLK-to-Z delay at tt. The gate "
                "evaluates an input that rises late in evaluation, but it states the library's one input contract, "
-               "so that it can replace npg_or8_1 in a block. The delay from CLK is taken at the slowest input that "
-               "is high alone. The delay from an input A is measured with A rising 1 ns after CLK, from A at 50% to "
+               "so that it can replace npg_or8_1 in a block. The delay from CLK is taken at the slowest input "
+               "state, one input alone high or every input high. The delay from an input A is measured with A rising 1 ns after CLK, from A at 50% to "
                "Z at 50%."),
 )

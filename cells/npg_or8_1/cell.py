@@ -38,8 +38,8 @@ CELL = Domino(
                "place of the contending keeper. G is precharged while CLK is low and discharged through the inputs "
                "when CLK rises, and U is charged only inside the window from CLK rising to P rising, P being CLK "
                "delayed by tau. An input must therefore be set up before CLK rises, may change only while CLK is low "
-               "and must never fall while CLK is high. The delay from CLK is taken at the slowest input that is "
-               "high alone. The delay from an input A is defined with A rising exactly at its rise setup before "
+               "and must never fall while CLK is high. The delay from CLK is taken at the slowest input state, "
+               "one input alone high or every input high. The delay from an input A is defined with A rising exactly at its rise setup before "
                "CLK rises (A at 50% when CLK is at 50% less the setup), CLK rising with an 80 ps slew, and is "
                "measured from A at 50% to Z at 50%."),
 )

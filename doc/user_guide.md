@@ -60,7 +60,7 @@ npg_or8_1 and fk_or8_1 evaluate while CLK is high and precharge while it is low.
 
 OpenSTA pairs a rising launch with the next rising edge for setup, so a register that launches on the rising edge of CLK shows up as a violation of hold_rising. SPEC.md gives the figures behind each check.
 
-The falling edge that captures Z also starts the precharge, which takes Z low a CLK-to-Z fall delay later, so the capture is a hold race. OpenSTA times it, but CLK reaches Z through the gate's combinational CLK-to-Z arc, so the tree builder and the hold repair take Z for part of the clock and add no buffer on it. The ff Liberty gives npg_or8_1 a CLK-to-Z fall of 40 ps with a 20 ps CLK and 1 fF, and in a build of the block on 2026-12-21 without the delay, the capture of its Z missed hold at ff by 0.05 ns. The block therefore puts a dlyhf4_1 between each Z and its capture register, and you should give the capture of Z a delay of your own in the same way.
+The falling edge that captures Z also starts the precharge, which takes Z low a CLK-to-Z fall delay later, so the capture is a hold race. OpenSTA times it, but CLK reaches Z through the gate's combinational CLK-to-Z arc, so the tree builder and the hold repair take Z for part of the clock and add no buffer on it. The ff Liberty gives npg_or8_1 a CLK-to-Z fall of 40 ps with a 20 ps CLK and 1 fF, and in a build of the block on 2026-12-21 without the delay, the capture of its Z missed hold at ff by 0.05 ns. The block therefore puts a dlyhf4_1 between each Z and its capture register, and you should give the capture of Z a delay of your own in the same way. The Liberty tables hold the slowest input state. Other input states are faster, and the Liberty gives no minimum delay, so a hold check on a path from Z is optimistic and needs its own margin.
 
 ## Hold fixing with dlyhf4_1
 

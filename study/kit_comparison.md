@@ -29,7 +29,7 @@ The delay of npg_or8_1 and fk_or8_1 is CLK to Z (cell_rise of the CLK arc), a ta
 | leakage (ss) | 2397 pW | 1126 pW | 1618 pW | 2419 pW |
 | leakage (ff) | 875 pW | 550 pW | 884 pW | 1683 pW |
 
-Note that npg_or8_1 and fk_or8_1 draw their CLK energy in every cycle, evaluating or not, while a static gate draws energy only when an input moves.
+Note that npg_or8_1 and fk_or8_1 draw their CLK energy in every cycle, evaluating or not, while a static gate draws energy only when an input moves. CLK capacitance is measured with every input low, and an evaluating cycle draws more.
 
 ## NOR and NAND candidates
 
