@@ -205,18 +205,20 @@ def test_every_edge_is_in_order_at_the_first_shift_and_at_the_floor(search):
             assert all(later > earlier for earlier, later in zip(times, times[1:])), (line, shift, times)
 
 
-# The judged window of a rising Z
+# The judged window of Z
 
-@pytest.mark.parametrize("z, expected", [
-    ("0 0 0.95n 0 1.05n 1.2 2n 1.2", 0.756),  # still rising at the window's start: Z there, interpolated
-    ("0 1.2 1.2n 1.2 1.3n 0.3 1.4n 1.2 2n 1.2", 0.3),  # a dip inside the window: its bottom
-], ids=["rising_at_start", "dip_inside"])
-def test_the_lowest_z_takes_the_window_start_and_any_dip(tmp_path, z, expected):
+@pytest.mark.parametrize("measure, z, expected", [
+    (constraints.lowest_z(1.013e-9, 2e-9), "0 0 0.95n 0 1.05n 1.2 2n 1.2", 0.756),  # rising at the start
+    (constraints.lowest_z(1.013e-9, 2e-9), "0 1.2 1.2n 1.2 1.3n 0.3 1.4n 1.2 2n 1.2", 0.3),  # a dip inside
+    ("\n".join(constraints.highest_z("1.013e-9", "2e-9")), "0 1.2 0.95n 1.2 1.05n 0 2n 0", 0.444),  # falling at the start
+    ("\n".join(constraints.highest_z("1.013e-9", "2e-9")), "0 0 1.2n 0 1.3n 0.3 1.4n 0 2n 0", 0.3),  # a glitch inside
+], ids=["lowest_rising_at_start", "lowest_dip_inside", "highest_falling_at_start", "highest_glitch_inside"])
+def test_the_judged_z_takes_the_window_start_and_any_dip_or_glitch(tmp_path, measure, z, expected):
     """Runs ngspice on a source standing in for Z, with a coarse time step that puts no point at the window's start."""
     if not Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit").is_file():
         pytest.fail("PDK_ROOT must name the kit, whose .spiceinit every ngspice run of the project takes")
-    deck = "\n".join(["* lowest Z probe", f"vz z 0 pwl({z})", "rz z 0 1k", ".control",
-                      "tran 40p 2n", constraints.lowest_z(1.013e-9, 2e-9), 'echo "@score $&score"', ".endc", ".end"])
+    deck = "\n".join(["* judged Z probe", f"vz z 0 pwl({z})", "rz z 0 1k", ".control",
+                      "tran 40p 2n", measure, 'echo "@score $&score"', ".endc", ".end"])
     from char.ngspice import launch
     text, code, _ = launch(deck, tmp_path / "probe")
     found = re.findall(r"(?m)^@score (\S+)$", text)
@@ -367,21 +369,3 @@ def test_every_deck_integrates_as_the_characteriser_does():
     for text in (constraints.deck(search, "h", "c", VDD), constraints.case_deck(case, "h", "c", VDD)):
         lines = text.splitlines()
         assert lines[3] == ".option method=gear reltol=1e-4 chgtol=1e-16 seed=1"
-
-
-@pytest.mark.parametrize("z, expected", [
-    ("0 1.2 0.95n 1.2 1.05n 0 2n 0", 0.444),  # still falling at the window's start: Z there, interpolated
-    ("0 0 1.2n 0 1.3n 0.3 1.4n 0 2n 0", 0.3),  # a glitch inside the window: its top
-], ids=["falling_at_start", "glitch_inside"])
-def test_the_highest_z_takes_the_window_start_and_any_glitch(tmp_path, z, expected):
-    """Runs ngspice on a source standing in for Z, with a coarse time step that puts no point at the window's start."""
-    if not Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit").is_file():
-        pytest.fail("PDK_ROOT must name the kit, whose .spiceinit every ngspice run of the project takes")
-    deck = "\n".join(["* highest Z probe", f"vz z 0 pwl({z})", "rz z 0 1k", ".control",
-                      "tran 40p 2n", *constraints.highest_z("1.013e-9", "2e-9"), 'echo "@score $&score"', ".endc", ".end"])
-    from char.ngspice import launch
-    text, code, _ = launch(deck, tmp_path / "probe")
-    found = re.findall(r"(?m)^@score (\S+)$", text)
-    print(text[-400:])
-    assert code == 0 and len(found) == 1
-    assert float(found[0]) == pytest.approx(expected, abs=0.01)
