@@ -70,26 +70,26 @@ You can rerun the reason with `make probe`, which builds the same cells in a vir
 
 ## Measured run times
 
-These figures come from one run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1` (`nproc` = 2), at the commit "The OpenSTA output that the hold-fix tests read is committed as text, because logs are not", made on 2026-12-20 on the 8-core build machine of this project with nothing else running. The times of `make` come from the times of the files that it wrote in that run.
+These figures come from one run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1` (`nproc` = 2), at the commit "Datasheets narrow four statements: hold from Z, noise at other CLK slews and at hot fast silicon, CLK capacitance", made on 2026-12-21 on the 8-core build machine of this project with nothing else running. The clone lay beside shared/, so the lock check ran. The times of `make` come from the times of the files that it wrote in that run.
 
 | step | figure |
 |---|---|
-| `.ci/run`, wall time | 67 min 22 s |
-| `.ci/run`, CPU time of the whole run (user and system) | 125.9 min |
-| `make`, wall time | 29 min 37 s, of which extraction and characterisation took 16 min 58 s, the noise limits 10 min 17 s and the routed block 2 min 2 s |
-| unit tests (`pytest`) | 762 passed and 1 listed miss (passing at present, see tests/cases/MISSES.md) in 272 s |
-| `signoff run` | 33 min 40 s; slowest checks spec 1,956 s, arcs 1,477 s, logic 252 s, abutment 73 s, routed 48 s |
+| `.ci/run`, wall time | 71 min 59 s |
+| `.ci/run`, CPU time of the whole run (user and system) | 134.9 min |
+| `make`, wall time | 28 min 35 s, of which extraction and characterisation took 16 min 56 s, the noise limits 8 min 29 s and the routed block 2 min 53 s |
+| unit tests (`pytest`) | 803 passed and 1 listed miss (passing at present, see tests/cases/MISSES.md) in 242 s |
+| `signoff run` | 39 min 8 s; slowest checks spec 2,319 s, arcs 2,152 s, logic 828 s, abutment 66 s, routed 53 s |
 
-The run takes 7 min 22 s more than the 60 minutes that CI allows on two cores, and this stands in signoff/pending as budget:ci_two_cores. The noise limits that `make` measures for the datasheets (char/reject.py, 10 min 17 s here) repeat the limit searches of the reject benches in `signoff run`, and are the first cut that the budget work has to make.
+The run takes 11 min 59 s more than the 60 minutes that CI allows on two cores, and this stands in signoff/pending as budget:ci_two_cores. The noise limits that `make` measures for the datasheets (char/reject.py, 8 min 29 s here) repeat the limit searches of the reject benches in `signoff run`, and are the first cut that the budget work has to make.
 
 Each cell's own share of the run, from the same log:
 
 | cell | characterisation (ngspice time) | sign-off benches of its own (wall time at tt, ss, ff) |
 |---|---|---|
-| npg_dly_1 | 150 arc grid points | tau: 76, 38, 9 s |
-| npg_or8_1 | 1,020 arc grid points and the constraint searches, noise limits 816 s | evaluate 51, 74, 86 s; constraints 303, 460, 353 s; reject 478, 376, 351 s |
-| fk_or8_1 | 1,020 arc grid points and the constraint searches, noise limits 359 s | fk_evaluate 30, 34, 27 s; fk_constraints 172, 194, 183 s; fk_reject 193, 132, 128 s |
-| dlyhf4_1 | 150 arc grid points | dly: 6, 7, 7 s |
+| npg_dly_1 | 150 arc grid points | tau: 10, 66, 21 s |
+| npg_or8_1 | 1,020 arc grid points and the constraint searches, noise limits 706 s | evaluate 45, 26, 25 s; constraints 635, 630, 692 s; low_width at ss, -40, 25 and 125 C 18, 23, 22 s; reject 304, 412, 301 s |
+| fk_or8_1 | 1,020 arc grid points and the constraint searches, noise limits 281 s | fk_evaluate 29, 18, 34 s; fk_constraints 302, 277, 273 s; fk_low_width at ss, -40, 25 and 125 C 10, 10, 6 s; fk_reject 148, 87, 130 s |
+| dlyhf4_1 | 150 arc grid points | dly: 5, 5, 4 s |
 
 ### Characterisation and benches
 
@@ -97,10 +97,10 @@ The characteriser runs one ngspice process per arc, search table and corner, wit
 
 | work in `make` (the two-core run) | count over three corners | ngspice time |
 |---|---|---|
-| arc grid points (npg_dly_1 150, npg_or8_1 1,020, fk_or8_1 1,020, dlyhf4_1 150) | 2,340 | 677 s |
-| characteriser searches (per corner and domino gate 96 rise setup points, 12 fall setup points, 1 hold, 3 low widths) | 5,175 transients | 1,269 s |
-| leakage and capacitance runs | 24 processes | 21 s |
-| noise limit searches of npg_or8_1 | 6 searches in 1,361 transients | 816 s |
-| noise limit searches of fk_or8_1 | 6 searches in 1,595 transients | 359 s |
+| arc grid points (npg_dly_1 150, npg_or8_1 1,020, fk_or8_1 1,020, dlyhf4_1 150) | 2,340 | 465 s |
+| characteriser searches (per corner and domino gate 96 rise setup points, 12 scanned fall setup points, 1 hold, 3 low widths of two transients a trial) | 6,946 transients | 1,471 s |
+| leakage and capacitance runs | 24 processes | 15 s |
+| noise limit searches of npg_or8_1 | 6 searches in 1,570 transients | 706 s |
+| noise limit searches of fk_or8_1 | 6 searches in 1,595 transients | 281 s |
 
-In that run an arc grid point took 0.29 s of ngspice, against the 0.5 s that the plan allows (review case DR-10). The benches of the specification run inside `signoff run`, one process per corner, beside the simulations of `signoff` itself, and their wall times in the table above come from the times of the files in their run folders.
+In that run an arc grid point took 0.20 s of ngspice, against the 0.5 s that the plan allows (review case DR-10). The benches of the specification run inside `signoff run`, one process per corner, beside the simulations of `signoff` itself, and their wall times in the table above come from the times of the files in their run folders.
