@@ -282,14 +282,21 @@ def rise_setup(pin, a_slew, clk_slew, setup, vdd):
         checks=(("at_setup", f"{-setup:.6g}"), ("past_limit", f"limit + 1e-12")))
 
 
+def clock_twice(clk_slew, again, vdd):
+    """CLK rising at CLK_EDGE, falling FIRST_EVALUATION later and rising again at again, an expression in s that may
+    use shift, all at 50%."""
+    fall = CLK_EDGE + FIRST_EVALUATION
+    return (f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(fall, clk_slew, False, vdd)} "
+            f"{ramp(again, clk_slew, True, vdd)} 10 {vdd:g})")
+
+
 def after_evaluation(a_slew, clk_slew, low, vdd):
     """Sources and the time of the first CLK fall at 50% of an evaluation with every input high, followed by a CLK
     low phase of low (s) and all eight inputs falling together at shift from the next CLK rise. An input may first
     fall as CLK falls, so the low phase is stretched where shift asks for an earlier fall."""
     fall = CLK_EDGE + FIRST_EVALUATION
     again = f"{fall:.6g} + max({low:.6g}, {a_slew / 0.6 / 2:.6g} - shift)"
-    clk = (f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(fall, clk_slew, False, vdd)} "
-           f"{ramp(again, clk_slew, True, vdd)} 10 {vdd:g})")
+    clk = clock_twice(clk_slew, again, vdd)
     inputs = [f"V{name} {name} 0 pwl(0 {vdd:g} {ramp(f'{again} + shift', a_slew, False, vdd)} 10 0)" for name in INPUTS]
     return (clk, *inputs, f"Cz Z 0 {LIGHT_LOAD:g}"), fall
 
@@ -323,22 +330,13 @@ def fall_setup(a_slew, clk_slew, setup, low, vdd):
         checks=(("at_setup", f"{-setup:.6g}"), ("past_limit", "limit + 1e-12")))
 
 
-def together(a_slew, clk_slew, setup, low, vdd):
-    """One evaluation with both input constraints at their stated values: after an evaluation with every input high,
-    a CLK low phase of the stated minimum low, and all eight inputs falling at the stated fall setup."""
-    sources, fall = after_evaluation(a_slew, clk_slew, low, vdd)
-    return Case(name=f"together_{a_slew * 1e12:g}_{clk_slew * 1e12:g}", shift=-setup, sources=sources,
-                stop=fall + low + REACH + HIGH_PHASE, measure=highest_z_after(fall, vdd))
-
-
 def low_width(clk_slew, width, vdd):
     """Shortest CLK low phase after an evaluation with every input high that leaves Z below 10% of VDD in the next
     one, the inputs falling as CLK falls."""
     full_ramp = clk_slew / 0.6
     fall = CLK_EDGE + FIRST_EVALUATION
     end = fall + 800e-12 + HIGH_PHASE
-    clk = (f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(fall, clk_slew, False, vdd)} "
-           f"{ramp(f'{fall:.6g}+shift', clk_slew, True, vdd)} 10 {vdd:g})")
+    clk = clock_twice(clk_slew, f"{fall:.6g}+shift", vdd)
     inputs = [f"V{name} {name} 0 pwl(0 {vdd:g} {ramp(f'{fall + 20e-12 / 0.6 / 2:.6g}', 20e-12, False, vdd)} 10 0)"
               for name in INPUTS]
 
@@ -358,8 +356,7 @@ def low_evaluate(clk_slew, width, vdd):
     evaluation then opens late and short."""
     fall = CLK_EDGE + FIRST_EVALUATION
     end = fall + width + HIGH_PHASE
-    clk = (f"Vclk CLK 0 pwl(0 0 {ramp(CLK_EDGE, clk_slew, True, vdd)} {ramp(fall, clk_slew, False, vdd)} "
-           f"{ramp(f'{fall:.6g}+shift', clk_slew, True, vdd)} 10 {vdd:g})")
+    clk = clock_twice(clk_slew, f"{fall:.6g}+shift", vdd)
     others = [f"V{name} {name} 0 0" for name in INPUTS[1:]]
     return Case(name=f"low_evaluate_{clk_slew * 1e12:g}", shift=width,
                 sources=(clk, f"VA0 A0 0 {vdd:g}", *others, f"Cz Z 0 {LIGHT_LOAD:g}"), stop=end,
@@ -458,7 +455,7 @@ def plan(library, vdd, cell=CELL, parts="all"):
     the two low width searches alone.
 
     A0 and A7, at the ends of the input strip, are searched at every point of their rise setup tables, and the
-    other inputs at the point nearest to 80 ps on both axes, which keeps the bench to about 60 runs a corner."""
+    other inputs at the point nearest to 80 ps on both axes, which keeps the bench to about 50 runs a corner."""
     widths = pulse_widths(library, cell)
     lows = [(row, widths["low"][clk_slew], make(clk_slew, widths["low"][clk_slew], vdd))
             for row, make in (("clk_low_width", low_width), ("clk_low_evaluate", low_evaluate))
@@ -483,7 +480,6 @@ def plan(library, vdd, cell=CELL, parts="all"):
         for j, clk_slew in enumerate(clocks):
             low = width_at(widths["low"], clk_slew)
             searches.append(("setup_fall", rows[i][j], fall_setup(a_slew, clk_slew, rows[i][j], low, vdd)))
-            searches.append(("together", None, together(a_slew, clk_slew, rows[i][j], low, vdd)))
 
     # Search the pulse widths at every CLK slew, and the physical hold at the middle one
     hold = constraint_tables(library, "A0", "hold_falling", cell)["fall_constraint"]
@@ -506,8 +502,11 @@ def figures(row, stated, limit, checks, vdd):
         return [("window_margin_ps", (limit + stated) * ps), ("window_at_setup_pct", checks["at_setup"] * percent),
                 ("window_past_limit_pct", checks["past_limit"] * percent)]
     if row == "setup_fall":
+
+        # The check at the stated setup follows the stated low phase, so it is also the case of both constraints
+        # at their stated values
         return [("fall_margin_ps", (limit + stated) * ps), ("fall_at_setup_pct", checks["at_setup"] * percent),
-                ("fall_past_limit_pct", checks["past_limit"] * percent)]
+                ("fall_past_limit_pct", checks["past_limit"] * percent), ("together_pct", checks["at_setup"] * percent)]
     if row == "clk_low_width":
         found = [("low_margin_ps", (stated - limit) * ps), ("low_at_liberty_pct", checks["at_liberty"] * percent)]
         if checks["short"] is not None:
@@ -520,8 +519,6 @@ def figures(row, stated, limit, checks, vdd):
         if checks["short"] is not None:
             found.append(("high_short_pct", checks["short"] * percent))
         return found
-    if row == "together":
-        return [("together_pct", checks["together"] * percent)]
     if row == "hold":
         return [("hold_physical_ps", limit * ps), ("hold_inside_contract_ps", (stated - limit) * ps),
                 ("hold_at_contract_pct", checks["at_contract"] * percent)]

@@ -243,7 +243,7 @@ class Domino(Cell):
         if not 0 < self.judged < self.evaluation:
             raise CellError(f"{self.name}: the judged part of the evaluation must lie inside it")
         if not 2 * self.resolution < self.scan_step < 0.1 or not isinstance(self.scan_steps, int) or self.scan_steps < 1:
-            raise CellError(f"{self.name}: the fall setup scan needs a step of a few tens of picoseconds and a count")
+            raise CellError(f"{self.name}: the fall setup scan needs a step of at most 100 ps and a count")
         for search in ("rise", "hold", "low"):
             self.guess(search)
         if self.contract_setup is not None and not -0.1 < self.contract_setup < 0.1:

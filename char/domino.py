@@ -301,7 +301,13 @@ def trial_edges(cell, data_slew, clock_slew):
             f"if {seconds(edge / 2)} - s_x gt {seconds(clock_edge / 2)}",
             f"  let s_tc = {seconds(START + edge / 2)} - s_x",
             "end",
-            f"let s_a0 = s_tc + s_x - {seconds(edge / 2)}",
+            *edges_from_clock(cell, edge, clock_edge)]
+
+
+def edges_from_clock(cell, edge, clock_edge):
+    """Trial lines that place the data edge at s_x and the clock edge from s_tc, both at 50%, and the end of the
+    evaluation after it (all ns of full edges)."""
+    return [f"let s_a0 = s_tc + s_x - {seconds(edge / 2)}",
             f"let s_a1 = s_a0 + {seconds(edge)}",
             f"let s_c0 = s_tc - {seconds(clock_edge / 2)}",
             f"let s_c1 = s_c0 + {seconds(clock_edge)}",
@@ -346,13 +352,7 @@ def fall_trial(cell, data, data_slew, clock_slew, low, vdd):
              f"if {seconds(falls + edge / 2)} - s_x gt s_tc",
              f"  let s_tc = {seconds(falls + edge / 2)} - s_x",
              "end",
-             f"let s_a0 = s_tc + s_x - {seconds(edge / 2)}",
-             f"let s_a1 = s_a0 + {seconds(edge)}",
-             f"let s_c0 = s_tc - {seconds(clock_edge / 2)}",
-             f"let s_c1 = s_c0 + {seconds(clock_edge)}",
-             f"let s_end = s_tc + {seconds(cell.evaluation)}",
-             f"let s_stop = s_end + {seconds(GAP)}",
-             "let s_far = s_stop + 1e-9",
+             *edges_from_clock(cell, edge, clock_edge),
              f"alter @vin_{clock}[pwl] = [ {wave} $&s_c0 0 $&s_c1 {vdd:g} $&s_far {vdd:g} ]"]
     lines += [alter(name, vdd, 0) for name in data]
     lines += [f"tran {seconds(STEP)} $&s_stop",

@@ -62,10 +62,13 @@ def plain(folder, inputs, low, slew=SLEW):
 
 
 @pytest.mark.parametrize("setup", [200e-12, -52e-12], ids=["clean", "near_the_limit"])
-def test_the_together_case_matches_a_plain_transient(tmp_path, setup):
+def test_a_fall_trial_at_a_fixed_shift_matches_a_plain_transient(tmp_path, setup):
     # a fall 52 ps after CLK lifts Z to about a fifth of VDD at tt, clear of both rails, where a factor of two would
     # show; the highest Z climbs steeply there, so the two runs are held to 30%
-    found = bench(constraints.together(SLEW, SLEW, setup, LOW, VDD), tmp_path / "bench")
+    sources, fall = constraints.after_evaluation(SLEW, SLEW, LOW, VDD)
+    case = constraints.Case("together", -setup, sources, fall + LOW + constraints.REACH + constraints.HIGH_PHASE,
+                            constraints.highest_z_after(fall, VDD))
+    found = bench(case, tmp_path / "bench")
     highest, _ = plain(tmp_path / "plain", [-setup] * 8, LOW)
     print(f"fall at {-setup * 1e12:g} ps from CLK: highest Z {found:.4f} V in the bench, {highest:.4f} V in the plain run")
     assert found == pytest.approx(highest, rel=0.3, abs=0.01)

@@ -263,11 +263,8 @@ def test_a_garbled_or_missing_case_fails(text, words):
         constraints.read_case(text, "together_20_80")
 
 
-@pytest.mark.parametrize("make", [
-    lambda: constraints.fall_setup(8e-11, 2e-11, -5e-11, 2.5e-10, VDD),
-    lambda: constraints.together(8e-11, 2e-11, -5e-11, 2.5e-10, VDD)], ids=["search", "case"])
-def test_the_fall_follows_an_evaluation_and_the_stated_low_phase(make):
-    job = make()
+def test_the_fall_follows_an_evaluation_and_the_stated_low_phase():
+    job = constraints.fall_setup(8e-11, 2e-11, -5e-11, 2.5e-10, VDD)
     clk = next(line for line in job.sources if line.startswith("Vclk"))
     times = pwl_times(clk, 5e-11)
     half = 2e-11 / 0.6 / 2
@@ -282,11 +279,6 @@ def test_the_fall_follows_an_evaluation_and_the_stated_low_phase(make):
         assert f"pwl(0 {VDD:g} " in line
         start, end = pwl_times(line, 5e-11)[1:3]
         assert (start + end) / 2 == pytest.approx(again + 5e-11)
-    if isinstance(job, constraints.Case):
-        assert job.shift == pytest.approx(5e-11)
-        text = constraints.case_deck(job, "header.spice", "cells.spice", VDD, "fk_or8_1")
-        assert ".param shift=5e-11" in text and "tran 10p " in text and 'echo "@check together_80_20 $&score"' in text
-        assert "Xdut A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS fk_or8_1" in text
 
 
 @pytest.mark.parametrize("shift", [-1e-9, -2e-10])
@@ -310,8 +302,17 @@ def test_a_first_evaluation_that_left_z_low_fails_the_trial():
     assert lines[-3:] == [f"if first lt {0.9 * VDD:.6g}", f"  let score = {VDD:g}", "end"]
 
 
-def test_the_together_figure_is_the_highest_z_over_vdd():
-    assert constraints.figures("together", None, None, {"together": 0.06}, VDD) == [("together_pct", pytest.approx(5))]
+def test_the_check_at_the_stated_fall_setup_is_also_the_together_figure():
+    found = dict(constraints.figures("setup_fall", 1e-11, 3e-11, {"at_setup": 0.06, "past_limit": 0.3}, VDD))
+    assert found["together_pct"] == found["fall_at_setup_pct"] == pytest.approx(5)
+    assert found["fall_past_limit_pct"] == pytest.approx(25) and found["fall_margin_ps"] == pytest.approx(40)
+
+
+def test_a_case_deck_runs_its_one_case_on_the_gate_it_is_given():
+    case = constraints.low_evaluate(2e-11, 2.5e-10, VDD)
+    text = constraints.case_deck(case, "header.spice", "cells.spice", VDD, "fk_or8_1")
+    assert ".param shift=2.5e-10" in text and "tran 10p " in text and 'echo "@check low_evaluate_20 $&score"' in text
+    assert "Xdut A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS fk_or8_1" in text
 
 
 def test_the_low_part_plans_the_low_widths_alone():
@@ -365,7 +366,7 @@ def test_only_a_search_whose_low_end_passes_can_scan():
 
 def test_every_deck_integrates_as_the_characteriser_does():
     search = constraints.fall_setup(2e-11, 8e-11, 1e-11, 2.5e-10, VDD)
-    case = constraints.together(2e-11, 8e-11, 1e-11, 2.5e-10, VDD)
+    case = constraints.low_evaluate(2e-11, 2.5e-10, VDD)
     for text in (constraints.deck(search, "h", "c", VDD), constraints.case_deck(case, "h", "c", VDD)):
         lines = text.splitlines()
         assert lines[3] == ".option method=gear reltol=1e-4 chgtol=1e-16 seed=1"
